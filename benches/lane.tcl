@@ -1,0 +1,176 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh benches/lane.tcl [--standins]
+# Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's
+# SIGNOFF_* values set. --standins swaps the cells for benches/standins/cells.sp.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc fail {message} {
+    puts stderr "lane: $message"
+    exit 1
+}
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc run {log args} {
+    if {[catch {exec {*}$args >& $log} message]} {
+        fail "[lindex $args 0] failed ($message); see $log"
+    }
+}
+
+# SETTINGS
+set header [need SIGNOFF_HEADER]
+set netlist [need SIGNOFF_NETLIST]
+set dir [file normalize [need SIGNOFF_DIR]]
+set vdd [need SIGNOFF_VDD]
+set vddlp [need SIGNOFF_VDDLP]
+set vddhs [need SIGNOFF_VDDHS]
+set corner [need SIGNOFF_CORNER]
+set cells $netlist
+if {[lsearch $argv --standins] >= 0} {
+    set cells [file join $root benches standins cells.sp]
+}
+foreach file [list $header $netlist $cells] {
+    if {![file readable $file]} { fail "cannot read $file" }
+}
+file mkdir $dir
+
+# Run length, from the sequencer's reset timings and the payload.
+set stop_ns 600
+
+# Clock lane delay code, fixed until the model picks it from the pulse responses.
+set delay_code 0
+
+# LOGIC
+run [file join $dir iverilog.log] iverilog -g2012 -o [file join $dir lane_logic.vvp] \
+    [file join $root benches lane_logic.sv] {*}[lsort [glob [file join $root rtl *.sv]]]
+file delete -force [file join $dir sent_bytes.txt] [file join $dir lane_waves.txt]
+
+# DRIVER CODES
+# The calibration loop does not exist yet, so both codes come from a DC sweep of
+# sst_driver at its working point at this corner.
+if {$cells eq $netlist} {
+    source [file join $root benches driver_codes.tcl]
+    lassign [driver_codes::pick $header $netlist [file join $dir codes]] pu_code pd_code
+} else {
+    lassign {16 16} pu_code pd_code
+}
+puts "pu_code_used = $pu_code"
+puts "pd_code_used = $pd_code"
+
+proc code_sources {prefix code vdd} {
+    set lines {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        lappend lines "v${prefix}${bit} ${prefix}_src${bit} 0 dc $level"
+        lappend lines "r${prefix}${bit} ${prefix}_src${bit} ${prefix}_code${bit} 100"
+    }
+    return [join $lines \n]
+}
+
+set delay_lines {}
+for {set bit 2} {$bit >= 0} {incr bit -1} {
+    set level [expr {($delay_code >> $bit) & 1 ? $vdd : 0}]
+    lappend delay_lines "vdly${bit} dly_src${bit} 0 dc $level" "rdly${bit} dly_src${bit} dly_code${bit} 100"
+}
+
+# DECK
+set deck [open [file join $dir lane.sp] w]
+puts $deck "* Sirdo lane, corner $corner
+.include $header
+.include $cells
+.include $root/circuits/data_lane.sp
+.include $root/circuits/clock_lane.sp
+.include $root/circuits/sirdo_tx.sp
+.include $root/benches/parts/flex20cm.sp
+.include $root/benches/parts/package.sp
+.include $root/benches/parts/receiver.sp
+
+* SUPPLIES AND PACKAGE
+vvdd vdd_bench 0 dc $vdd
+vvddlp vddlp_bench 0 dc $vddlp
+vvddhs vddhs_bench 0 dc $vddhs
+xpackage vdd_bench vddlp_bench vddhs_bench 0 die_vdd die_vddlp die_vddhs die_vss package
+iiref vdd_bench iref 20u
+
+* CLOCKS
+* Phase aligned at t = 0, each through 50 ohm with 50 ps edges.
+vck500i ck500i_src 0 pulse(0 $vdd 0 50p 50p 950p 2n)
+vck500q ck500q_src 0 pulse(0 $vdd 500p 50p 50p 950p 2n)
+vck250 ck250_src 0 pulse(0 $vdd 0 50p 50p 1950p 4n)
+vck125 ck125_src 0 pulse(0 $vdd 0 50p 50p 3950p 8n)
+rck500i ck500i_src ck500i 50
+rck500q ck500q_src ck500q 50
+rck250 ck250_src ck250 50
+rck125 ck125_src ck125 50
+cck125 ck125 0 20f
+
+* LOGIC
+vrst rst_src 0 pwl(0 0 10n 0 10.05n $vdd)
+vreq req_src 0 pwl(0 0 20n 0 20.05n $vdd)
+.model logic_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)
+.model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] input_load=1f t_rise=100p t_fall=100p)
+.model logic d_cosim(simulation=\"ivlng\" sim_args=\[\"lane_logic.vvp\"\])
+alogic_in \[req_src rst_src ck250 ck125\] \[dreq drst dck250 dck125\] logic_in
+alogic \[dreq drst dck250 dck125\] \[dlpoec dlpcn dlpcp dhsc dho dlpoed dlpdn dlpdp dhsd dd3 dd2 dd1 dd0\] logic
+alogic_out \[dlpoec dlpcn dlpcp dhsc dho dlpoed dlpdn dlpdp dhsd dd3 dd2 dd1 dd0\]
++ \[lp_oe_c_src lp_cn_src lp_cp_src hs_en_c_src handover_en_src lp_oe_d_src lp_dn_src lp_dp_src hs_en_d_src d3_src d2_src d1_src d0_src\] logic_out
+"
+foreach net {lp_oe_c lp_cn lp_cp hs_en_c handover_en lp_oe_d lp_dn lp_dp hs_en_d d3 d2 d1 d0} {
+    puts $deck "r$net ${net}_src $net 100"
+}
+puts $deck "
+* CODES
+[code_sources pu $pu_code $vdd]
+[code_sources pd $pd_code $vdd]
+[join $delay_lines \n]
+
+* TRANSMITTER
+xtx d0 d1 d2 d3 ck250 ck500i ck500q
++ hs_en_d lp_dp lp_dn lp_oe_d handover_en hs_en_c lp_cp lp_cn lp_oe_c
++ dly_code2 dly_code1 dly_code0
++ pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
++ iref tx_dp tx_dn tx_cp tx_cn die_vdd die_vddlp die_vddhs die_vss sirdo_tx
+
+* CHANNEL AND RECEIVER
+xchannel tx_cp tx_cn tx_dp tx_dn rx_cp rx_cn rx_dp rx_dn 0 flex20cm
+xreceiver rx_dp rx_dn rx_cp rx_cn 0 receiver
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
+tran 10p ${stop_ns}n
+let supply_power = -v(vdd_bench) * i(vvdd) - v(vddlp_bench) * i(vvddlp) - v(vddhs_bench) * i(vvddhs)
+wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) supply_power v(tx_dp) v(tx_dn)
+.endc
+.end"
+close $deck
+
+# SIMULATION
+set log [file join $dir lane.log]
+set here [pwd]
+cd $dir
+set status [catch {exec ngspice -b lane.sp >& $log} message]
+cd $here
+set text [read [set handle [open $log]]][close $handle]
+if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$} $text line]} {
+    fail "ngspice failed in $log: [expr {[info exists line] ? $line : $message}]"
+}
+foreach file {lane_waves.txt sent_bytes.txt} {
+    if {![file exists [file join $dir $file]]} { fail "the run wrote no $file; see $log" }
+}
+
+# FIGURES
+cd $root
+if {[catch {exec python3 -m model.lane_report [file join $dir lane_waves.txt] [file join $dir sent_bytes.txt] \
+        --eye-png [file join $dir eye.png] 2>@ stderr} figures]} {
+    fail "lane_report failed: $figures"
+}
+puts $figures

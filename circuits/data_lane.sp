@@ -1,0 +1,40 @@
+* Data lane: latch serialiser, half-rate mux, pre-driver, two SST drivers,
+* two LP drivers, two pads and the handover load.
+.subckt data_lane d0 d1 d2 d3 ck250_in ck500_in hs_en lp_p lp_n lp_oe handover_en nbias pbias
++ pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
++ dp dn vdd vddlp vddhs vss
+
+* CLOCKS
+xck250 ck250_in ck250 ck250b vdd vss clock_buffer
+xck500 ck500_in ck500 ck500b vdd vss clock_buffer
+
+* SERIALISER AND MUX
+xser d0 d1 d2 d3 ck250 ck250b ck500 ck500b even odd vdd vss ser4to2
+xmux even odd ck500 ck500b data vdd vss mux2to1
+
+* HS PATH
+xpre data hs_en p_up p_down n_up n_down vdd vss predriver
+xhsp p_up p_down pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
++ dp vddhs vdd vss sst_driver
+xhsn n_up n_down pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
++ dn vddhs vdd vss sst_driver
+
+* LP PATH
+xlpp lp_p lp_oe nbias pbias dp vddlp vdd vss lp_driver
+xlpn lp_n lp_oe nbias pbias dn vddlp vdd vss lp_driver
+
+* PADS
+xpadp dp vdd vss tx_pad
+xpadn dn vdd vss tx_pad
+
+* HANDOVER
+xho handover_en pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
++ vddhs vdd vss handover_load
+
+* WIRE LOADS
+* Estimated routing from the clock buffers across the serialiser and mux, 30 um of metal 2 each.
+cw250 ck250 vss 6f
+cw250b ck250b vss 6f
+cw500 ck500 vss 6f
+cw500b ck500b vss 6f
+.ends data_lane
