@@ -1,0 +1,130 @@
+import argparse
+import sys
+
+import numpy as np
+
+from model import measure
+from model.prbs import is_prbs7
+
+UI = measure.UI
+MIN_PRBS_BITS = 127
+COLUMNS = ("time", "rx_dp", "rx_dn", "rx_cp", "rx_cn", "die_vddhs", "die_vss",
+           "hs_en_d", "lp_dp", "lp_dn", "supply_power")
+
+
+def emit(name, value):
+    text = str(value) if isinstance(value, int) else f"{value:.6g}"
+    print(f"{name} = {text}", flush=True)
+
+
+def last_run(bits, value):
+    """Indices of the last unbroken run of value in bits."""
+    indices = np.flatnonzero(np.asarray(bits) == value)
+    if indices.size == 0:
+        return indices
+    breaks = np.flatnonzero(np.diff(indices) != 1)
+    return indices[breaks[-1] + 1:] if breaks.size else indices
+
+
+def hs_start(t, hs_enable):
+    level = np.max(hs_enable) / 2
+    edges = measure.crossings(t, hs_enable, level, direction=+1) if level > 0 else []
+    if len(edges) == 0:
+        raise ValueError("hs_en_d never rises")
+    return edges[0]
+
+
+def measure_lane(waves, records, eye_png=None):
+    t = waves["time"]
+    data = waves["rx_dp"] - waves["rx_dn"]
+
+    # RECEIVER DECISIONS
+    clock_times, clock_edges = measure.clock_crossings(t, waves["rx_cp"], waves["rx_cn"])
+    bits, _ = measure.decide_bits(t, data, clock_times)
+    first = int(np.searchsorted(clock_times, hs_start(t, waves["hs_en_d"])))
+    payload = measure.find_sync(bits, start=first)
+    emit("sync_time_ns", clock_times[payload - len(measure.SYNC)] * 1e9)
+
+    # BIT COMPARISON
+    prbs = measure.sent_bits(records, ("prbs",))
+    slow = measure.sent_bits(records, ("slow",))
+    if not is_prbs7(prbs):
+        raise ValueError("the sent prbs bytes do not follow x^7 + x^6 + 1")
+    expected = prbs + slow
+    errors, checked = measure.compare_bits(bits[payload:payload + len(expected)], expected)
+    prbs_checked = min(checked, len(prbs))
+    emit("bit_errors", errors)
+    emit("bits_checked", checked)
+    emit("prbs_bits", prbs_checked)
+    if prbs_checked < MIN_PRBS_BITS:
+        raise ValueError(f"{prbs_checked} PRBS bits received, need {MIN_PRBS_BITS}")
+
+    # EYE AND CLOCK OVER THE PRBS
+    samples = clock_times[payload:payload + checked]
+    start = samples[0] - UI / 2
+    prbs_stop = samples[prbs_checked - 1] + UI / 2
+    emit("payload_start_ns", start * 1e9)
+    reference = (samples[:prbs_checked], np.array(prbs[:prbs_checked]))
+    opening = measure.eye(t, data, start, prbs_stop, UI, reference)
+    emit("eye_height_mv", opening["height"] * 1e3)
+    emit("eye_width_ui", opening["width_ui"])
+
+    used = (clock_times >= start) & (clock_times <= prbs_stop)
+    offsets = measure.clock_offsets(clock_times[used], clock_edges[used],
+                                    opening["centre"], UI)
+    for edge in ("rising", "falling"):
+        for value in offsets[edge]:
+            emit("clock_offset_ps", value * 1e12)
+    emit("clock_crossings_used", int(used.sum()))
+
+    if eye_png:
+        from model.eye_plot import plot_eye
+        plot_eye(t, data, start, prbs_stop, opening["centre"], UI, eye_png,
+                 "Far-end data eye, PRBS7", opening)
+
+    # SLOW PATTERN
+    if checked < len(expected):
+        raise ValueError(f"received stream ends after {checked} of "
+                         f"{len(expected)} payload bits")
+    stop = samples[-1] + UI / 2
+    if stop > t[-1]:
+        raise ValueError("the waves end before the last payload bit does")
+    emit("payload_end_ns", stop * 1e9)
+    slow_samples = samples[len(prbs):]
+    centres = slow_samples + measure.wrap(opening["centre"] - slow_samples, UI)
+    levels = measure.slow_levels(t, waves["rx_dp"], waves["rx_dn"],
+                                 centres[last_run(slow, 1)], centres[last_run(slow, 0)])
+    for polarity in ("ones", "zeros"):
+        emit("vod_mv", levels[polarity][0] * 1e3)
+    for polarity in ("ones", "zeros"):
+        emit("vcm_mv", levels[polarity][1] * 1e3)
+
+    # RAIL AND ENERGY
+    # The payload window is in receiver time, about 1.2 ns of channel later
+    # than the die, while LP-00 start comes from the die's own controls.
+    rail = waves["die_vddhs"] - waves["die_vss"]
+    handover = measure.lp00_start(t, waves["lp_dp"], waves["lp_dn"])
+    emit("vddhs_ripple_mv", measure.ripple_pp(t, rail, handover, stop) * 1e3)
+    energy = measure.energy_per_bit(t, waves["supply_power"], start, stop, checked)
+    emit("energy_pj_per_bit", energy * 1e12)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.lane_report",
+                                     description="Figures of one lane run.")
+    parser.add_argument("waves", help="wrdata file of the lane run")
+    parser.add_argument("sent", help="sent_bytes.txt of the same run")
+    parser.add_argument("--eye-png", help="write the folded PRBS eye here")
+    arguments = parser.parse_args(argv)
+    try:
+        waves = measure.read_waves(arguments.waves, COLUMNS)
+        records = measure.read_sent(arguments.sent)
+        measure_lane(waves, records, arguments.eye_png)
+    except (ValueError, OSError) as error:
+        print(f"lane_report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

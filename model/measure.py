@@ -1,0 +1,328 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from model.prbs import byte_bits
+
+UI = 1e-9
+SYNC = [0, 0, 0, 1, 1, 1, 0, 1]
+SENT_KINDS = ("sync", "prbs", "slow")
+
+
+# INPUT FILES
+
+def _column_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def _find_bad_line(path, lines, size):
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != size:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {size}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric field in "
+                             f"'{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: non-finite value")
+
+
+def read_waves(path, required=()):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: wave file not found")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].split():
+        raise ValueError(f"{path}:1: no header line")
+    names = [_column_name(word) for word in lines[0].split()]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}:1: repeated column name in {names}")
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise ValueError(f"{path}:1: missing column(s) {', '.join(missing)}")
+
+    # fast parse first, then a line-by-line pass only to name a bad line
+    body = [line for line in lines[1:] if line.strip()]
+    if len(body) < 2:
+        raise ValueError(f"{path}: fewer than two data lines")
+    good = all(len(line.split()) == len(names) for line in body)
+    try:
+        table = np.array(" ".join(body).split(), dtype=float)
+        good = good and np.isfinite(table).all()
+    except ValueError:
+        good = False
+    if not good:
+        _find_bad_line(path, lines, len(names))
+        raise ValueError(f"{path}: unreadable table")
+    table = table.reshape(len(body), len(names)).T
+    waves = dict(zip(names, table))
+    scale = waves[names[0]]
+    if np.any(np.diff(scale) < 0):
+        raise ValueError(f"{path}: column {names[0]} is not increasing")
+    return waves
+
+
+def read_sent(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: sent-byte file not found")
+    records = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        where = f"{path}:{number}"
+        if len(fields) != 2 or len(fields[1]) != 2:
+            raise ValueError(f"{where}: expected 'kind xx', got '{line.strip()}'")
+        kind, text = fields
+        try:
+            byte = int(text, 16)
+        except ValueError:
+            raise ValueError(f"{where}: '{text}' is not a hex byte") from None
+        if kind not in SENT_KINDS:
+            raise ValueError(f"{where}: unknown kind '{kind}'")
+
+        # sync once and first, then prbs, then slow
+        previous = SENT_KINDS.index(records[-1][0]) if records else -1
+        if kind == "sync" and (records or byte != 0xB8):
+            raise ValueError(f"{where}: sync must be the first line and b8")
+        if not records and kind != "sync":
+            raise ValueError(f"{where}: first line must be 'sync b8'")
+        if SENT_KINDS.index(kind) < previous:
+            raise ValueError(f"{where}: '{kind}' after '{records[-1][0]}'")
+        records.append((kind, byte))
+    if not records:
+        raise ValueError(f"{path}: no sent bytes")
+    return records
+
+
+def sent_bits(records, kinds=("prbs", "slow")):
+    return [bit for kind, byte in records if kind in kinds
+            for bit in byte_bits(byte)]
+
+
+# CROSSINGS AND DECISIONS
+
+def _check_window(t, t0, t1):
+    if not t1 > t0:
+        raise ValueError(f"empty window {t0:.4g} to {t1:.4g} s")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"window {t0:.4g} to {t1:.4g} s lies outside the "
+                         f"data ({t[0]:.4g} to {t[-1]:.4g} s)")
+
+
+def _signed_crossings(t, v, level, hysteresis):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    above = v > 0
+    interval = np.flatnonzero(above[:-1] != above[1:])
+    times = t[interval] - v[interval] * (t[interval + 1] - t[interval]) / (
+        v[interval + 1] - v[interval])
+    signs = np.where(above[interval + 1], 1, -1)
+    if hysteresis <= 0 or interval.size == 0:
+        return times, signs
+
+    # Schmitt states, so a wiggle inside the band gives no extra edge; each
+    # edge keeps the time of its last plain crossing
+    state = np.where(v > hysteresis, 1, np.where(v < -hysteresis, -1, 0))
+    known = np.maximum.accumulate(np.where(state != 0, np.arange(v.size), 0))
+    held = state[known]
+    switch = np.flatnonzero((held[:-1] * held[1:]) == -1) + 1
+    keep = []
+    for index in switch:
+        sign = held[index]
+        candidates = np.flatnonzero((interval < index) & (signs == sign))
+        keep.append(candidates[-1])
+    keep = np.array(keep, dtype=int)
+    return times[keep], signs[keep]
+
+
+def crossings(t, v, level=0.0, direction=0, hysteresis=0.0):
+    times, signs = _signed_crossings(t, v, level, hysteresis)
+    if direction == 0:
+        return times
+    return times[signs == np.sign(direction)]
+
+
+def clock_crossings(t, clock_p, clock_n, hysteresis=0.01):
+    """Both edges of the differential clock, with +1 for rising and -1 for falling.
+
+    The 10 mV hysteresis stops a wiggle at the crossing from adding a sample.
+    """
+    vdiff = np.asarray(clock_p) - np.asarray(clock_n)
+    return _signed_crossings(t, vdiff, 0.0, hysteresis)
+
+
+def decide_bits(t, vdiff, sample_times):
+    sample_times = np.asarray(sample_times, dtype=float)
+    if sample_times.size and (sample_times.min() < t[0] or sample_times.max() > t[-1]):
+        raise ValueError("sample times lie outside the data")
+    voltages = np.interp(sample_times, t, vdiff)
+    return (voltages > 0).astype(int), voltages
+
+
+def find_sync(bits, pattern=SYNC, start=0):
+    bits = np.asarray(bits, dtype=int)
+    size = len(pattern)
+    for index in range(start, len(bits) - size + 1):
+        if np.array_equal(bits[index:index + size], pattern):
+            return index + size
+    text = "".join(str(bit) for bit in pattern)
+    raise ValueError(f"no sync {text} found from bit {start} on "
+                     f"({len(bits)} bits decided)")
+
+
+def compare_bits(received, sent):
+    received = np.asarray(received, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    for name, bits in (("received", received), ("sent", sent)):
+        if np.any((bits != 0) & (bits != 1)):
+            raise ValueError(f"{name} bits hold values other than 0 and 1")
+    checked = min(received.size, sent.size)
+    errors = int(np.count_nonzero(received[:checked] != sent[:checked]))
+    return errors, checked
+
+
+# EYE AND CLOCK PLACEMENT
+
+def wrap(offset, ui=UI):
+    return (np.asarray(offset) + ui / 2) % ui - ui / 2
+
+
+def circular_mean(phases, ui=UI):
+    angle = 2 * np.pi * np.asarray(phases) / ui
+    mean = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return (mean * ui / (2 * np.pi)) % ui
+
+
+def circular_spread(phases, ui=UI):
+    """Peak-to-peak of phases on the circle: UI less the widest empty gap."""
+    ordered = np.sort(np.asarray(phases) % ui)
+    gaps = np.diff(np.append(ordered, ordered[0] + ui))
+    return ui - gaps.max()
+
+
+def eye(t, vdiff, start, stop, ui=UI, reference=None):
+    """Fold the data between start and stop and measure the eye.
+
+    Without reference the bits are decided at the centre phase. That cannot
+    show a closed eye, so give reference = (times, bits) of the known bits
+    and each centre sample takes the bit whose time is within UI/2 of it.
+    """
+    _check_window(t, start, stop)
+    edges = crossings(t, vdiff)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} data crossing(s) between "
+                         f"{start:.4g} and {stop:.4g} s, need 2")
+    centre = (circular_mean(edges, ui) + ui / 2) % ui
+    width_ui = 1 - circular_spread(edges, ui) / ui
+
+    first = start + (centre - start) % ui
+    samples = np.arange(first, stop, ui)
+    bits, voltages = decide_bits(t, vdiff, samples)
+    if reference is not None:
+        times, known = (np.asarray(item) for item in reference)
+        nearest = np.abs(samples[:, None] - times[None, :]).argmin(axis=1)
+        close = np.abs(samples - times[nearest]) < ui / 2
+        bits, voltages = known[nearest][close], voltages[close]
+    if not (bits == 1).any() or not (bits == 0).any():
+        raise ValueError("eye window holds no 1 or no 0 bit")
+    top, bottom = voltages[bits == 1].min(), voltages[bits == 0].max()
+    return {"height": float(top - bottom), "width_ui": float(width_ui),
+            "top": float(top), "bottom": float(bottom),
+            "centre": float(centre), "crossings": int(edges.size),
+            "samples": int(voltages.size)}
+
+
+def clock_offsets(times, directions, centre, ui=UI):
+    """Clock crossings against the eye centre, positive when the clock is late."""
+    offsets = wrap(np.asarray(times) - centre, ui)
+    directions = np.asarray(directions)
+    result = {}
+    for edge, sign in (("rising", 1), ("falling", -1)):
+        chosen = offsets[directions == sign]
+        if chosen.size == 0:
+            raise ValueError(f"no {edge} clock crossing to place")
+        result[edge] = (float(chosen.min()), float(chosen.max()))
+    return result
+
+
+# LEVELS, RIPPLE AND ENERGY
+
+def slow_levels(t, dp, dn, ones_times, zeros_times, settled=4):
+    """Settled far-end amplitude and common mode over the last bits of each run."""
+    levels = {}
+    for polarity, times in (("ones", ones_times), ("zeros", zeros_times)):
+        times = np.asarray(times, dtype=float)
+        if times.size < settled:
+            raise ValueError(f"run of {polarity} has {times.size} bits, "
+                             f"need {settled}")
+        times = times[-settled:]
+        if times[0] < t[0] or times[-1] > t[-1]:
+            raise ValueError(f"run of {polarity} lies outside the data")
+        p = np.interp(times, t, dp)
+        n = np.interp(times, t, dn)
+        levels[polarity] = (float(abs(np.mean(p - n))), float(np.mean((p + n) / 2)))
+    return levels
+
+
+def _window(t, v, t0, t1):
+    t = np.asarray(t, dtype=float)
+    _check_window(t, t0, t1)
+    inside = (t > t0) & (t < t1)
+    if not inside.any():
+        raise ValueError(f"window {t0:.4g} to {t1:.4g} s holds no sample")
+    times = np.concatenate(([t0], t[inside], [t1]))
+    return times, np.interp(times, t, v)
+
+
+def ripple_pp(t, v, t0, t1):
+    _, values = _window(t, v, t0, t1)
+    return float(values.max() - values.min())
+
+
+def energy_per_bit(t, power, t0, t1, bits):
+    if bits <= 0:
+        raise ValueError(f"energy per bit needs a positive bit count, got {bits}")
+    times, values = _window(t, power, t0, t1)
+    energy = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
+    return float(energy / bits)
+
+
+def lp00_start(t, lp_dp, lp_dn):
+    """First time both LP controls sit below half their high level after LP-11.
+
+    The search starts once both have been high, because logic outputs can read
+    low at time zero before the first event.
+    """
+    t = np.asarray(t, dtype=float)
+    signals = [np.asarray(lp_dp, dtype=float), np.asarray(lp_dn, dtype=float)]
+    levels = [signal.max() / 2 for signal in signals]
+    if min(levels) <= 0:
+        raise ValueError("an LP control never goes high")
+    low = (signals[0] < levels[0]) & (signals[1] < levels[1])
+    high = (signals[0] > levels[0]) & (signals[1] > levels[1])
+    if not high.any():
+        raise ValueError("the LP controls are never high together (no LP-11)")
+    after = np.flatnonzero(low & (np.arange(t.size) > np.argmax(high)))
+    if after.size == 0:
+        raise ValueError("the LP controls never go low together (no LP-00)")
+
+    # the later of the two falling edges
+    index = after[0]
+    start = t[index - 1]
+    for signal, level in zip(signals, levels):
+        before, now = signal[index - 1], signal[index]
+        if before >= level:
+            fraction = (before - level) / (before - now)
+            start = max(start, t[index - 1] + fraction * (t[index] - t[index - 1]))
+    return float(start)

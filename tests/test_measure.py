@@ -1,0 +1,502 @@
+import numpy as np
+import pytest
+
+from model import lane_report, measure
+from model.eye_plot import plot_eye
+from model.prbs import bytes_to_bits, prbs7_bits, prbs7_bytes
+
+UI = 1e-9
+RISE = 100e-12
+
+
+# SYNTHETIC SIGNALS
+
+def nrz(levels, start=0.0, ui=UI, rise=RISE, shifts=None):
+    """Breakpoints of an NRZ with linear edges of the given 0-100% rise time.
+
+    Edge i (into level i) is centred at start + i*ui + shifts[i], so a
+    crossing between opposite levels of equal size lies exactly there.
+    """
+    shifts = shifts or {}
+    times, values = [], []
+    for index, level in enumerate(levels):
+        begin = start + index * ui + shifts.get(index, 0.0)
+        end = start + (index + 1) * ui + shifts.get(index + 1, 0.0)
+        times += [begin + rise / 2, end - rise / 2]
+        values += [level, level]
+    return np.array(times), np.array(values)
+
+
+def sampled(points, step=20e-12, seed=1):
+    """Non-uniform time grid holding every breakpoint, and the values on it."""
+    times, values = points
+    grid = np.arange(times[0], times[-1], step)
+    grid = grid + np.random.default_rng(seed).uniform(0, step / 2, grid.size)
+    grid = np.union1d(grid[grid < times[-1]], times)
+    return grid, np.interp(grid, times, values)
+
+
+def levels_of(bits, one=0.1, zero=-0.1):
+    return [one if bit else zero for bit in bits]
+
+
+def run_middles(bits, value, count=2):
+    """Indices inside runs of at least three equal bits, so both edges stay put."""
+    found = [i for i in range(1, len(bits) - 1)
+             if bits[i - 1] == bits[i] == bits[i + 1] == value]
+    return found[:count]
+
+
+def edge_indices(bits):
+    return [i for i in range(1, len(bits)) if bits[i] != bits[i - 1]]
+
+
+# EYE
+
+def test_eye_height_and_width_exact():
+    bits = prbs7_bits(64)
+    levels = levels_of(bits)
+    low_one, = run_middles(bits, 1, 1)
+    high_zero, = run_middles(bits, 0, 1)
+    levels[low_one], levels[high_zero] = 0.07, -0.06
+    edges = edge_indices(bits)
+    shifts = {edges[3]: 40e-12, edges[9]: -25e-12}
+    t, v = sampled(nrz(levels, shifts=shifts))
+
+    opening = measure.eye(t, v, UI, 63 * UI)
+    assert opening["height"] == pytest.approx(0.13, abs=1e-9)
+    assert opening["top"] == pytest.approx(0.07, abs=1e-9)
+    assert opening["bottom"] == pytest.approx(-0.06, abs=1e-9)
+
+    # crossings at phase 0 wrap to 975 ps, so a plain spread would read 0.025 UI
+    assert opening["width_ui"] == pytest.approx(1 - 65e-12 / UI, abs=1e-6)
+    assert measure.wrap(opening["centre"] - UI / 2) == pytest.approx(0, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [(0.07, 0.08), (0.08, 0.07)])
+def test_eye_height_picks_lowest_one_in_either_order(order):
+    bits = prbs7_bits(64)
+    levels = levels_of(bits)
+    first, second = run_middles(bits, 1, 2)
+    levels[first], levels[second] = order
+    t, v = sampled(nrz(levels))
+    assert measure.eye(t, v, UI, 63 * UI)["height"] == pytest.approx(0.07 + 0.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(40e-12, -10e-12), (-10e-12, 40e-12)])
+def test_eye_width_either_order(order):
+    bits = prbs7_bits(64)
+    edges = edge_indices(bits)
+    t, v = sampled(nrz(levels_of(bits), shifts={edges[2]: order[0], edges[12]: order[1]}))
+    assert measure.eye(t, v, UI, 63 * UI)["width_ui"] == pytest.approx(0.95, abs=1e-6)
+
+
+def test_eye_centre_follows_the_data_phase():
+    bits = prbs7_bits(64)
+    t, v = sampled(nrz(levels_of(bits), start=0.3 * UI))
+    assert measure.eye(t, v, UI, 63 * UI)["centre"] == pytest.approx(0.8 * UI, abs=1e-13)
+
+
+def test_eye_with_known_bits_shows_a_closed_eye():
+    bits = prbs7_bits(64)
+    levels = levels_of(bits)
+    wrong, = run_middles(bits, 1, 1)
+    levels[wrong] = -0.15
+    t, v = sampled(nrz(levels))
+    decided = measure.eye(t, v, UI, 63 * UI)
+    centres = np.arange(64) * UI + UI / 2
+    known = measure.eye(t, v, UI, 63 * UI, reference=(centres, np.array(bits)))
+    assert decided["height"] == pytest.approx(0.2, abs=1e-9)
+    assert known["height"] == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_eye_needs_crossings_and_a_window_inside():
+    t, v = sampled(nrz([0.1] * 20))
+    with pytest.raises(ValueError, match="crossing"):
+        measure.eye(t, v, UI, 15 * UI)
+    with pytest.raises(ValueError, match="outside"):
+        measure.eye(t, v, UI, 40 * UI)
+
+
+# CROSSINGS AND CLOCK PLACEMENT
+
+def test_crossings_interpolate_and_split_by_direction():
+    t = np.array([0.0, 1.0, 3.0, 4.0, 6.0])
+    v = np.array([-1.0, 1.0, -3.0, -1.0, 3.0])
+    assert measure.crossings(t, v) == pytest.approx([0.5, 1.5, 4.5])
+    assert measure.crossings(t, v, direction=+1) == pytest.approx([0.5, 4.5])
+    assert measure.crossings(t, v, direction=-1) == pytest.approx([1.5])
+    assert measure.crossings(t, v, level=2.0) == pytest.approx([5.5])
+
+
+def test_clock_hysteresis_ignores_a_wiggle():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([-0.1, 0.002, -0.002, 0.002, 0.1, -0.1])
+    times, edges = measure.clock_crossings(t, v, np.zeros_like(v))
+    assert times == pytest.approx([3.0 - 0.002 / 0.004, 4.5])
+    assert list(edges) == [1, -1]
+
+
+def clock_wave(rise_shift, fall_shift, periods=40):
+    """Differential clock pair with crossings at the data bit centres plus shifts."""
+    levels = [0.1, -0.1] * periods
+    shifts = {i: (rise_shift if i % 2 == 0 else fall_shift) for i in range(2 * periods + 1)}
+    t, v = sampled(nrz(levels, start=UI / 2, shifts=shifts), seed=2)
+    return t, v / 2, -v / 2
+
+
+@pytest.mark.parametrize("rise_shift, fall_shift", [(30e-12, 30e-12), (30e-12, -20e-12), (-20e-12, 30e-12)])
+def test_clock_offsets_sign_and_edge(rise_shift, fall_shift):
+    t, clock_p, clock_n = clock_wave(rise_shift, fall_shift)
+    times, edges = measure.clock_crossings(t, clock_p, clock_n)
+    inner = (times > 2 * UI) & (times < 70 * UI)
+    offsets = measure.clock_offsets(times[inner], edges[inner], UI / 2)
+    assert offsets["rising"] == pytest.approx((rise_shift, rise_shift), abs=1e-14)
+    assert offsets["falling"] == pytest.approx((fall_shift, fall_shift), abs=1e-14)
+
+
+@pytest.mark.parametrize("order", [(10e-12, 40e-12), (40e-12, 10e-12)])
+def test_clock_offsets_earliest_latest_in_either_order(order):
+    times = np.array([5 * UI + order[0], 6 * UI - 5e-12, 7 * UI + order[1], 8 * UI + 15e-12])
+    offsets = measure.clock_offsets(times, np.array([1, -1, 1, -1]), 0.0)
+    assert offsets["rising"] == pytest.approx((10e-12, 40e-12), abs=1e-15)
+    assert offsets["falling"] == pytest.approx((-5e-12, 15e-12), abs=1e-15)
+
+
+def test_clock_offsets_wrap_to_half_ui():
+    times = np.array([10 * UI + 0.48 * UI, 11 * UI - 0.48 * UI])
+    offsets = measure.clock_offsets(times, np.array([1, -1]), 0.0)
+    assert offsets["rising"][0] == pytest.approx(0.48 * UI, abs=1e-15)
+    assert offsets["falling"][0] == pytest.approx(-0.48 * UI, abs=1e-15)
+    with pytest.raises(ValueError, match="falling"):
+        measure.clock_offsets(times[:1], np.array([1]), 0.0)
+
+
+# DECISIONS, SYNC AND COMPARISON
+
+def test_planted_single_bit_error_counts_once():
+    bits = prbs7_bits(144)
+    t, v = sampled(nrz(levels_of(bits)))
+    centres = np.arange(144) * UI + UI / 2
+    received, voltages = measure.decide_bits(t, v, centres)
+    assert measure.compare_bits(received, bits) == (0, 144)
+    assert voltages[:4] == pytest.approx([0.1 if b else -0.1 for b in bits[:4]])
+
+    planted = v.copy()
+    inside = (t > 70 * UI + 0.2 * UI) & (t < 70 * UI + 0.8 * UI)
+    planted[inside] = -planted[inside]
+    received, _ = measure.decide_bits(t, planted, centres)
+    assert measure.compare_bits(received, bits) == (1, 144)
+
+
+def test_compare_counts_a_truncated_stream_without_padding():
+    sent = prbs7_bits(176)
+    assert measure.compare_bits(sent[:130], sent) == (0, 130)
+    damaged = list(sent[:130])
+    damaged[5] ^= 1
+    assert measure.compare_bits(damaged, sent) == (1, 130)
+    assert measure.compare_bits(sent, sent[:100]) == (0, 100)
+    with pytest.raises(ValueError, match="0 and 1"):
+        measure.compare_bits([0, 2], [0, 1])
+
+
+def test_sync_found_four_bits_late():
+    payload = prbs7_bits(40)
+    on_time = [0] * 20 + measure.SYNC + payload
+    late = [0] * 24 + measure.SYNC + payload
+    assert measure.find_sync(on_time) == 28
+    assert measure.find_sync(late) == 32
+    assert measure.find_sync(late, start=5) == 32
+
+
+def test_sync_missing_or_before_start():
+    swapped = [0] * 20 + [0, 0, 1, 0, 1, 1, 1, 0] + [0] * 10
+    with pytest.raises(ValueError, match="no sync 00011101"):
+        measure.find_sync(swapped)
+    with pytest.raises(ValueError, match="from bit 25"):
+        measure.find_sync([0] * 20 + measure.SYNC + [1] * 10, start=25)
+
+
+def test_decide_outside_data_fails():
+    t, v = sampled(nrz([0.1, -0.1]))
+    with pytest.raises(ValueError, match="outside"):
+        measure.decide_bits(t, v, [5 * UI])
+
+
+# LEVELS, RIPPLE, ENERGY, LP-00
+
+def test_slow_levels_per_polarity():
+    t = np.linspace(0, 40 * UI, 4001)
+    ones = t < 20 * UI
+    dp = np.where(ones, 0.25, 0.16)
+    dn = np.where(ones, 0.15, 0.24)
+    dp[(t > 10 * UI) & (t < 14 * UI)] = 0.3  # unsettled early in the run
+    levels = measure.slow_levels(t, dp, dn, np.arange(4, 20) * UI + UI / 2,
+                                 np.arange(20, 36) * UI + UI / 2)
+    assert levels["ones"] == pytest.approx((0.100, 0.200))
+    assert levels["zeros"] == pytest.approx((0.080, 0.200))
+    with pytest.raises(ValueError, match="need 4"):
+        measure.slow_levels(t, dp, dn, [UI], [2 * UI])
+
+
+@pytest.mark.parametrize("spike_first", [True, False])
+def test_ripple_peak_to_peak(spike_first):
+    t = np.linspace(0, 100e-9, 20001)
+    v = 0.4 + 0.005 * np.sin(2 * np.pi * 100e6 * t)
+    spike, dip = (30e-9, 70e-9) if spike_first else (70e-9, 30e-9)
+    v = v + 0.012 * np.exp(-((t - spike) / 0.1e-9) ** 2) - 0.02 * np.exp(-((t - dip) / 0.1e-9) ** 2)
+
+    # the sine is near zero under both, so the peak is 412 mV and the trough 380 mV
+    assert measure.ripple_pp(t, v, 10e-9, 90e-9) == pytest.approx(0.032, abs=1e-5)
+
+
+def test_ripple_of_a_sine():
+    t = np.sort(np.random.default_rng(3).uniform(0, 50e-9, 40000))
+    v = 0.4 + 0.01 * np.sin(2 * np.pi * 200e6 * t)
+    assert measure.ripple_pp(t, v, 5e-9, 45e-9) == pytest.approx(0.02, rel=1e-4)
+
+
+def test_ripple_window_errors():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.4, 0.41, 0.4])
+    with pytest.raises(ValueError, match="outside"):
+        measure.ripple_pp(t, v, 0.5e-9, 3e-9)
+    with pytest.raises(ValueError, match="no sample"):
+        measure.ripple_pp(t, v, 1.1e-9, 1.9e-9)
+    with pytest.raises(ValueError, match="empty"):
+        measure.ripple_pp(t, v, 1.5e-9, 1.5e-9)
+
+
+def test_energy_known_integrals():
+    # compared in pJ, because approx would allow 1e-12 absolute in joules
+    t = np.sort(np.random.default_rng(4).uniform(0, 200e-9, 5000))
+    flat = np.full_like(t, 5e-3)
+    energy = measure.energy_per_bit(t, flat, 10e-9, 186e-9, 176)
+    assert energy * 1e12 == pytest.approx(5.0, rel=1e-9)
+
+    # a 100 mW pulse, 2 ns at its foot and 1.8 ns at its top, adds 190 pJ
+    corners = [50e-9, 50.1e-9, 51.9e-9, 52e-9]
+    t = np.union1d(np.linspace(0, 200e-9, 2001), corners)
+    power = 5e-3 + np.interp(t, corners, [0, 0.1, 0.1, 0])
+    energy = measure.energy_per_bit(t, power, 10e-9, 186e-9, 176)
+    assert energy * 1e12 == pytest.approx(5.0 + 190 / 176, rel=1e-9)
+    with pytest.raises(ValueError, match="positive"):
+        measure.energy_per_bit(t, power, 10e-9, 186e-9, 0)
+    with pytest.raises(ValueError, match="outside"):
+        measure.energy_per_bit(t, power, 10e-9, 250e-9, 176)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_energy_of_a_ramp_on_a_coarse_grid(rising):
+    t = np.sort(np.random.default_rng(5).uniform(0, 100e-9, 30))
+    t = np.concatenate(([0.0], t, [100e-9]))
+    power = 20e-3 * (t / 100e-9 if rising else 1 - t / 100e-9)
+    # 10 mW average over 100 ns is 1 nJ, or 10 pJ a bit over 100 bits
+    assert measure.energy_per_bit(t, power, 0.0, 100e-9, 100) * 1e12 == pytest.approx(10.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("first_low", ["dp", "dn"])
+def test_lp00_start_is_the_later_fall(first_low):
+    t = np.linspace(0, 200e-9, 2001)
+    early = np.where((t > 5e-9) & (t < 60e-9), 1.8, 0.0)  # low before reset too
+    late = np.where((t > 5e-9) & (t < 110.05e-9), 1.8, 0.0)
+    dp, dn = (early, late) if first_low == "dp" else (late, early)
+    assert measure.lp00_start(t, dp, dn) == pytest.approx(110.05e-9, abs=0.1e-9)
+    with pytest.raises(ValueError, match="LP-00"):
+        measure.lp00_start(t, np.full_like(t, 1.8), dn)
+
+
+# INPUT FILES
+
+HEADER = "time v(rx_dp) RX_DN"
+
+
+def test_read_waves_by_name(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(f" {HEADER}\n 0 0.1 0.2\n 1e-09 0.3 0.4\n\n")
+    waves = measure.read_waves(path, ["time", "rx_dp", "rx_dn"])
+    assert waves["rx_dp"] == pytest.approx([0.1, 0.3])
+    assert waves["rx_dn"] == pytest.approx([0.2, 0.4])
+
+
+@pytest.mark.parametrize("text, message", [
+    (f"{HEADER}\n0 0.1 0.2\n1e-9 0.3\n", r"waves.txt:3: 2 fields"),
+    (f"{HEADER}\n0 0.1\n1e-9 0.3 0.4 0.5\n", r"waves.txt:2: 2 fields"),
+    (f"{HEADER}\n0 0.1 0.2\n1e-9 0.3 abc\n", r"waves.txt:3: non-numeric"),
+    (f"{HEADER}\n0 0.1 0.2\n1e-9 nan 0.1\n", r"waves.txt:3: non-finite"),
+    (f"{HEADER}\n", "fewer than two data lines"),
+    ("", "no header"),
+    ("time v(rx_dp)\n0 1\n1 2\n", "missing column.*rx_dn"),
+    (f"{HEADER}\n1e-9 0.1 0.2\n0 0.3 0.4\n", "not increasing"),
+])
+def test_read_waves_rejects(tmp_path, text, message):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        measure.read_waves(path, ["time", "rx_dp", "rx_dn"])
+
+
+def test_missing_files(tmp_path):
+    with pytest.raises(FileNotFoundError, match="nothing.txt"):
+        measure.read_waves(tmp_path / "nothing.txt")
+    with pytest.raises(FileNotFoundError, match="nothing.txt"):
+        measure.read_sent(tmp_path / "nothing.txt")
+
+
+def sent_text(prbs_count=18, slow=("ff", "ff", "00", "00")):
+    lines = ["sync b8"] + [f"prbs {byte:02x}" for byte in prbs7_bytes(prbs_count)]
+    return "\n".join(lines + [f"slow {byte}" for byte in slow]) + "\n"
+
+
+def test_read_sent(tmp_path):
+    path = tmp_path / "sent_bytes.txt"
+    path.write_text(sent_text())
+    records = measure.read_sent(path)
+    assert records[0] == ("sync", 0xB8) and records[1] == ("prbs", 0x40)
+    assert len(records) == 23
+    assert measure.sent_bits(records)[:16] == prbs7_bits(16)
+    assert measure.sent_bits(records, ("slow",)) == [1] * 16 + [0] * 16
+
+
+@pytest.mark.parametrize("text, message", [
+    ("prbs 40\n", "first line"),
+    ("sync b8\nfast 12\n", ":2: unknown kind"),
+    ("sync b8\nprbs 4g\n", ":2: '4g' is not a hex"),
+    ("sync b8\nprbs 400\n", ":2: expected"),
+    ("sync b8\nslow ff\nprbs 40\n", ":3: 'prbs' after 'slow'"),
+    ("sync b8\nsync b8\n", ":2: sync must"),
+    ("sync 47\n", ":1: sync must"),
+    ("\n", "no sent bytes"),
+])
+def test_read_sent_rejects(tmp_path, text, message):
+    path = tmp_path / "sent_bytes.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        measure.read_sent(path)
+
+
+# WHOLE LANE REPORT ON A SYNTHETIC RUN
+
+def synthetic_lane(tmp_path, clock_shift=0.0, flip=None, sync=0xB8, end=None, prbs_count=18,
+                   swap_pairs=False):
+    """Receiver-side lane: LP-11, LP-01, LP-00, HS-zero, sync, payload, trail, LP-11.
+
+    One list entry is one UI. HS ones sit at 250/150 mV and zeros at 160/240 mV,
+    so vod is 100 and 80 mV, vcm 200 mV and the eye 180 mV high. The unequal
+    swing moves each crossing 5.6 ps off its edge centre, early when rising.
+    """
+    payload = bytes_to_bits(prbs7_bytes(prbs_count) + [0xFF, 0xFF, 0x00, 0x00])
+    hs = [0] * 40 + bytes_to_bits([sync]) + payload + [1] * 20
+    if flip is not None:
+        hs[48 + flip] ^= 1
+    if swap_pairs:
+        hs = [hs[i ^ 1] for i in range(len(hs))]
+    lp = [(1.2, 1.2)] * 20 + [(0.0, 1.2)] * 50 + [(0.0, 0.0)] * 50
+    pins = lp + [(0.25, 0.15) if bit else (0.16, 0.24) for bit in hs] + [(1.2, 1.2)] * 30
+    count = len(pins)
+    t, _ = sampled(nrz([p for p, _ in pins]))
+    dp = np.interp(t, *nrz([p for p, _ in pins]))
+    dn = np.interp(t, *nrz([n for _, n in pins]))
+    clock = np.interp(t, *nrz([0.05, -0.05] * (count // 2 + 1), start=-UI / 2 + clock_shift))
+
+    def control(high_from, high_to):
+        return np.where((t >= high_from) & (t < high_to), 1.8, 0.0)
+
+    columns = {
+        "time": t, "v(rx_dp)": dp, "v(rx_dn)": dn, "v(rx_cp)": 0.2 + clock, "v(rx_cn)": 0.2 - clock,
+        "v(die_vddhs)": 0.4 + 0.005 * np.sin(2 * np.pi * 100e6 * t), "v(die_vss)": 0.001 + 0 * t,
+        "v(hs_en_d)": control(119 * UI, (120 + len(hs)) * UI),
+        "v(lp_dp)": control(2 * UI, 20 * UI) + control((121 + len(hs)) * UI, 1),
+        "v(lp_dn)": control(2 * UI, 70 * UI) + control((121 + len(hs)) * UI, 1),
+        "supply_power": 5e-3 + 0 * t,
+    }
+    keep = t <= (end if end is not None else t[-1])
+    waves = tmp_path / "waves.txt"
+    np.savetxt(waves, np.column_stack([values[keep] for values in columns.values()]),
+               fmt="%.12e", header=" ".join(columns), comments="")
+    sent = tmp_path / "sent_bytes.txt"
+    sent.write_text(sent_text(prbs_count))
+    return str(waves), str(sent)
+
+
+def report(capsys, *arguments):
+    status = lane_report.main(list(arguments))
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = (part.strip() for part in line.split("="))
+        figures.setdefault(name, []).append(float(value))
+    return status, figures, err
+
+
+def test_lane_report_clean_run(tmp_path, capsys):
+    png = tmp_path / "eye.png"
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path), "--eye-png", str(png))
+    assert status == 0, err
+    assert figures["bit_errors"] == [0]
+    assert figures["bits_checked"] == [176]
+    assert figures["prbs_bits"] == [144]
+    assert figures["eye_height_mv"] == pytest.approx([180], abs=0.01)
+    skew = RISE * (0.5 - 0.08 / 0.18)
+    assert figures["eye_width_ui"] == pytest.approx([1 - 2 * skew / UI], abs=1e-6)
+    assert figures["clock_offset_ps"] == pytest.approx([0, 0, 0, 0], abs=0.2)
+    assert figures["vod_mv"] == pytest.approx([100, 80], abs=0.01)
+    assert figures["vcm_mv"] == pytest.approx([200, 200], abs=0.01)
+    assert figures["vddhs_ripple_mv"] == pytest.approx([10], abs=0.01)
+    assert figures["energy_pj_per_bit"] == pytest.approx([5], abs=1e-4)
+    assert figures["sync_time_ns"] == pytest.approx([160.5], abs=1e-6)
+    assert figures["payload_start_ns"] == pytest.approx([168], abs=1e-6)
+    assert figures["payload_end_ns"] == pytest.approx([344], abs=1e-6)
+    assert 0 < png.stat().st_size < 100_000
+
+
+def test_lane_report_late_clock_and_planted_error(tmp_path, capsys):
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path, clock_shift=30e-12, flip=60))
+    assert status == 0, err
+    assert figures["bit_errors"] == [1]
+    assert figures["clock_offset_ps"] == pytest.approx([30, 30, 30, 30], abs=0.2)
+
+
+def test_lane_report_no_sync(tmp_path, capsys):
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path, sync=0x74, end=175e-9))
+    assert status != 0
+    assert "no sync" in err
+    assert "bit_errors" not in figures
+
+
+def test_lane_report_swapped_pairs_never_pass(tmp_path, capsys):
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path, swap_pairs=True))
+    assert status != 0 or figures["bit_errors"][0] > 0
+
+
+def test_lane_report_truncated_waves(tmp_path, capsys):
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path, end=280e-9))
+    assert status != 0
+    assert "PRBS bits received, need 127" in err
+    assert figures["bits_checked"][0] < 127
+    assert "eye_height_mv" not in figures
+
+
+def test_lane_report_short_payload(tmp_path, capsys):
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path, end=330e-9))
+    assert status != 0
+    assert "ends after" in err
+    assert figures["prbs_bits"] == [144] and figures["bits_checked"][0] < 176
+    assert "vod_mv" not in figures and "energy_pj_per_bit" not in figures
+
+
+def test_lane_report_missing_column(tmp_path, capsys):
+    waves, sent = synthetic_lane(tmp_path)
+    lines = open(waves).read().splitlines()
+    lines[0] = lines[0].replace("v(die_vss)", "v(vss)")
+    open(waves, "w").write("\n".join(lines) + "\n")
+    status, figures, err = report(capsys, waves, sent)
+    assert status != 0 and "die_vss" in err and not figures
+
+
+def test_eye_plot_is_small(tmp_path):
+    bits = prbs7_bits(64)
+    t, v = sampled(nrz(levels_of(bits)))
+    path = tmp_path / "eye.png"
+    plot_eye(t, v, UI, 63 * UI, UI / 2, UI, path, "test eye")
+    assert 0 < path.stat().st_size < 100_000
