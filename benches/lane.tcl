@@ -41,7 +41,7 @@ foreach file [list $header $netlist $cells] {
 file mkdir $dir
 
 # Run length, from the sequencer's reset timings and the payload.
-set stop_ns 600
+set stop_ns 590
 
 # Clock lane delay code, fixed until the model picks it from the pulse responses.
 set delay_code 0
@@ -115,7 +115,7 @@ vrst rst_src 0 pwl(0 0 10n 0 10.05n $vdd)
 vreq req_src 0 pwl(0 0 20n 0 20.05n $vdd)
 .model logic_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] input_load=1f t_rise=100p t_fall=100p)
-.model logic d_cosim(simulation=\"ivlng\" sim_args=\[\"lane_logic.vvp\"\])
+.model logic d_cosim(simulation=\"ivlng\" sim_args=\[\"lane_logic.vvp\"\] delay=1p)
 alogic_in \[req_src rst_src ck250 ck125\] \[dreq drst dck250 dck125\] logic_in
 alogic \[dreq drst dck250 dck125\] \[dlpoec dlpcn dlpcp dhsc dho dlpoed dlpdn dlpdp dhsd dd3 dd2 dd1 dd0\] logic
 alogic_out \[dlpoec dlpcn dlpcp dhsc dho dlpoed dlpdn dlpdp dhsd dd3 dd2 dd1 dd0\]

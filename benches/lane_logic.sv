@@ -1,0 +1,134 @@
+`timescale 1ps/1ps
+module lane_logic (
+  input  logic [3:0]  in_vec,
+  output logic [12:0] out_vec
+);
+
+  logic ck125, ck250, rst_n, tx_request;
+
+  assign ck125      = in_vec[0];
+  assign ck250      = in_vec[1];
+  assign rst_n      = in_vec[2];
+  assign tx_request = in_vec[3];
+
+  // BURST SOURCE
+  // 18 bytes of PRBS7, then 16 ones and 16 zeros.
+  localparam int PRBS_BYTES = 18;
+  localparam int BURST_BYTES = PRBS_BYTES + 4;
+
+  logic [4:0] source_index;
+  logic [7:0] prbs_byte, source_byte;
+  logic       source_valid, byte_ready, accept;
+
+  always_comb begin
+    case (source_index)
+      PRBS_BYTES,
+      PRBS_BYTES + 1: source_byte = 8'hFF;
+      PRBS_BYTES + 2,
+      PRBS_BYTES + 3: source_byte = 8'h00;
+      default:        source_byte = prbs_byte;
+    endcase
+  end
+
+  assign source_valid = (source_index < BURST_BYTES);
+  assign accept       = source_valid && byte_ready;
+
+  always_ff @(posedge ck125 or negedge rst_n) begin
+    if (!rst_n)
+      source_index <= '0;
+    else if (accept)
+      source_index <= source_index + 5'd1;
+  end
+
+  prbs7 prbs (
+    .ck125     (ck125),
+    .rst_n     (rst_n),
+    .advance   (accept && source_index < PRBS_BYTES),
+    .prbs_byte (prbs_byte)
+  );
+
+  // SEQUENCERS
+  logic       clock_ready, burst_active;
+  logic       hs_en_d, lp_dp, lp_dn, lp_oe_d, handover_en;
+  logic       hs_en_c, lp_cp, lp_cn, lp_oe_c, clock_run;
+  logic [7:0] byte_out;
+  logic [3:0] nibble;
+
+  clock_sequencer clock_lane (
+    .ck125       (ck125),
+    .rst_n       (rst_n),
+    .continuous  (1'b1),
+    .request     (tx_request),
+    .data_active (burst_active),
+    .timing_load (1'b0),
+    .t_lpx       (8'd0),
+    .t_prepare   (8'd0),
+    .t_zero      (8'd0),
+    .t_pre       (8'd0),
+    .t_post      (8'd0),
+    .t_trail     (8'd0),
+    .t_exit      (8'd0),
+    .hs_en       (hs_en_c),
+    .lp_p        (lp_cp),
+    .lp_n        (lp_cn),
+    .lp_oe       (lp_oe_c),
+    .clock_run   (clock_run),
+    .clock_ready (clock_ready)
+  );
+
+  lane_sequencer data_lane (
+    .ck125        (ck125),
+    .rst_n        (rst_n),
+    .tx_request   (tx_request),
+    .clock_ready  (clock_ready),
+    .byte_valid   (source_valid),
+    .byte_in      (source_byte),
+    .byte_ready   (byte_ready),
+    .timing_load  (1'b0),
+    .t_lpx        (8'd0),
+    .t_prepare    (8'd0),
+    .t_zero       (8'd0),
+    .t_trail      (8'd0),
+    .t_exit       (8'd0),
+    .t_timeout    (8'd0),
+    .hs_en        (hs_en_d),
+    .lp_p         (lp_dp),
+    .lp_n         (lp_dn),
+    .lp_oe        (lp_oe_d),
+    .handover_en  (handover_en),
+    .burst_active (burst_active),
+    .byte_out     (byte_out)
+  );
+
+  serializer_8to4 serializer (
+    .ck125   (ck125),
+    .ck250   (ck250),
+    .rst_n   (rst_n),
+    .byte_in (byte_out),
+    .nibble  (nibble)
+  );
+
+  assign out_vec = {lp_oe_c, lp_cn, lp_cp, hs_en_c, handover_en, lp_oe_d, lp_dn, lp_dp, hs_en_d, nibble};
+
+  // SENT BYTES
+  // The bytes shown while byte_ready is high are the sync and then the
+  // payload. They are sampled before the clock edge updates them.
+  integer sent_file;
+  integer sent_count = 0;
+
+  initial sent_file = $fopen("sent_bytes.txt", "w");
+
+  always @(posedge ck125) begin
+    if (rst_n === 1'b1 && byte_ready === 1'b1) begin
+      if (sent_count == 0)
+        $fdisplay(sent_file, "sync %02x", byte_out);
+      else if (sent_count <= PRBS_BYTES)
+        $fdisplay(sent_file, "prbs %02x", byte_out);
+      else
+        $fdisplay(sent_file, "slow %02x", byte_out);
+      $fflush(sent_file);
+      sent_count = sent_count + 1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,185 @@
+// Clock lane LP and HS sequencer on the byte clock.
+`timescale 1ps/1ps
+module clock_sequencer (
+  input  logic       ck125,
+  input  logic       rst_n,
+  input  logic       continuous,    // static, changed only in reset
+  input  logic       request,
+  input  logic       data_active,   // data lane between LP-01 and HS disable
+  input  logic       timing_load,   // taken in LP-11 only
+  input  logic [7:0] t_lpx,
+  input  logic [7:0] t_prepare,     // LP-00 up to HS enable, break clock included
+  input  logic [7:0] t_zero,
+  input  logic [7:0] t_pre,
+  input  logic [7:0] t_post,
+  input  logic [7:0] t_trail,
+  input  logic [7:0] t_exit,
+  output logic       hs_en,
+  output logic       lp_p,
+  output logic       lp_n,
+  output logic       lp_oe,
+  output logic       clock_run,     // clock toggles, low for HS-0
+  output logic       clock_ready    // data lane may start its entry
+);
+
+  // RESET TIMINGS
+  // Same allowance as the data lane: LP edges reach mid-rail 7 to 21 ns after
+  // the byte clock. 8 clocks give 43 to 57 ns of T_CLK-PREPARE and 41 clocks
+  // 307 to 321 ns of prepare plus zero. One clock of T_CLK-PRE is enough
+  // because the data lane needs one more clock and an LP edge to leave LP-11.
+  // T_CLK-POST counts from the clock after the data lane drops HS, so 14 gives
+  // 120 ns at the pins.
+  localparam logic [7:0] RESET_LPX     = 8'd7;
+  localparam logic [7:0] RESET_PREPARE = 8'd8;
+  localparam logic [7:0] RESET_ZERO    = 8'd33;
+  localparam logic [7:0] RESET_PRE     = 8'd1;
+  localparam logic [7:0] RESET_POST    = 8'd14;
+  localparam logic [7:0] RESET_TRAIL   = 8'd8;
+  localparam logic [7:0] RESET_EXIT    = 8'd15;
+
+  typedef enum logic [3:0] {
+    IDLE,       // LP-11
+    LP01,
+    LP00,
+    BREAK_IN,   // LP-00 with the LP drivers off
+    ZERO,       // HS-0
+    PRE,        // clock running before the data lane may start
+    RUN,
+    POST,       // clock running after the data lane has stopped
+    TRAIL,      // HS-0
+    BREAK_OUT   // HS off, LP drivers not yet on
+  } state_t;
+
+  state_t     state, state_next;
+  logic [8:0] count;
+  logic       after_burst;
+  logic       start;         // first clock after reset
+  logic       need;
+
+  logic [7:0] lpx_clocks, prepare_clocks, zero_clocks, pre_clocks, post_clocks, trail_clocks, exit_clocks;
+
+  // TIMING SHADOW
+  always_ff @(posedge ck125 or negedge rst_n) begin
+    if (!rst_n) begin
+      lpx_clocks     <= RESET_LPX;
+      prepare_clocks <= RESET_PREPARE;
+      zero_clocks    <= RESET_ZERO;
+      pre_clocks     <= RESET_PRE;
+      post_clocks    <= RESET_POST;
+      trail_clocks   <= RESET_TRAIL;
+      exit_clocks    <= RESET_EXIT;
+    end else if (timing_load && state == IDLE) begin
+      lpx_clocks     <= t_lpx;
+      prepare_clocks <= t_prepare;
+      zero_clocks    <= t_zero;
+      pre_clocks     <= t_pre;
+      post_clocks    <= t_post;
+      trail_clocks   <= t_trail;
+      exit_clocks    <= t_exit;
+    end
+  end
+
+  // INTERVAL ENDS
+  // A zero setting is taken as one clock. The count saturates, so the
+  // comparison is one bit wider to avoid a wrap at 511.
+  function automatic logic [9:0] at_least_one(input logic [7:0] clocks);
+    at_least_one = (clocks == 0) ? 10'd1 : {2'b0, clocks};
+  endfunction
+
+  logic [9:0] elapsed, lp00_length;
+  logic       idle_done;
+
+  assign elapsed     = {1'b0, count} + 10'd1;
+  assign lp00_length = (prepare_clocks < 8'd2) ? 10'd1 : {2'b0, prepare_clocks} - 10'd1;
+  assign idle_done   = (elapsed >= {2'b0, lpx_clocks}) && (!after_burst || elapsed >= {2'b0, exit_clocks});
+  assign need        = continuous || request || data_active;
+
+  // NEXT STATE
+  // With continuous set the lane run needs the clock in HS from reset on, so
+  // the first clock goes straight to RUN and no time is spent on a clock entry.
+  always_comb begin
+    state_next = state;
+    case (state)
+      IDLE:      if (start && continuous) state_next = RUN;
+                 else if (need && idle_done) state_next = LP01;
+      LP01:      if (elapsed >= at_least_one(lpx_clocks)) state_next = LP00;
+      LP00:      if (elapsed >= lp00_length) state_next = BREAK_IN;
+      BREAK_IN:  state_next = ZERO;
+      ZERO:      if (elapsed >= at_least_one(zero_clocks)) state_next = PRE;
+      PRE:       if (elapsed >= at_least_one(pre_clocks)) state_next = RUN;
+      RUN:       if (!need) state_next = POST;
+      POST:      if (need) state_next = RUN;
+                 else if (elapsed >= at_least_one(post_clocks)) state_next = TRAIL;
+      TRAIL:     if (elapsed >= at_least_one(trail_clocks)) state_next = BREAK_OUT;
+      BREAK_OUT: state_next = IDLE;
+      default:   state_next = IDLE;
+    endcase
+  end
+
+  // OUTPUT DECODE
+  logic hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next;
+
+  always_comb begin
+    case (state_next)                   // hs_en lp_oe lp_p lp_n run ready
+      IDLE:      {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next} = 6'b0_1_1_1_0_0;
+      LP01:      {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next} = 6'b0_1_0_1_0_0;
+      LP00:      {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next} = 6'b0_1_0_0_0_0;
+      BREAK_IN:  {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next} = 6'b0_0_0_0_0_0;
+      ZERO,
+      TRAIL:     {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next} = 6'b1_0_0_0_0_0;
+      PRE,
+      POST:      {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next} = 6'b1_0_0_0_1_0;
+      RUN:       {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next} = 6'b1_0_0_0_1_1;
+      BREAK_OUT: {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next} = 6'b0_0_1_1_0_0;
+      default:   {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, run_next, ready_next} = 6'b0_1_1_1_0_0;
+    endcase
+  end
+
+  // STATE AND REGISTERED OUTPUTS
+  logic hs_en_q, lp_oe_q, lp_p_q, lp_n_q, run_q, ready_q;
+
+  always_ff @(posedge ck125 or negedge rst_n) begin
+    if (!rst_n) begin
+      state       <= IDLE;
+      count       <= '0;
+      after_burst <= 1'b0;
+      start       <= 1'b1;
+      hs_en_q     <= 1'b0;
+      lp_oe_q     <= 1'b1;
+      lp_p_q      <= 1'b1;
+      lp_n_q      <= 1'b1;
+      run_q       <= 1'b0;
+      ready_q     <= 1'b0;
+    end else begin
+      state <= state_next;
+      start <= 1'b0;
+      if (state_next != state)
+        count <= '0;
+      else if (count != 9'h1FF)
+        count <= count + 9'd1;
+      if (state == BREAK_OUT)
+        after_burst <= 1'b1;
+
+      hs_en_q <= hs_en_next;
+      lp_oe_q <= lp_oe_next;
+      lp_p_q  <= lp_p_next;
+      lp_n_q  <= lp_n_next;
+      run_q   <= run_next;
+      ready_q <= ready_next;
+    end
+  end
+
+  // HS FROM RESET
+  // The registers reset to LP-11 whatever the mode. Until the first clock
+  // sets them, a continuous lane is held in HS here.
+  logic hold_hs;
+
+  assign hold_hs     = start && continuous;
+  assign hs_en       = hs_en_q || hold_hs;
+  assign lp_oe       = lp_oe_q && !hold_hs;
+  assign lp_p        = lp_p_q && !hold_hs;
+  assign lp_n        = lp_n_q && !hold_hs;
+  assign clock_run   = run_q || hold_hs;
+  assign clock_ready = ready_q || hold_hs;
+
+endmodule

@@ -1,0 +1,179 @@
+// Data lane LP and HS sequencer on the byte clock.
+`timescale 1ps/1ps
+module lane_sequencer (
+  input  logic       ck125,
+  input  logic       rst_n,
+  input  logic       tx_request,
+  input  logic       clock_ready,   // clock lane in HS and past T_CLK-PRE
+  input  logic       byte_valid,
+  input  logic [7:0] byte_in,
+  output logic       byte_ready,
+  input  logic       timing_load,   // taken in LP-11 only
+  input  logic [7:0] t_lpx,
+  input  logic [7:0] t_prepare,     // LP-00 up to HS enable, break clock included
+  input  logic [7:0] t_zero,
+  input  logic [7:0] t_trail,       // trail bytes, the latency clock not included
+  input  logic [7:0] t_exit,
+  input  logic [7:0] t_timeout,     // HS-zero beyond t_zero waiting for a byte
+  output logic       hs_en,
+  output logic       lp_p,
+  output logic       lp_n,
+  output logic       lp_oe,
+  output logic       handover_en,
+  output logic       burst_active,  // LP-01 until HS is disabled
+  output logic [7:0] byte_out
+);
+
+  // RESET TIMINGS
+  // Counted in byte clocks for LP edges of 10 to 25 ns (15-85%), which reach
+  // mid-rail 7 to 21 ns after the byte clock, and 4.5 ns from byte to pins.
+  // LP-01 is bounded by two falling edges of identical drivers, so only their
+  // mismatch counts. LP-00 and HS-zero start on an LP edge and end on an HS
+  // one, so the slowest edge counts: 9 clocks give 51 to 65 ns of prepare and
+  // 22 clocks 159 to 173 ns of prepare plus zero. Trail ends 68 ns after its
+  // first bit reached the pins, and exit allows a slow rise before a fast fall.
+  localparam logic [7:0] RESET_LPX     = 8'd7;
+  localparam logic [7:0] RESET_PREPARE = 8'd9;
+  localparam logic [7:0] RESET_ZERO    = 8'd13;
+  localparam logic [7:0] RESET_TRAIL   = 8'd8;
+  localparam logic [7:0] RESET_EXIT    = 8'd15;
+  localparam logic [7:0] RESET_TIMEOUT = 8'd32;
+
+  localparam logic [7:0] SYNC_BYTE = 8'hB8;
+
+  typedef enum logic [3:0] {
+    IDLE,       // LP-11
+    LP01,
+    LP00,
+    BREAK_IN,   // LP-00 with the LP drivers off
+    ZERO,
+    SYNC,
+    PAYLOAD,
+    TRAIL,
+    FLUSH,      // last trail byte still in the serialiser
+    BREAK_OUT   // HS off, LP drivers not yet on
+  } state_t;
+
+  state_t     state, state_next;
+  logic [8:0] count;
+  logic       after_burst;
+
+  logic [7:0] lpx_clocks, prepare_clocks, zero_clocks, trail_clocks, exit_clocks, timeout_clocks;
+
+  // TIMING SHADOW
+  // The inputs are copied only in LP-11, so a burst never runs on a half-written set.
+  always_ff @(posedge ck125 or negedge rst_n) begin
+    if (!rst_n) begin
+      lpx_clocks     <= RESET_LPX;
+      prepare_clocks <= RESET_PREPARE;
+      zero_clocks    <= RESET_ZERO;
+      trail_clocks   <= RESET_TRAIL;
+      exit_clocks    <= RESET_EXIT;
+      timeout_clocks <= RESET_TIMEOUT;
+    end else if (timing_load && state == IDLE) begin
+      lpx_clocks     <= t_lpx;
+      prepare_clocks <= t_prepare;
+      zero_clocks    <= t_zero;
+      trail_clocks   <= t_trail;
+      exit_clocks    <= t_exit;
+      timeout_clocks <= t_timeout;
+    end
+  end
+
+  // INTERVAL ENDS
+  // A zero setting is taken as one clock, so no state is skipped. The count
+  // saturates, so the comparison is one bit wider to avoid a wrap at 511.
+  logic [9:0] elapsed, lp01_length, lp00_length, zero_length, zero_limit, trail_length;
+  logic       idle_done, lp01_done, lp00_done, zero_done, zero_expired, trail_done;
+
+  assign elapsed      = {1'b0, count} + 10'd1;
+  assign lp01_length  = (lpx_clocks == 0) ? 10'd1 : {2'b0, lpx_clocks};
+  assign lp00_length  = (prepare_clocks < 8'd2) ? 10'd1 : {2'b0, prepare_clocks} - 10'd1;
+  assign zero_length  = (zero_clocks == 0) ? 10'd1 : {2'b0, zero_clocks};
+  assign zero_limit   = zero_length + {2'b0, timeout_clocks};
+  assign trail_length = (trail_clocks == 0) ? 10'd1 : {2'b0, trail_clocks};
+
+  assign idle_done    = (elapsed >= {2'b0, lpx_clocks}) && (!after_burst || elapsed >= {2'b0, exit_clocks});
+  assign lp01_done    = (elapsed >= lp01_length);
+  assign lp00_done    = (elapsed >= lp00_length);
+  assign zero_done    = (elapsed >= zero_length);
+  assign zero_expired = (elapsed >= zero_limit);
+  assign trail_done   = (elapsed >= trail_length);
+
+  assign byte_ready = (state == SYNC) || (state == PAYLOAD);
+
+  // NEXT STATE
+  always_comb begin
+    state_next = state;
+    case (state)
+      IDLE:      if (tx_request && clock_ready && idle_done) state_next = LP01;
+      LP01:      if (lp01_done) state_next = LP00;
+      LP00:      if (lp00_done) state_next = BREAK_IN;
+      BREAK_IN:  state_next = ZERO;
+      ZERO:      if (zero_done && byte_valid) state_next = SYNC;
+                 else if (zero_expired) state_next = TRAIL;
+      SYNC,
+      PAYLOAD:   if (byte_valid) state_next = PAYLOAD;
+                 else state_next = TRAIL;
+      TRAIL:     if (trail_done) state_next = FLUSH;
+      FLUSH:     state_next = BREAK_OUT;
+      BREAK_OUT: state_next = IDLE;
+      default:   state_next = IDLE;
+    endcase
+  end
+
+  // OUTPUT DECODE
+  logic hs_en_next, lp_oe_next, lp_p_next, lp_n_next, handover_next, active_next;
+
+  always_comb begin
+    case (state_next)                   // hs_en lp_oe lp_p lp_n handover active
+      IDLE:      {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, handover_next, active_next} = 6'b0_1_1_1_0_0;
+      LP01:      {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, handover_next, active_next} = 6'b0_1_0_1_0_1;
+      LP00:      {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, handover_next, active_next} = 6'b0_1_0_0_1_1;
+      BREAK_IN:  {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, handover_next, active_next} = 6'b0_0_0_0_1_1;
+      BREAK_OUT: {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, handover_next, active_next} = 6'b0_0_1_1_0_0;
+      default:   {hs_en_next, lp_oe_next, lp_p_next, lp_n_next, handover_next, active_next} = 6'b1_0_0_0_0_1;
+    endcase
+  end
+
+  // STATE AND REGISTERED OUTPUTS
+  always_ff @(posedge ck125 or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= IDLE;
+      count        <= '0;
+      after_burst  <= 1'b0;
+      hs_en        <= 1'b0;
+      lp_p         <= 1'b1;
+      lp_n         <= 1'b1;
+      lp_oe        <= 1'b1;
+      handover_en  <= 1'b0;
+      burst_active <= 1'b0;
+      byte_out     <= 8'h00;
+    end else begin
+      state <= state_next;
+      if (state_next != state)
+        count <= '0;
+      else if (count != 9'h1FF)
+        count <= count + 9'd1;
+      if (state == BREAK_OUT)
+        after_burst <= 1'b1;
+
+      hs_en        <= hs_en_next;
+      lp_oe        <= lp_oe_next;
+      lp_p         <= lp_p_next;
+      lp_n         <= lp_n_next;
+      handover_en  <= handover_next;
+      burst_active <= active_next;
+
+      // Trail repeats the inverse of the last bit sent, bit 7 of the last byte.
+      case (state_next)
+        SYNC:        byte_out <= SYNC_BYTE;
+        PAYLOAD:     byte_out <= byte_in;
+        TRAIL:       if (state != TRAIL) byte_out <= {8{~byte_out[7]}};
+        FLUSH:       byte_out <= byte_out;
+        default:     byte_out <= 8'h00;
+      endcase
+    end
+  end
+
+endmodule
