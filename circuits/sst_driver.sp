@@ -1,0 +1,181 @@
+* One HS pin: source-series-terminated NMOS-over-NMOS legs with their last pre-driver stage.
+* Every leg is the same unit (2.27% of the code-16 conductance, so 2.2 kohm at the working point),
+* repeated 28 times for the always-on base and 16/8/4/2/1 times for the trim bits. The unit keeps
+* the binary weights exact and gives the layout one cell to step, and each group is written here as
+* that unit with m (and mult, so the kit scales mismatch by the unit count).
+* Wire loads are estimates (plain capacitors, marked "wire") until the cell is drawn.
+
+.subckt sst_driver up down pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
++ pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 pad vddhs vdd vss
+
+* PULL-UP GATE DRIVE (NAND2 of up and code bit, then inverter, per unit)
+* The base NAND has its code input tied high so that every segment sees the same delay.
+xpu_na_base pu_nx_base up     pu_ns_base vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=28 mult=28 $ small, 59 inputs load each pre-driver output
+xpu_nb_base pu_ns_base vdd    vss        vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=28 mult=28
+xpu_pa_base pu_nx_base up     vdd        vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=28 mult=28
+xpu_pb_base pu_nx_base vdd    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=28 mult=28
+xpu_na_b4 pu_nx_b4 up       pu_ns_b4 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=16 mult=16
+xpu_nb_b4 pu_ns_b4 pu_code4 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=16 mult=16
+xpu_pa_b4 pu_nx_b4 up       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=16 mult=16
+xpu_pb_b4 pu_nx_b4 pu_code4 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=16 mult=16
+xpu_na_b3 pu_nx_b3 up       pu_ns_b3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=8 mult=8
+xpu_nb_b3 pu_ns_b3 pu_code3 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=8 mult=8
+xpu_pa_b3 pu_nx_b3 up       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=8 mult=8
+xpu_pb_b3 pu_nx_b3 pu_code3 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=8 mult=8
+xpu_na_b2 pu_nx_b2 up       pu_ns_b2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=4 mult=4
+xpu_nb_b2 pu_ns_b2 pu_code2 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=4 mult=4
+xpu_pa_b2 pu_nx_b2 up       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=4 mult=4
+xpu_pb_b2 pu_nx_b2 pu_code2 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=4 mult=4
+xpu_na_b1 pu_nx_b1 up       pu_ns_b1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=2 mult=2
+xpu_nb_b1 pu_ns_b1 pu_code1 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=2 mult=2
+xpu_pa_b1 pu_nx_b1 up       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=2 mult=2
+xpu_pb_b1 pu_nx_b1 pu_code1 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=2 mult=2
+xpu_na_b0 pu_nx_b0 up       pu_ns_b0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpu_nb_b0 pu_ns_b0 pu_code0 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpu_pa_b0 pu_nx_b0 up       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpu_pb_b0 pu_nx_b0 pu_code0 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+
+xpu_in_base pu_g_base pu_nx_base vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=28 mult=28 $ one leg gate, about 3 fF with wire
+xpu_ip_base pu_g_base pu_nx_base vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
+xpu_in_b4 pu_g_b4 pu_nx_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16 mult=16
+xpu_ip_b4 pu_g_b4 pu_nx_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+xpu_in_b3 pu_g_b3 pu_nx_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=8 mult=8
+xpu_ip_b3 pu_g_b3 pu_nx_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xpu_in_b2 pu_g_b2 pu_nx_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=4 mult=4
+xpu_ip_b2 pu_g_b2 pu_nx_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xpu_in_b1 pu_g_b1 pu_nx_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=2 mult=2
+xpu_ip_b1 pu_g_b1 pu_nx_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xpu_in_b0 pu_g_b0 pu_nx_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpu_ip_b0 pu_g_b0 pu_nx_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PULL-UP LEGS
+* NMOS 1.7 um: 670 ohm at Vgs 1.44 V with the source near 0.36 V (body effect), 30% of the unit
+* Poly 1 x 30 um: 1.53 kohm, 70% of the unit, so the spread of the NMOS over corners counts less
+xpu_m_base vddhs pu_g_base pu_s_base vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98 m=28 mult=28
+xpu_r_base pu_s_base pad sky130_fd_pr__res_generic_po w=1 l=30 m=28 mult=28
+xpu_m_b4 vddhs pu_g_b4 pu_s_b4 vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98 m=16 mult=16
+xpu_r_b4 pu_s_b4 pad sky130_fd_pr__res_generic_po w=1 l=30 m=16 mult=16
+xpu_m_b3 vddhs pu_g_b3 pu_s_b3 vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98 m=8 mult=8
+xpu_r_b3 pu_s_b3 pad sky130_fd_pr__res_generic_po w=1 l=30 m=8 mult=8
+xpu_m_b2 vddhs pu_g_b2 pu_s_b2 vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98 m=4 mult=4
+xpu_r_b2 pu_s_b2 pad sky130_fd_pr__res_generic_po w=1 l=30 m=4 mult=4
+xpu_m_b1 vddhs pu_g_b1 pu_s_b1 vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98 m=2 mult=2
+xpu_r_b1 pu_s_b1 pad sky130_fd_pr__res_generic_po w=1 l=30 m=2 mult=2
+xpu_m_b0 vddhs pu_g_b0 pu_s_b0 vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98
+xpu_r_b0 pu_s_b0 pad sky130_fd_pr__res_generic_po w=1 l=30
+
+* PULL-DOWN GATE DRIVE
+xpd_na_base pd_nx_base down   pd_ns_base vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=28 mult=28
+xpd_nb_base pd_ns_base vdd    vss        vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=28 mult=28
+xpd_pa_base pd_nx_base down   vdd        vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=28 mult=28
+xpd_pb_base pd_nx_base vdd    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=28 mult=28
+xpd_na_b4 pd_nx_b4 down     pd_ns_b4 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=16 mult=16
+xpd_nb_b4 pd_ns_b4 pd_code4 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=16 mult=16
+xpd_pa_b4 pd_nx_b4 down     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=16 mult=16
+xpd_pb_b4 pd_nx_b4 pd_code4 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=16 mult=16
+xpd_na_b3 pd_nx_b3 down     pd_ns_b3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=8 mult=8
+xpd_nb_b3 pd_ns_b3 pd_code3 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=8 mult=8
+xpd_pa_b3 pd_nx_b3 down     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=8 mult=8
+xpd_pb_b3 pd_nx_b3 pd_code3 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=8 mult=8
+xpd_na_b2 pd_nx_b2 down     pd_ns_b2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=4 mult=4
+xpd_nb_b2 pd_ns_b2 pd_code2 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=4 mult=4
+xpd_pa_b2 pd_nx_b2 down     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=4 mult=4
+xpd_pb_b2 pd_nx_b2 pd_code2 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=4 mult=4
+xpd_na_b1 pd_nx_b1 down     pd_ns_b1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=2 mult=2
+xpd_nb_b1 pd_ns_b1 pd_code1 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=2 mult=2
+xpd_pa_b1 pd_nx_b1 down     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=2 mult=2
+xpd_pb_b1 pd_nx_b1 pd_code1 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=2 mult=2
+xpd_na_b0 pd_nx_b0 down     pd_ns_b0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpd_nb_b0 pd_ns_b0 pd_code0 vss      vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpd_pa_b0 pd_nx_b0 down     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpd_pb_b0 pd_nx_b0 pd_code0 vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+
+xpd_in_base pd_g_base pd_nx_base vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=28 mult=28
+xpd_ip_base pd_g_base pd_nx_base vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
+xpd_in_b4 pd_g_b4 pd_nx_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16 mult=16
+xpd_ip_b4 pd_g_b4 pd_nx_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+xpd_in_b3 pd_g_b3 pd_nx_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=8 mult=8
+xpd_ip_b3 pd_g_b3 pd_nx_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xpd_in_b2 pd_g_b2 pd_nx_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=4 mult=4
+xpd_ip_b2 pd_g_b2 pd_nx_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xpd_in_b1 pd_g_b1 pd_nx_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=2 mult=2
+xpd_ip_b1 pd_g_b1 pd_nx_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xpd_in_b0 pd_g_b0 pd_nx_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpd_ip_b0 pd_g_b0 pd_nx_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PULL-DOWN LEGS
+* NMOS 1.21 um: 670 ohm at Vgs 1.8 V, 30% of the unit; poly as in the pull-up
+xpd_r_base pad pd_d_base sky130_fd_pr__res_generic_po w=1 l=30 m=28 mult=28
+xpd_m_base pd_d_base pd_g_base vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 m=28 mult=28
+xpd_r_b4 pad pd_d_b4 sky130_fd_pr__res_generic_po w=1 l=30 m=16 mult=16
+xpd_m_b4 pd_d_b4 pd_g_b4 vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 m=16 mult=16
+xpd_r_b3 pad pd_d_b3 sky130_fd_pr__res_generic_po w=1 l=30 m=8 mult=8
+xpd_m_b3 pd_d_b3 pd_g_b3 vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 m=8 mult=8
+xpd_r_b2 pad pd_d_b2 sky130_fd_pr__res_generic_po w=1 l=30 m=4 mult=4
+xpd_m_b2 pd_d_b2 pd_g_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 m=4 mult=4
+xpd_r_b1 pad pd_d_b1 sky130_fd_pr__res_generic_po w=1 l=30 m=2 mult=2
+xpd_m_b1 pd_d_b1 pd_g_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 m=2 mult=2
+xpd_r_b0 pad pd_d_b0 sky130_fd_pr__res_generic_po w=1 l=30
+xpd_m_b0 pd_d_b0 pd_g_b0 vss vss sky130_fd_pr__nfet_01v8 w=1.21 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
+
+* POLY TO SUBSTRATE
+* The kit's generic_po model has no capacitance of its own, so its field-oxide capacitance is
+* added with the kit's parasitic model, half at each end of every unit (drawn length plus heads)
+xcpu_pad pad vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=29.5
+xcpu_base pu_s_base vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=14
+xcpu_b4 pu_s_b4 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=8
+xcpu_b3 pu_s_b3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=4
+xcpu_b2 pu_s_b2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=2
+xcpu_b1 pu_s_b1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=1
+xcpu_b0 pu_s_b0 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=0.5
+xcpd_pad pad vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=29.5
+xcpd_base pd_d_base vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=14
+xcpd_b4 pd_d_b4 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=8
+xcpd_b3 pd_d_b3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=4
+xcpd_b2 pd_d_b2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=2
+xcpd_b1 pd_d_b1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=1
+xcpd_b0 pd_d_b0 vss sky130_fd_pr__model__parasitic__cap_p2ps w=0.944 l=32.08 m=0.5
+
+* WIRE LOADS
+* Per unit 0.3 fF on the NAND output, 0.5 fF on the leg gate and 1 fF between NMOS and poly
+cw_up up vss 25f
+cw_down down vss 25f
+cw_pad pad vss 20f
+cw_pu_nx_base pu_nx_base vss 8.4f
+cw_pu_nx_b4 pu_nx_b4 vss 4.8f
+cw_pu_nx_b3 pu_nx_b3 vss 2.4f
+cw_pu_nx_b2 pu_nx_b2 vss 1.2f
+cw_pu_nx_b1 pu_nx_b1 vss 0.6f
+cw_pu_nx_b0 pu_nx_b0 vss 0.3f
+cw_pu_g_base pu_g_base vss 14f
+cw_pu_g_b4 pu_g_b4 vss 8f
+cw_pu_g_b3 pu_g_b3 vss 4f
+cw_pu_g_b2 pu_g_b2 vss 2f
+cw_pu_g_b1 pu_g_b1 vss 1f
+cw_pu_g_b0 pu_g_b0 vss 0.5f
+cw_pu_s_base pu_s_base vss 28f
+cw_pu_s_b4 pu_s_b4 vss 16f
+cw_pu_s_b3 pu_s_b3 vss 8f
+cw_pu_s_b2 pu_s_b2 vss 4f
+cw_pu_s_b1 pu_s_b1 vss 2f
+cw_pu_s_b0 pu_s_b0 vss 1f
+cw_pd_nx_base pd_nx_base vss 8.4f
+cw_pd_nx_b4 pd_nx_b4 vss 4.8f
+cw_pd_nx_b3 pd_nx_b3 vss 2.4f
+cw_pd_nx_b2 pd_nx_b2 vss 1.2f
+cw_pd_nx_b1 pd_nx_b1 vss 0.6f
+cw_pd_nx_b0 pd_nx_b0 vss 0.3f
+cw_pd_g_base pd_g_base vss 14f
+cw_pd_g_b4 pd_g_b4 vss 8f
+cw_pd_g_b3 pd_g_b3 vss 4f
+cw_pd_g_b2 pd_g_b2 vss 2f
+cw_pd_g_b1 pd_g_b1 vss 1f
+cw_pd_g_b0 pd_g_b0 vss 0.5f
+cw_pd_d_base pd_d_base vss 28f
+cw_pd_d_b4 pd_d_b4 vss 16f
+cw_pd_d_b3 pd_d_b3 vss 8f
+cw_pd_d_b2 pd_d_b2 vss 4f
+cw_pd_d_b1 pd_d_b1 vss 2f
+cw_pd_d_b0 pd_d_b0 vss 1f
+
+.ends sst_driver
