@@ -1,6 +1,8 @@
 # Sirdo transmitter slice
 
 PYTHON ?= python3
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
 SIGNOFF ?= signoff
 CORES ?= $(shell nproc)
 LANE_RUN = build/signoff/sirdo.sim.lane/spec/lane/tt

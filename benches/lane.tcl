@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/lane.tcl [--standins]
+# Usage: tclsh benches/lane.tcl [--standins CELL,CELL,...]
 # Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's
-# SIGNOFF_* values set. --standins swaps the cells for benches/standins/cells.sp.
+# SIGNOFF_* values set. --standins puts the behavioural stand-ins of benches/standins
+# in place of the named cells, for work on the bench; signoff never passes it.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -31,11 +32,11 @@ set vdd [need SIGNOFF_VDD]
 set vddlp [need SIGNOFF_VDDLP]
 set vddhs [need SIGNOFF_VDDHS]
 set corner [need SIGNOFF_CORNER]
-set cells $netlist
-if {[lsearch $argv --standins] >= 0} {
-    set cells [file join $root benches standins cells.sp]
+set standins {}
+if {[set index [lsearch $argv --standins]] >= 0} {
+    set standins [split [lindex $argv [expr {$index + 1}]] ,]
 }
-foreach file [list $header $netlist $cells] {
+foreach file [list $header $netlist] {
     if {![file readable $file]} { fail "cannot read $file" }
 }
 file mkdir $dir
@@ -54,7 +55,7 @@ file delete -force [file join $dir sent_bytes.txt] [file join $dir lane_waves.tx
 # DRIVER CODES
 # The calibration loop does not exist yet, so both codes come from a DC sweep of
 # sst_driver at its working point at this corner.
-if {$cells eq $netlist} {
+if {"sst_driver" ni $standins} {
     source [file join $root benches driver_codes.tcl]
     lassign [driver_codes::pick $header $netlist [file join $dir codes]] pu_code pd_code
 } else {
@@ -62,6 +63,16 @@ if {$cells eq $netlist} {
 }
 puts "pu_code_used = $pu_code"
 puts "pd_code_used = $pd_code"
+
+# ngspice keeps the first definition of a subcircuit, so a stand-in goes before the netlist.
+proc standin_includes {root names} {
+    if {$names eq {}} { return "" }
+    set lines [list ".include $root/benches/standins/models.sp"]
+    foreach name $names {
+        lappend lines ".include $root/benches/standins/$name.sp"
+    }
+    return [join $lines \n]
+}
 
 proc code_sources {prefix code vdd} {
     set lines {}
@@ -83,7 +94,8 @@ for {set bit 2} {$bit >= 0} {incr bit -1} {
 set deck [open [file join $dir lane.sp] w]
 puts $deck "* Sirdo lane, corner $corner
 .include $header
-.include $cells
+[standin_includes $root $standins]
+.include $netlist
 .include $root/circuits/data_lane.sp
 .include $root/circuits/clock_lane.sp
 .include $root/circuits/sirdo_tx.sp

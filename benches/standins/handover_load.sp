@@ -1,0 +1,6 @@
+* Behavioural stand-in for handover_load, bench use only.
+.subckt handover_load en pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 vddhs vdd vss
+rramp en en_slow 20k
+cramp en_slow vss 1p
+bload vddhs vss i = v(vddhs, vss) / 200 * (v(en, vss) > 0.9 ? 1 : 0) * min(1, max(0, v(en_slow, vss) / 1.2))
+.ends handover_load
