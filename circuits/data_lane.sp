@@ -5,8 +5,12 @@
 + dp dn vdd vddlp vddhs vss
 
 * CLOCKS
-xck250 ck250_in ck250 ck250b vdd vss clock_buffer
-xck500 ck500_in ck500 ck500b vdd vss clock_buffer
+* Both clocks pass a clock_delay at code 4, the middle of its range, to match the
+* clock lane's own clock_delay, so that its code can move the clock either way.
+xdly250 ck250_in vdd vss vss ck250_delayed vdd vss clock_delay
+xdly500 ck500_in vdd vss vss ck500_delayed vdd vss clock_delay
+xck250 ck250_delayed ck250 ck250b vdd vss clock_buffer
+xck500 ck500_delayed ck500 ck500b vdd vss clock_buffer
 
 * SERIALISER AND MUX
 xser d0 d1 d2 d3 ck250 ck250b ck500 ck500b even odd vdd vss ser4to2

@@ -17,8 +17,14 @@ xclock ck500q dly_code2 dly_code1 dly_code0 hs_en_c lp_cp lp_cn lp_oe_c nbias pb
 xbias iref nbias pbias vddlp vdd vss lp_bias
 
 * RAIL DECOUPLING
+* One cell holds 118 pF at tt with its damping resistor. One cell on vddhs puts that
+* rail's resonance near 670 MHz, five on vdd put it near 216 MHz, over an octave below.
 xdec_hs1 vddhs vss rail_decap
 xdec_lp1 vddlp vss rail_decap
+xdec_lp2 vddlp vss rail_decap
 xdec_dd1 vdd vss rail_decap
 xdec_dd2 vdd vss rail_decap
+xdec_dd3 vdd vss rail_decap
+xdec_dd4 vdd vss rail_decap
+xdec_dd5 vdd vss rail_decap
 .ends sirdo_tx
