@@ -9,7 +9,7 @@ from model.prbs import is_prbs7
 UI = measure.UI
 MIN_PRBS_BITS = 127
 COLUMNS = ("time", "rx_dp", "rx_dn", "rx_cp", "rx_cn", "die_vddhs", "die_vss",
-           "hs_en_d", "lp_dp", "lp_dn", "supply_power")
+           "hs_en_d", "lp_dp", "lp_dn", "supply_power", "tx_dp", "tx_dn")
 
 
 def emit(name, value):
@@ -107,6 +107,16 @@ def measure_lane(waves, records, eye_png=None):
     emit("vddhs_ripple_mv", measure.ripple_pp(t, rail, handover, stop) * 1e3)
     energy = measure.energy_per_bit(t, waves["supply_power"], start, stop, checked)
     emit("energy_pj_per_bit", energy * 1e12)
+
+    # NEAR-END LP AND HS TIMING
+    near_dp, near_dn = waves["tx_dp"], waves["tx_dn"]
+    lp01, lp00 = measure.lp_entry(t, near_dp, near_dn)
+    emit("lp01_ns", (lp00 - lp01) * 1e9)
+    burst, sync = measure.hs_entry(t, near_dp, near_dn, lp00, UI)
+    emit("hs_prepare_ns", (burst - lp00) * 1e9)
+    emit("hs_prepare_zero_ns", (sync - lp00) * 1e9)
+    last_edge, trail_end = measure.hs_trail(t, near_dp, near_dn, burst, UI)
+    emit("hs_trail_ns", (trail_end - last_edge) * 1e9)
 
 
 def main(argv=None):

@@ -326,3 +326,111 @@ def lp00_start(t, lp_dp, lp_dn):
             fraction = (before - level) / (before - now)
             start = max(start, t[index - 1] + fraction * (t[index] - t[index - 1]))
     return float(start)
+
+
+# NEAR-END LP AND HS TIMING
+
+LP_HIGH = 0.88
+LP_LOW = 0.45
+HS_DETECT = 0.1  # differential that marks a driven HS state
+HYSTERESIS = 0.05
+
+
+def _first_after(times, start):
+    later = times[times > start]
+    return float(later[0]) if later.size else None
+
+
+def _pins(t, dp, dn):
+    return (np.asarray(t, dtype=float), np.asarray(dp, dtype=float),
+            np.asarray(dn, dtype=float))
+
+
+def lp_entry(t, dp, dn):
+    """LP-01 and LP-00 entry: dp, then dn, falling through 450 mV after LP-11."""
+    t, dp, dn = _pins(t, dp, dn)
+    high = np.flatnonzero((dp > LP_HIGH) & (dn > LP_HIGH))
+    if high.size == 0:
+        raise ValueError("tx_dp and tx_dn are never above 880 mV together (no LP-11)")
+
+    lp01 = _first_after(crossings(t, dp, LP_LOW, direction=-1), t[high[0]])
+    if lp01 is None:
+        raise ValueError("tx_dp never falls through 450 mV after LP-11 (no LP-01)")
+    if np.interp(lp01, t, dn) < LP_HIGH:
+        raise ValueError(f"tx_dn is below 880 mV when tx_dp falls at {lp01 * 1e9:.3f} ns, "
+                         "so LP-01 is missing or the pins are swapped")
+
+    lp00 = _first_after(crossings(t, dn, LP_LOW, direction=-1), lp01)
+    if lp00 is None:
+        raise ValueError(f"tx_dn never falls through 450 mV after LP-01 at "
+                         f"{lp01 * 1e9:.3f} ns (no LP-00)")
+    return lp01, lp00
+
+
+def hs_entry(t, dp, dn, lp00, ui=UI):
+    """HS start (HS-zero driven) and sync start, both after LP-00 entry."""
+    t, dp, dn = _pins(t, dp, dn)
+    vdiff = dp - dn
+
+    # The tail of the dn fall wanders through 100 mV on its way into LP-00,
+    # so only a rise from below 50 mV to above 150 mV counts as HS start.
+    start = _first_after(crossings(t, -vdiff, HS_DETECT, +1, HYSTERESIS), lp00)
+    if start is None:
+        raise ValueError(f"tx_dn - tx_dp never rises through 100 mV after LP-00 entry "
+                         f"at {lp00 * 1e9:.3f} ns (no HS-zero)")
+
+    # LP-00 straight into HS data, or swapped HS polarity, would otherwise
+    # pass for an HS start found somewhere inside the sync
+    early = np.flatnonzero((t > lp00) & (t < start) & (vdiff > HS_DETECT))
+    if early.size:
+        raise ValueError(f"tx_dp - tx_dn is above 100 mV at {t[early[0]] * 1e9:.3f} ns, "
+                         "before the HS-zero (no LP-00 ahead of HS, or pins swapped)")
+
+    first_one = _first_after(crossings(t, vdiff, 0.0, +1, HYSTERESIS), start)
+    if first_one is None:
+        raise ValueError(f"tx_dp - tx_dn never rises through 0 V after HS start "
+                         f"at {start * 1e9:.3f} ns (no sync)")
+    sync = first_one - SYNC.index(1) * ui
+
+    # sync bits read at their centres
+    centres = sync + (np.arange(len(SYNC)) + 0.5) * ui
+    if centres[-1] > t[-1]:
+        raise ValueError("the waves end inside the sync at the transmitter")
+    bits = (np.interp(centres, t, vdiff) > 0).astype(int)
+    if not np.array_equal(bits, SYNC):
+        text = "".join(str(bit) for bit in bits)
+        raise ValueError(f"tx_dp - tx_dn reads {text} from the sync start at "
+                         f"{sync * 1e9:.3f} ns, not 00011101")
+    return start, float(sync)
+
+
+def hs_trail(t, dp, dn, start, ui=UI):
+    """Last payload edge and trail end between HS start and the return to LP-11."""
+    t, dp, dn = _pins(t, dp, dn)
+    back = np.flatnonzero((t > start) & (dp > LP_HIGH) & (dn > LP_HIGH))
+    if back.size == 0:
+        raise ValueError(f"tx_dp and tx_dn never return above 880 mV after HS start "
+                         f"at {start * 1e9:.3f} ns (no LP-11 after the trail)")
+    inside = (t >= start) & (np.arange(t.size) <= back[0])
+    times, vdiff = t[inside], (dp - dn)[inside]
+
+    # A data edge crosses the 100 mV band in a fraction of a bit, so the trail
+    # ends at the first stay in the band of half a UI or more. The disable
+    # transient, termination noise and skewed LP-11 edges come after it and
+    # are never searched for the last sign change.
+    magnitude = np.abs(vdiff)
+    falls = crossings(times, magnitude, HS_DETECT, direction=-1)
+    rises = crossings(times, magnitude, HS_DETECT, direction=+1)
+    next_rise = np.append(rises, np.inf)[np.searchsorted(rises, falls)]
+    quiet = falls[next_rise - falls >= ui / 2]
+    if quiet.size == 0:
+        raise ValueError(f"tx_dp - tx_dn never stays below 100 mV for half a UI between "
+                         f"HS start at {start * 1e9:.3f} ns and LP-11 (no trail end)")
+    end = float(quiet[0])
+
+    changes = crossings(times, vdiff)
+    changes = changes[changes < end]
+    if changes.size == 0:
+        raise ValueError(f"tx_dp - tx_dn never changes sign between HS start and the "
+                         f"trail end at {end * 1e9:.3f} ns")
+    return float(changes[-1]), end

@@ -306,6 +306,155 @@ def test_lp00_start_is_the_later_fall(first_low):
         measure.lp00_start(t, np.full_like(t, 1.8), dn)
 
 
+# NEAR-END LP AND HS TIMING
+
+LP_FALL = 0.75 / 1.2  # part of a 1.2 V LP fall spent above 450 mV
+HS_EDGE = 100e-12
+
+
+def near_end(lp01=50e-9, prepare=60e-9, zero=100, payload=None, trail=12, dp_edge=15e-9,
+             dn_edge=15e-9, entry="lp00", hs_swap=False, sync=0xB8, end=None, seed=7):
+    """Transmitter pins of a burst and the times a measurement should return.
+
+    LP edges are linear and HS is 0.3/0.1 V with 100 ps edges, so the LP-01 entry
+    sits at 30 ns + 0.625 of the dp fall and HS start at the middle of the HS-zero
+    edge. The trail end is 0.95 ns after the last trail bit's edge, halfway down
+    the 2 ns discharge that follows it. Hazards for the search: a 120 mV bump on dn
+    during LP-00, noise on every LP state, a 120 mV excursion of the opposite sign
+    4 ns after the trail, and LP-11 edges skewed so that the pins cross.
+    """
+    payload = prbs7_bits(24) if payload is None else payload
+    hs = [0] * zero + bytes_to_bits([sync]) + payload + [1 - payload[-1]] * trail
+    lp01_entry = 30e-9 + LP_FALL * dp_edge
+    lp00_entry = lp01_entry + lp01
+    hs_begin = lp00_entry + prepare
+    dn_fall = lp00_entry - LP_FALL * dn_edge
+    expected = {"lp01": lp01_entry, "lp00": lp00_entry, "hs_start": hs_begin,
+                "sync": hs_begin + zero * UI,
+                "last_edge": hs_begin + (zero + 8 + len(payload)) * UI,
+                "trail_end": hs_begin + len(hs) * UI + 0.95e-9}
+
+    # LP-11, LP-01, LP-00
+    dp = [(0.0, 0.13), (10e-9, 1.2), (30e-9, 1.2), (30e-9 + dp_edge, 0.0)]
+    dn = [(0.0, 0.13), (10e-9, 1.2)]
+    if entry == "lp01_to_lp11":
+        dp += [(dn_fall, 0.0), (dn_fall + 15e-9, 1.2), (dn_fall + 100e-9, 1.2)]
+        dn += [(dn_fall + 100e-9, 1.2)]
+        hs = []
+    elif entry == "lp00":
+        dn += [(dn_fall, 1.2), (dn_fall + dn_edge, 0.0)]
+        bump = (dn_fall + dn_edge + hs_begin) / 2
+        dn += [(bump - 1e-9, 0.0), (bump, 0.12), (bump + 1e-9, 0.0)]
+    if hs:
+        dp.append((hs_begin - HS_EDGE / 2, 0.0))
+        dn.append((hs_begin - HS_EDGE / 2, 0.0 if entry == "lp00" else 1.2))
+
+    # HS burst, then the discharge with its excursion and the LP-11 rise
+    stop = hs_begin + len(hs) * UI
+    for index, bit in enumerate(hs):
+        high, low = (0.3, 0.1) if bit != hs_swap else (0.1, 0.3)
+        for time in (hs_begin + index * UI + HS_EDGE / 2, hs_begin + (index + 1) * UI - HS_EDGE / 2):
+            dp.append((time, high))
+            dn.append((time, low))
+    if hs:
+        swing = 0.06 if hs[-1] else -0.06
+        for time, offset in ((2e-9, 0.0), (4e-9, 0.0), (4.5e-9, -swing), (5.5e-9, -swing),
+                             (6e-9, 0.0), (10e-9, 0.0)):
+            dp.append((stop - HS_EDGE / 2 + time, 0.2 + offset))
+            dn.append((stop - HS_EDGE / 2 + time, 0.2 - offset))
+        rise = stop + 10e-9
+        dp += [(rise + 3e-9, 0.2), (rise + 13e-9, 1.2), (rise + 60e-9, 1.2)]
+        dn += [(rise + 20e-9, 1.2), (rise + 60e-9, 1.2)]
+
+    # grid holding every corner, noise on the flat LP states
+    corners = sorted({time for time, _ in dp + dn})
+    t, _ = sampled((np.array(corners), np.zeros(len(corners))), seed=seed)
+    pins = [np.interp(t, *zip(*points)) for points in (dp, dn)]
+    rng = np.random.default_rng(seed)
+    flat = (t > 10e-9) & (t < 30e-9)
+    if hs:
+        flat |= (t > dn_fall + dn_edge) & (t < hs_begin - HS_EDGE)
+        flat |= (t > stop + 6e-9) & (t < stop + 10e-9) | (t > stop + 30e-9)
+    for pin in pins:
+        pin[flat] += rng.uniform(-0.01, 0.01, flat.sum())
+    keep = t <= (end if end is not None else t[-1])
+    return t[keep], pins[0][keep], pins[1][keep], expected
+
+
+def near_end_times(t, dp, dn):
+    lp01, lp00 = measure.lp_entry(t, dp, dn)
+    start, sync = measure.hs_entry(t, dp, dn, lp00)
+    last_edge, trail_end = measure.hs_trail(t, dp, dn, start)
+    return {"lp01": lp01, "lp00": lp00, "hs_start": start, "sync": sync,
+            "last_edge": last_edge, "trail_end": trail_end}
+
+
+@pytest.mark.parametrize("lp01, prepare, zero", [(50e-9, 60e-9, 100), (75e-9, 45e-9, 130)])
+def test_near_end_intervals_known(lp01, prepare, zero):
+    t, dp, dn, expected = near_end(lp01=lp01, prepare=prepare, zero=zero)
+    found = near_end_times(t, dp, dn)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, abs=0.1e-9), name
+    assert found["lp00"] - found["lp01"] == pytest.approx(lp01, abs=0.1e-9)
+    assert found["hs_start"] - found["lp00"] == pytest.approx(prepare, abs=0.1e-9)
+    assert found["sync"] - found["lp00"] == pytest.approx(prepare + zero * UI, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("dp_edge, dn_edge", [(25e-9, 10e-9), (10e-9, 25e-9)])
+def test_near_end_lp_entry_at_450mv(dp_edge, dn_edge):
+    t, dp, dn, expected = near_end(dp_edge=dp_edge, dn_edge=dn_edge)
+    lp01, lp00 = measure.lp_entry(t, dp, dn)
+    assert lp01 == pytest.approx(30e-9 + LP_FALL * dp_edge, abs=0.05e-9)
+    assert lp00 - lp01 == pytest.approx(50e-9, abs=0.1e-9)
+
+    # the falls start 40.6 or 59.4 ns apart, and pass 600 mV 48.1 or 51.9 ns apart
+    start, _ = measure.hs_entry(t, dp, dn, lp00)
+    assert start - lp00 == pytest.approx(60e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("trail, last", [(8, 0), (8, 1), (40, 0), (40, 1)])
+def test_near_end_trail_known(trail, last):
+    payload = prbs7_bits(31) + [last]
+    t, dp, dn, expected = near_end(payload=payload, trail=trail)
+    start, _ = measure.hs_entry(t, dp, dn, measure.lp_entry(t, dp, dn)[1])
+    last_edge, trail_end = measure.hs_trail(t, dp, dn, start)
+    assert last_edge == pytest.approx(expected["last_edge"], abs=0.05e-9)
+    assert trail_end - last_edge == pytest.approx(trail * UI + 0.95e-9, abs=0.1e-9)
+
+
+def test_near_end_swapped_pins():
+    t, dp, dn, _ = near_end()
+    with pytest.raises(ValueError, match="swapped"):
+        near_end_times(t, dn, dp)
+    t, dp, dn, _ = near_end(hs_swap=True)
+    with pytest.raises(ValueError, match="swapped"):
+        near_end_times(t, dp, dn)
+
+
+def test_near_end_wrong_sync():
+    t, dp, dn, _ = near_end(sync=0x74)
+    with pytest.raises(ValueError, match="reads 00010111 .* not 00011101"):
+        near_end_times(t, dp, dn)
+
+
+@pytest.mark.parametrize("entry", ["lp01_to_lp11", "lp01_to_hs"])
+def test_near_end_without_lp00(entry):
+    t, dp, dn, _ = near_end(entry=entry)
+    with pytest.raises(ValueError, match="no LP-00"):
+        near_end_times(t, dp, dn)
+
+
+def test_near_end_without_lp11_or_lp01():
+    t, dp, dn, expected = near_end(end=None)
+    cut = t <= expected["trail_end"] + 20e-9
+    with pytest.raises(ValueError, match="no LP-11 after the trail"):
+        near_end_times(t[cut], dp[cut], dn[cut])
+    with pytest.raises(ValueError, match="no LP-01"):
+        measure.lp_entry(t, np.full_like(t, 1.2), dn)
+    with pytest.raises(ValueError, match="no LP-11"):
+        measure.lp_entry(t, np.minimum(dp, 0.8), dn)
+
+
 # INPUT FILES
 
 HEADER = "time v(rx_dp) RX_DN"
@@ -378,12 +527,14 @@ def test_read_sent_rejects(tmp_path, text, message):
 # WHOLE LANE REPORT ON A SYNTHETIC RUN
 
 def synthetic_lane(tmp_path, clock_shift=0.0, flip=None, sync=0xB8, end=None, prbs_count=18,
-                   swap_pairs=False):
+                   swap_pairs=False, swap_tx=False, tx_returns=True):
     """Receiver-side lane: LP-11, LP-01, LP-00, HS-zero, sync, payload, trail, LP-11.
 
     One list entry is one UI. HS ones sit at 250/150 mV and zeros at 160/240 mV,
     so vod is 100 and 80 mV, vcm 200 mV and the eye 180 mV high. The unequal
     swing moves each crossing 5.6 ps off its edge centre, early when rising.
+    The transmitter pins carry the same states with HS at 0.3/0.1 V and settle
+    at 0.2 V for 2 UI after the trail.
     """
     payload = bytes_to_bits(prbs7_bytes(prbs_count) + [0xFF, 0xFF, 0x00, 0x00])
     hs = [0] * 40 + bytes_to_bits([sync]) + payload + [1] * 20
@@ -393,10 +544,16 @@ def synthetic_lane(tmp_path, clock_shift=0.0, flip=None, sync=0xB8, end=None, pr
         hs = [hs[i ^ 1] for i in range(len(hs))]
     lp = [(1.2, 1.2)] * 20 + [(0.0, 1.2)] * 50 + [(0.0, 0.0)] * 50
     pins = lp + [(0.25, 0.15) if bit else (0.16, 0.24) for bit in hs] + [(1.2, 1.2)] * 30
+    near = lp + [(0.3, 0.1) if bit else (0.1, 0.3) for bit in hs] + [(0.2, 0.2)] * 2
+    near += [(1.2, 1.2) if tx_returns else (0.2, 0.2)] * 28
     count = len(pins)
     t, _ = sampled(nrz([p for p, _ in pins]))
     dp = np.interp(t, *nrz([p for p, _ in pins]))
     dn = np.interp(t, *nrz([n for _, n in pins]))
+    tx_dp = np.interp(t, *nrz([p for p, _ in near]))
+    tx_dn = np.interp(t, *nrz([n for _, n in near]))
+    if swap_tx:
+        tx_dp, tx_dn = tx_dn, tx_dp
     clock = np.interp(t, *nrz([0.05, -0.05] * (count // 2 + 1), start=-UI / 2 + clock_shift))
 
     def control(high_from, high_to):
@@ -408,7 +565,7 @@ def synthetic_lane(tmp_path, clock_shift=0.0, flip=None, sync=0xB8, end=None, pr
         "v(hs_en_d)": control(119 * UI, (120 + len(hs)) * UI),
         "v(lp_dp)": control(2 * UI, 20 * UI) + control((121 + len(hs)) * UI, 1),
         "v(lp_dn)": control(2 * UI, 70 * UI) + control((121 + len(hs)) * UI, 1),
-        "supply_power": 5e-3 + 0 * t,
+        "supply_power": 5e-3 + 0 * t, "v(tx_dp)": tx_dp, "v(tx_dn)": tx_dn,
     }
     keep = t <= (end if end is not None else t[-1])
     waves = tmp_path / "waves.txt"
@@ -492,6 +649,37 @@ def test_lane_report_missing_column(tmp_path, capsys):
     open(waves, "w").write("\n".join(lines) + "\n")
     status, figures, err = report(capsys, waves, sent)
     assert status != 0 and "die_vss" in err and not figures
+
+
+def test_lane_report_near_end_timing(tmp_path, capsys):
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path))
+    assert status == 0, err
+
+    # dp and dn pass 450 mV 12.5 ps into their 100 ps LP falls, HS starts at 120 ns
+    assert figures["lp01_ns"] == pytest.approx([50], abs=1e-3)
+    assert figures["hs_prepare_ns"] == pytest.approx([49.9875], abs=1e-3)
+    assert figures["hs_prepare_zero_ns"] == pytest.approx([89.9875], abs=1e-3)
+    assert figures["hs_trail_ns"] == pytest.approx([20], abs=1e-3)
+
+
+@pytest.mark.parametrize("options, message, measured, missing", [
+    ({"swap_tx": True}, "swapped", "energy_pj_per_bit", "lp01_ns"),
+    ({"tx_returns": False}, "no LP-11 after the trail", "hs_prepare_zero_ns", "hs_trail_ns"),
+])
+def test_lane_report_near_end_failure(tmp_path, capsys, options, message, measured, missing):
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path, **options))
+    assert status != 0
+    assert message in err
+    assert measured in figures and missing not in figures
+
+
+def test_lane_report_missing_tx_column(tmp_path, capsys):
+    waves, sent = synthetic_lane(tmp_path)
+    lines = open(waves).read().splitlines()
+    lines[0] = lines[0].replace("v(tx_dn)", "v(tx_n)")
+    open(waves, "w").write("\n".join(lines) + "\n")
+    status, figures, err = report(capsys, waves, sent)
+    assert status != 0 and "tx_dn" in err and not figures
 
 
 def test_eye_plot_is_small(tmp_path):
