@@ -42,7 +42,7 @@ foreach file [list $header $netlist] {
 file mkdir $dir
 
 # Run length, from the sequencer's reset timings and the payload.
-set stop_ns 590
+set stop_ns 610
 
 # Clock lane delay code at the middle of its range, as the data lane's fixed one, until
 # the model picks it from the pulse responses.
@@ -160,7 +160,8 @@ set wr_singlescale
 set wr_vecnames
 * XSPICE devices cut trtol to 1 by default, which doubles the time points of this deck.
 * The bridges and the co-simulation set their own breakpoints, so the analog trtol stands.
-option xtrtol=7
+* KLU factors this matrix in less than half the time of the default solver.
+option xtrtol=7 klu
 save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
 tran 10p ${stop_ns}n
 let supply_power = -v(vdd_bench) * i(vvdd) - v(vddlp_bench) * i(vvddlp) - v(vddhs_bench) * i(vvddhs)

@@ -23,14 +23,15 @@ module clock_sequencer (
 );
 
   // RESET TIMINGS
-  // Same allowance as the data lane: LP edges reach mid-rail 7 to 21 ns after
-  // the byte clock. 8 clocks give 43 to 57 ns of T_CLK-PREPARE and 41 clocks
-  // 307 to 321 ns of prepare plus zero. One clock of T_CLK-PRE is enough
-  // because the data lane needs one more clock and an LP edge to leave LP-11.
-  // T_CLK-POST counts from the clock after the data lane drops HS, so 14 gives
-  // 120 ns at the pins.
+  // Same allowance as the data lane: an LP falling edge crosses 450 mV about
+  // 30 to 37 ns after its byte clock in the transistor lane. 10 clocks give 43 to
+  // 50 ns of T_CLK-PREPARE and 43 clocks 307 to 314 ns of prepare plus zero,
+  // estimates until the clock entry bench measures them at the pins. One clock
+  // of T_CLK-PRE is enough because the data lane needs one more clock and an LP
+  // edge to leave LP-11. T_CLK-POST counts from the clock after the data lane
+  // drops HS, so 14 gives 120 ns at the pins.
   localparam logic [7:0] RESET_LPX     = 8'd7;
-  localparam logic [7:0] RESET_PREPARE = 8'd8;
+  localparam logic [7:0] RESET_PREPARE = 8'd10;
   localparam logic [7:0] RESET_ZERO    = 8'd33;
   localparam logic [7:0] RESET_PRE     = 8'd1;
   localparam logic [7:0] RESET_POST    = 8'd14;

@@ -25,15 +25,16 @@ module lane_sequencer (
 );
 
   // RESET TIMINGS
-  // Counted in byte clocks for LP edges of 10 to 25 ns (15-85%), which reach
-  // mid-rail 7 to 21 ns after the byte clock, and 4.5 ns from byte to pins.
-  // LP-01 is bounded by two falling edges of identical drivers, so only their
-  // mismatch counts. LP-00 and HS-zero start on an LP edge and end on an HS
-  // one, so the slowest edge counts: 9 clocks give 51 to 65 ns of prepare and
-  // 22 clocks 159 to 173 ns of prepare plus zero. Trail ends 68 ns after its
-  // first bit reached the pins, and exit allows a slow rise before a fast fall.
+  // Counted in byte clocks and checked at the pins in the transistor lane. An LP
+  // driver's falling edge crosses 450 mV about 30 to 37 ns after its byte clock,
+  // so LP-00 and HS-zero, which start on an LP edge and end on an HS one, lose
+  // that time. 11 clocks give 51 ns of prepare at ss and 56 ns at tt, and 24
+  // clocks 160 to 165 ns of prepare plus zero. LP-01 is bounded by two falling
+  // edges of identical drivers, so only their mismatch counts. Trail ends 68 ns
+  // after its first bit reached the pins, and exit allows a slow rise before a
+  // fast fall.
   localparam logic [7:0] RESET_LPX     = 8'd7;
-  localparam logic [7:0] RESET_PREPARE = 8'd9;
+  localparam logic [7:0] RESET_PREPARE = 8'd11;
   localparam logic [7:0] RESET_ZERO    = 8'd13;
   localparam logic [7:0] RESET_TRAIL   = 8'd8;
   localparam logic [7:0] RESET_EXIT    = 8'd15;
