@@ -1,18 +1,28 @@
 # Sirdo transmitter slice
 
-PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+VENV = build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON = $(VENV)/bin/python3
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 SIGNOFF ?= signoff
-CORES ?= $(shell nproc)
+CORES ?= $(shell getconf _NPROCESSORS_ONLN)
 LANE_RUN = build/signoff/sirdo.sim.lane/spec/lane/tt
 
 .PHONY: all lane check test pytest rtl-test channel signoff pending clean
 
 all: check
 
+# PYTHON PACKAGES
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
 # LANE AT TT
-lane:
+lane: $(VENV)/installed
 	$(SIGNOFF) sim signoff/sirdo.toml lane --corner tt | tee build/lane_tt.txt
 	test -f $(LANE_RUN)/eye.png
 	cp $(LANE_RUN)/eye.png doc/eye_tt.png
@@ -21,22 +31,21 @@ lane:
 # TESTS
 test: pytest rtl-test
 
-pytest:
+pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 rtl-test:
 	bash tests/rtl/run.sh
 
 # CHANNEL LADDER
-channel:
+channel: $(VENV)/installed
 	$(PYTHON) -m model.ladder benches/parts/flex20cm.sp
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
 
 # SIGN-OFF
-signoff:
-	@mkdir -p build
+signoff: $(VENV)/installed
 	$(SIGNOFF) run signoff/sirdo.toml -j $(CORES) 2>&1 | tee build/signoff_sirdo.txt
-	@tail -n 1 build/signoff_sirdo.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	tail -n 1 build/signoff_sirdo.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending:
 	@echo "signoff/pending:"

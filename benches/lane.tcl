@@ -5,18 +5,9 @@
 # in place of the named cells, for work on the bench; signoff never passes it.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-
-proc fail {message} {
-    puts stderr "lane: $message"
-    exit 1
-}
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
+source [file join $root benches bench_env.tcl]
+set bench::name lane
+namespace import bench::fail bench::need
 
 proc run {log args} {
     if {[catch {exec {*}$args >& $log} message]} {
@@ -25,9 +16,7 @@ proc run {log args} {
 }
 
 # SETTINGS
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
-set dir [file normalize [need SIGNOFF_DIR]]
+lassign [bench::inputs] header netlist dir
 set vdd [need SIGNOFF_VDD]
 set vddlp [need SIGNOFF_VDDLP]
 set vddhs [need SIGNOFF_VDDHS]
@@ -36,10 +25,6 @@ set standins {}
 if {[set index [lsearch $argv --standins]] >= 0} {
     set standins [split [lindex $argv [expr {$index + 1}]] ,]
 }
-foreach file [list $header $netlist] {
-    if {![file readable $file]} { fail "cannot read $file" }
-}
-file mkdir $dir
 
 # Run length, from the sequencer's reset timings and the payload.
 set stop_ns 610
@@ -160,8 +145,7 @@ set wr_singlescale
 set wr_vecnames
 * XSPICE devices cut trtol to 1 by default, which doubles the time points of this deck.
 * The bridges and the co-simulation set their own breakpoints, so the analog trtol stands.
-* KLU factors this matrix in less than half the time of the default solver.
-option xtrtol=7 klu
+option xtrtol=7
 save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
 tran 10p ${stop_ns}n
 let supply_power = -v(vdd_bench) * i(vvdd) - v(vddlp_bench) * i(vvddlp) - v(vddhs_bench) * i(vvddhs)

@@ -3,28 +3,13 @@
 # Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-
-proc fail {message} {
-    puts stderr "retime: $message"
-    exit 1
-}
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
+source [file join $root benches bench_env.tcl]
+set bench::name retime
+namespace import bench::fail bench::need
 
 # SETTINGS
-set header [file normalize [need SIGNOFF_HEADER]]
-set netlist [file normalize [need SIGNOFF_NETLIST]]
-set dir [file normalize [need SIGNOFF_DIR]]
+lassign [bench::inputs] header netlist dir
 set corner [need SIGNOFF_CORNER]
-foreach file [list $header $netlist] {
-    if {![file readable $file]} { fail "cannot read $file" }
-}
-file mkdir $dir
 
 if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
     set vdd $::env(SIGNOFF_VDD)

@@ -19,12 +19,12 @@ First review
      - With aligned clocks the ser4to2 outputs change on ck250 edges, which are also the edges where a retiming latch on ck500i would close. A wrong capture swaps bit pairs, so 0xB8 leaves as 00101110 and the sync is never found. serializer_8to4 has the same race with ck125.
      - blocks the PRBS rows
      - ser4to2 captures on ck500i falling edges, 1 ns from any change, and delays odd by a latch transparent while ck500i is high. serializer_8to4 loads on ck250 falling edges.
-     - ``retime`` bench (ser4to2, mux2to1, clock_buffer with serializer_8to4 in d_cosim) prints setup and hold slack at each latch and the mux inputs. The lane finds the sync at tt.
+     - ``retime`` bench (ser4to2, mux2to1, clock_buffer with serializer_8to4 in d_cosim) holds setup and hold slack at each latch and the mux inputs to at least 150 ps and the bit order to zero errors at tt, ss and ff. The lane finds the sync at every corner.
    * - DR-2
      - A free-running nibble select on ck250 sends the high nibble first when reset is released on the other ck250 edge.
      - risks the PRBS rows
      - The nibble select of serializer_8to4 comes from the byte domain.
-     - Icarus bench ``tests/rtl/tb_serializer.sv`` releases reset on each ck250 edge and checks the bit order of 0xB8 and a walking one. The late release in a lane run is not built yet.
+     - Icarus bench ``tests/rtl/tb_serializer.sv`` releases reset on each ck250 edge and checks the bit order of 0xB8 and a walking one. A lane run with the late release is not built yet (``lane_late_reset`` in the pending list).
    * - DR-3
      - 16 bytes of PRBS7 seeding the checker from received data checks only 120 or 121 bits, short of 127.
      - blocks prbs_bits
@@ -34,7 +34,7 @@ First review
      - Segments weighted by code make Z go as 1/code, 6 to 8% a step, so a sign-only search can stop a whole step off.
      - blocks driver_impedance
      - Always-on base of 64% plus a 5-bit binary trim of 2.26% a step, search rounded to the nearest code.
-     - ``benches/driver_codes.tcl`` prints the largest step of the code sweep at each corner. The mismatch samples wait for the driver bench (not yet).
+     - ``benches/driver_codes.tcl`` prints the largest step of the code sweep at each corner. It is 3.57% at every corner, between codes 0 and 1, where one step is 2.26% of nominal against a 64% base, so the 3% target holds only above code 3. At ss the sweep picks codes 30 and 29, close to the top of the range. The mismatch samples wait for the driver bench (not yet).
    * - DR-5
      - A replica balanced at vddhs/2 runs its legs at twice the driver's voltage, so non-linearity and body effect bias the pull-up 3 to 6% high.
      - risks driver_impedance and hs_common_mode
@@ -44,7 +44,7 @@ First review
      - Duty error, mux DCD, channel dispersion and supply noise put the clock 113 to 173 ps from the eye centre.
      - blocks clock_offset
      - Duty error at most 0.5%, mux DCD at most 10 ps, dummy ser4to2 load on the ck500q buffer, clock_delay set from the model, vdd ripple at most 15 mV.
-     - The lane prints rising and falling clock offsets apart at each corner. The model's clock_delay pick is not yet built.
+     - The lane prints rising and falling clock offsets apart at each corner. The clocking cell runs showed that clock_delay's own insertion delay (148 to 256 ps) had no match in the data lane, so the data lane's clocks now pass a clock_delay fixed at code 4. The model's clock_delay pick is not yet built.
    * - DR-7
      - The eye height budget assumed 45% loss and 10 mV crosstalk; the channel gives 55 to 60% closure and 20 to 29 mV crosstalk at the sampling instant.
      - degrades margin
@@ -54,7 +54,7 @@ First review
      - Shared ground turns vdd ripple into bounce on the 0.4 V rail's own 1 nH and 100 pF loop.
      - risks vddhs_ripple
      - vddhs budget is its own 10 mV plus 1.3 times vdd ripple, vdd ripple at most 15 mV, both resonances damped and an octave apart.
-     - The lane measures vddhs against on-die vss at every corner.
+     - The lane measures vddhs against on-die vss at every corner: 11.0, 13.7 and 9.7 mV at tt, ss and ff (lane runs at commit 2a9b787, schematic). vdd ripple is not measured yet.
    * - DR-9
      - With vddhs low or missing the ratio still balances and no flag is raised.
      - risks driver_impedance
@@ -92,12 +92,12 @@ Second review
      - The pull-up replica balances against an on-die poly resistor whose sheet resistance moves about 15% over the resistor corners, so the pull-up spans about 41 to 60 ohm.
      - blocks driver_impedance
      - The pull-up replica is calibrated over a second external 600 ohm precision resistor to vss, still against 3/4 vddhs.
-     - Not built yet (cal_replica), listed in ``signoff/pending`` with the rule.
+     - The case held. A DC run of a 1 by 10 um res_generic_po with the kit's resistor corners at 25 C (plain deck, not kept) gave 510 ohm typical, +18% high and -15% low. Not built yet (cal_replica), listed in ``signoff/pending`` with the rule.
    * - SR-3
      - With a continuous HS clock the lanes are never both in LP, so codes found at one temperature are never committed.
      - risks driver_impedance in use
      - Codes are committed whenever the data lane is in LP-11, whatever the clock lane's state. The always-on base legs keep the clock running through the change.
-     - Not built yet (impedance_calibration), listed with a continuous-clock drift case for the logic bench.
+     - The case held. A DC run of a 5/0.15 um nfet_01v8 at 50 mV with its gate at 1.8 V (typical models, plain deck, not kept) gave 122 ohm at -40 C and 185 ohm at 85 C, +51%. Not built yet (impedance_calibration), listed with a continuous-clock drift case for the logic bench.
    * - SR-4
      - Comparator noise near balance makes 5 of 5 confirmation fail often on a correct code.
      - risks the fail flag

@@ -1,0 +1,31 @@
+# Shared by the command benches: their settings from signoff's environment.
+
+namespace eval bench {
+    variable name bench
+    namespace export fail need
+}
+
+proc bench::fail {message} {
+    variable name
+    puts stderr "$name: $message"
+    exit 1
+}
+
+proc bench::need {variable} {
+    if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+        fail "environment variable $variable is not set"
+    }
+    return $::env($variable)
+}
+
+# Header, netlist and run folder, checked and normalised.
+proc bench::inputs {} {
+    set header [file normalize [need SIGNOFF_HEADER]]
+    set netlist [file normalize [need SIGNOFF_NETLIST]]
+    set dir [file normalize [need SIGNOFF_DIR]]
+    foreach file [list $header $netlist] {
+        if {![file readable $file]} { fail "cannot read $file" }
+    }
+    file mkdir $dir
+    return [list $header $netlist $dir]
+}

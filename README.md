@@ -20,7 +20,20 @@ The technique that sets the design apart is the handover load. During LP-00 it t
 
 Every figure names the run that made it. Nothing has been extracted from layout yet, so every transistor figure is from the schematic (kit models, junction areas, estimated wire loads).
 
-RESULTS_TABLE
+| figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| PRBS7 burst, bit errors / bits checked | 0 / at least 127 | 0 / 176 | 0 / 176 | 0 / 176 | lane, schematic |
+| far-end amplitude, slow pattern (mV) | 140 to 270 | 168 to 174 | 159 to 166 | 178 to 184 | lane, schematic |
+| HS common mode (mV) | 170 to 230 | 203 | 194 | 213 | lane, schematic |
+| far-end eye height (mV) | at least 70 | 157 | 148 | 165 | lane, schematic |
+| far-end eye width (UI) | at least 0.6 | 0.79 | 0.77 | 0.81 | lane, schematic |
+| clock edge from eye centre (ps) | -100 to 100 | -55 to 0 | -67 to 5 | -47 to -3 | lane, schematic |
+| vddhs ripple (mV) | at most 40 | 11.0 | 13.7 | 9.7 | lane, schematic |
+| energy, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 6.7 | 7.0 | 6.6 | lane, schematic |
+| retiming setup / hold slack (ps) | at least 150 | 644 / 263 | 305 / 367 | 741 / 192 | retime, schematic |
+| channel SDD21 at 500 MHz (dB) | -6.0 | -6.0 | | | channel model |
+
+The lane figures are from `tclsh benches/lane.tcl` at commit 2a9b787, before the sequencer's prepare count went from 9 to 11 byte clocks, and the datasheet (`doc/datasheet.rst`) gives every value with its run and the pin intervals after the change. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed. Not met or not built yet: driver impedance after calibration (the calibration loop does not exist), the model rows and model agreement (no model yet), the logic and flow rows, the extracted driver, and the own budgets listed in `signoff/pending`.
 
 The full list of rows that are not met and parts not built yet is `signoff/pending`, which CI prints.
 
@@ -33,7 +46,7 @@ Two commands do all the set-up on a fresh clone:
 | `make lane` | runs the lane at tt on transistors and writes `doc/eye_tt.png` |
 | `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
-CI (`.ci/run`) installs the packages it uses and calls `make check`.
+CI (`.ci/run`) installs the packages it uses and calls `make check`. A transistor lane run takes about 50 CPU minutes at each corner, so `make check` takes about an hour on 8 cores with the three corners in parallel.
 
 Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
