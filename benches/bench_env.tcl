@@ -29,3 +29,18 @@ proc bench::inputs {} {
     file mkdir $dir
     return [list $header $netlist $dir]
 }
+
+# Runs DECK in DIR, and fails on an ngspice error, an aborted run or a missing output file.
+proc bench::ngspice {dir deck log outputs} {
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set text [read [set handle [open $log]]][close $handle]
+    if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$|^.*simulation\(s\) aborted.*$} $text line]} {
+        fail "ngspice failed in $log: [expr {[info exists line] ? $line : $message}]"
+    }
+    foreach file $outputs {
+        if {![file exists [file join $dir $file]]} { fail "the run wrote no $file; see $log" }
+    }
+}

@@ -155,18 +155,7 @@ wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vss
 close $deck
 
 # SIMULATION
-set log [file join $dir lane.log]
-set here [pwd]
-cd $dir
-set status [catch {exec ngspice -b lane.sp >& $log} message]
-cd $here
-set text [read [set handle [open $log]]][close $handle]
-if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$} $text line]} {
-    fail "ngspice failed in $log: [expr {[info exists line] ? $line : $message}]"
-}
-foreach file {lane_waves.txt sent_bytes.txt} {
-    if {![file exists [file join $dir $file]]} { fail "the run wrote no $file; see $log" }
-}
+bench::ngspice $dir lane.sp [file join $dir lane.log] {lane_waves.txt sent_bytes.txt}
 
 # FIGURES
 cd $root

@@ -105,17 +105,8 @@ wrdata retime_waves.txt [join [lmap probe $probes {format v(%s) $probe}]]
 close $deck
 
 # SIMULATION
-set log [file join $dir retime.log]
-set here [pwd]
-cd $dir
-set status [catch {exec ngspice -b retime.sp >& $log} message]
-cd $here
-set text [read [set handle [open $log]]][close $handle]
-if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$|^.*simulation\(s\) aborted.*$} $text line]} {
-    fail "ngspice failed in $log: [expr {[info exists line] ? $line : $message}]"
-}
+bench::ngspice $dir retime.sp [file join $dir retime.log] retime_waves.txt
 set waves [file join $dir retime_waves.txt]
-if {![file exists $waves]} { fail "the run wrote no retime_waves.txt; see $log" }
 
 # CROSSINGS
 # Every crossing of vdd/2 in ns, linearly interpolated, split by direction.
