@@ -37,7 +37,7 @@ Lane
 
 The lane run carries LP-11, LP-01, LP-00, HS-zero, the sync byte, 18 bytes of PRBS7, 16 ones and 16 zeros, the trail and LP-11 through the package, the 20 cm flex channel and the receiver model. Both lanes and every block of the data path are transistors. The sequencers, PRBS7 and serializer_8to4 are the RTL, co-simulated in ngspice. The driver codes come from a DC sweep of sst_driver at its working point at each corner, because the calibration loop is not built yet. The clock lane's clock_delay is at code 4. The eye is measured over the 144 PRBS7 bits only, so no error rate is claimed from it. ngspice's devices are silent in transient, so these runs hold no random noise or jitter.
 
-Figures from ``tclsh benches/lane.tcl`` at each corner on the schematic, at commit 2a9b787 (the sequencer's prepare count of 9 clocks, before the change recorded in ``notes/lane_prepare.rst``, which moves the burst 16 ns later and changes none of these figures by design). Two values under one name are the two polarities of the slow pattern (ones, then zeros); clock offsets are the earliest and latest rising edge, then the earliest and latest falling edge.
+Figures from the lane bench in ``signoff run signoff/sirdo.toml`` (CI's run on a clean clone of commit 7884c31), at each corner on the schematic. Two values under one name are the two polarities of the slow pattern (ones, then zeros); clock offsets are the earliest and latest rising edge, then the earliest and latest falling edge.
 
 .. list-table::
    :header-rows: 1
@@ -55,38 +55,38 @@ Figures from ``tclsh benches/lane.tcl`` at each corner on the schematic, at comm
    * - far-end amplitude (mV)
      - 140 to 270
      - 174.4, 168.5
-     - 166.1, 159.1
-     - 183.7, 178.5
+     - 166.0, 159.1
+     - 183.8, 178.4
    * - HS common mode (mV)
      - 170 to 230
      - 203.4, 203.1
-     - 194.6, 194.3
+     - 194.5, 194.3
      - 213.5, 213.3
    * - eye height (mV)
      - at least 70
      - 156.9
-     - 148.4
+     - 148.5
      - 165.2
    * - eye width (UI)
      - at least 0.6
      - 0.792
-     - 0.774
-     - 0.806
+     - 0.775
+     - 0.805
    * - clock edge from eye centre, rising (ps)
      - -100 to 100
      - -6.4, -0.5
-     - -2.2, 5.0
-     - -7.9, -2.8
+     - -2.6, 4.6
+     - -7.6, -2.5
    * - clock edge from eye centre, falling (ps)
      - -100 to 100
      - -54.9, -49.6
-     - -66.9, -59.6
-     - -46.7, -42.2
+     - -66.3, -59.2
+     - -46.6, -42.6
    * - vddhs ripple, LP-00 to end of payload (mV)
      - at most 40
      - 11.0
-     - 13.7
-     - 9.7
+     - 13.2
+     - 9.8
    * - energy, both lanes, all rails (pJ/bit)
      - at most 20 at tt (stretch 10)
      - 6.73
@@ -100,38 +100,41 @@ Figures from ``tclsh benches/lane.tcl`` at each corner on the schematic, at comm
 
 The falling clock edges sit about 50 ps earlier than the rising ones because of duty error in the pre-driver's phase splitter (``notes/predriver_duty.rst``). The rows are met, but the clock's duty error exceeds its own budget.
 
-The eye of the tt run above is in ``eye_tt.png``. ``make lane`` writes it anew from a sign-off simulation at tt.
+The eye in ``eye_tt.png`` is the tt run of the table. ``make lane`` writes it anew from a sign-off simulation at tt.
 
 Pin intervals
 -------------
 
-Measured at the transmitter pins in the same runs, with LP edges taken at their 450 mV crossings.
+Measured at the transmitter pins in the same runs, with LP edges taken at their 450 mV crossings. The prepare count is 11 byte clocks; with the earlier 9 clocks the lane runs of commit 2a9b787 gave T_HS-PREPARE of 40.3, 35.3 and 44.5 ns at tt, ss and ff (``notes/lane_prepare.rst``).
 
 .. list-table::
    :header-rows: 1
 
    * - interval
      - minimum (maximum)
-     - ff, prepare of 11 clocks
-     - tt, ss and ff with the earlier 9 clocks
+     - tt
+     - ss
+     - ff
    * - LP-01 (ns)
      - 50
-     - 55.5
-     - 55.3, 55.3, 55.3
+     - 55.2
+     - 55.3
+     - 55.4
    * - T_HS-PREPARE (ns)
      - 44 (91)
-     - 60.1
-     - 40.3, 35.3, 44.5
+     - 56.5
+     - 51.6
+     - 60.2
    * - prepare plus HS-zero (ns)
      - 155
-     - 168.4
-     - 148.7, 143.9, 152.9
+     - 164.9
+     - 160.2
+     - 168.5
    * - T_HS-TRAIL (ns)
      - 64
+     - 67.6
+     - 67.4
      - 67.7
-     - 67.6, 67.4, 67.7
-
-The ff column is the sign-off lane run at commit 66de44d. The earlier columns are the runs of the lane table above, which showed the short prepare. With 11 clocks, tt and ss are expected 16 ns above their earlier figures (56 and 51 ns); CI's sign-off run measures them.
 
 Retiming
 --------

@@ -54,7 +54,7 @@ First review
      - Shared ground turns vdd ripple into bounce on the 0.4 V rail's own 1 nH and 100 pF loop.
      - risks vddhs_ripple
      - vddhs budget is its own 10 mV plus 1.3 times vdd ripple, vdd ripple at most 15 mV, both resonances damped and an octave apart.
-     - The lane measures vddhs against on-die vss at every corner: 11.0, 13.7 and 9.7 mV at tt, ss and ff (lane runs at commit 2a9b787, schematic). vdd ripple is not measured yet.
+     - The lane measures vddhs against on-die vss at every corner: 11.0, 13.2 and 9.8 mV at tt, ss and ff (CI's sign-off lane runs of commit 7884c31, schematic). vdd ripple is not measured yet.
    * - DR-9
      - With vddhs low or missing the ratio still balances and no flag is raised.
      - risks driver_impedance

@@ -27,13 +27,14 @@ Every figure names the run that made it. Nothing has been extracted from layout 
 | HS common mode (mV) | 170 to 230 | 203 | 194 | 213 | lane, schematic |
 | far-end eye height (mV) | at least 70 | 157 | 148 | 165 | lane, schematic |
 | far-end eye width (UI) | at least 0.6 | 0.79 | 0.77 | 0.81 | lane, schematic |
-| clock edge from eye centre (ps) | -100 to 100 | -55 to 0 | -67 to 5 | -47 to -3 | lane, schematic |
-| vddhs ripple (mV) | at most 40 | 11.0 | 13.7 | 9.7 | lane, schematic |
+| clock edge from eye centre (ps) | -100 to 100 | -55 to 0 | -66 to 5 | -47 to -3 | lane, schematic |
+| vddhs ripple (mV) | at most 40 | 11.0 | 13.2 | 9.8 | lane, schematic |
 | energy, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 6.7 | 7.0 | 6.6 | lane, schematic |
+| T_HS-PREPARE at the pins (ns) | 44 to 91 | 56.5 | 51.6 | 60.2 | lane, schematic |
 | retiming setup / hold slack (ps) | at least 150 | 644 / 263 | 305 / 367 | 741 / 192 | retime, schematic |
 | channel SDD21 at 500 MHz (dB) | -6.0 | -6.0 | | | channel model |
 
-The lane figures are from `tclsh benches/lane.tcl` at commit 2a9b787, before the sequencer's prepare count went from 9 to 11 byte clocks, and the datasheet (`doc/datasheet.rst`) gives every value with its run and the pin intervals after the change. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed. Not met or not built yet: driver impedance after calibration (the calibration loop does not exist), the model rows and model agreement (no model yet), the logic and flow rows, the extracted driver, and the own budgets listed in `signoff/pending`.
+The lane figures are from the lane bench in CI's `signoff run` on a clean clone of commit 7884c31, and the retiming figures from `signoff sim signoff/sirdo.toml retime` at each corner. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed. Not met or not built yet: driver impedance after calibration (the calibration loop does not exist), the model rows and model agreement (no model yet), the logic and flow rows, the extracted driver, and the own budgets listed in `signoff/pending`.
 
 The full list of rows that are not met and parts not built yet is `signoff/pending`, which CI prints.
 
