@@ -64,3 +64,23 @@ proc bench::logic_outputs {nets} {
     }
     return [list $digital $sources $resistors]
 }
+
+# One bench clock and its 50 ohm: ck500i, ck500q (90 degrees later), ck250 or ck125, phase
+# aligned at t = 0 with each rising edge centred at 25 ps. The edges are tanh-shaped with the
+# 30 ps 20 to 80% time of a 50 ps linear ramp. A pulse source puts two breakpoints on every
+# edge, and in the lane deck they cost a third of the Newton iterations.
+proc bench::clock_source {name vdd} {
+    switch -glob -- $name {
+        ck500i* { lassign {500e6 25} frequency centre_ps }
+        ck500q* { lassign {500e6 525} frequency centre_ps }
+        ck250*  { lassign {250e6 25} frequency centre_ps }
+        ck125*  { lassign {125e6 25} frequency centre_ps }
+        default { fail "no bench clock is named $name" }
+    }
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set sharpness [expr {log(1.6 / 0.4) / ($omega * 30e-12)}]
+    set half [expr {$vdd / 2.0}]
+    set wave [format {v=%g+%g*tanh(%.4f*sin(%.6g*(time-%dp)))} $half $half $sharpness $omega $centre_ps]
+    return "b$name ${name}_src 0 $wave\nr$name ${name}_src $name 50"
+}
+

@@ -104,11 +104,8 @@ iiref vdd_bench iref 20u
 xbias iref nbias pbias die_vddlp die_vdd die_vss lp_bias
 
 * CLOCKS
-* Phase aligned at t = 0, each through 50 ohm with 50 ps edges.
-vck500q ck500q_src 0 pulse(0 $vdd 500p 50p 50p 950p 2n)
-vck125 ck125_src 0 pulse(0 $vdd 0 50p 50p 3950p 8n)
-rck500q ck500q_src ck500q 50
-rck125 ck125_src ck125 50
+[bench::clock_source ck500q $vdd]
+[bench::clock_source ck125 $vdd]
 cck125 ck125 0 20f
 
 * LOGIC

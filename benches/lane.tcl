@@ -164,15 +164,10 @@ xpackage vdd_bench vddlp_bench vddhs_bench 0 pin_dp pin_dn pin_cp pin_cn
 iiref vdd_bench iref 20u
 
 * CLOCKS
-* Phase aligned at t = 0, each through 50 ohm with 50 ps edges.
-vck500i ck500i_src 0 pulse(0 $vdd 0 50p 50p 950p 2n)
-vck500q ck500q_src 0 pulse(0 $vdd 500p 50p 50p 950p 2n)
-vck250 ck250_src 0 pulse(0 $vdd 0 50p 50p 1950p 4n)
-vck125 ck125_src 0 pulse(0 $vdd 0 50p 50p 3950p 8n)
-rck500i ck500i_src ck500i 50
-rck500q ck500q_src ck500q 50
-rck250 ck250_src ck250 50
-rck125 ck125_src ck125 50
+[bench::clock_source ck500i $vdd]
+[bench::clock_source ck500q $vdd]
+[bench::clock_source ck250 $vdd]
+[bench::clock_source ck125 $vdd]
 cck125 ck125 0 20f
 
 * LOGIC
@@ -210,7 +205,8 @@ set wr_singlescale
 set wr_vecnames
 * XSPICE devices cut trtol to 1 by default, which doubles the time points of this deck.
 * The bridges and the co-simulation set their own breakpoints, so the analog trtol stands.
-option xtrtol=7
+* Through HS the 15 ps cap sets the step, and 10 against 7 cut LP's points by a seventh.
+option xtrtol=10
 * KLU costs less an iteration, but with the stepped drivers its operating point failed at ss
 * with every stepping, where the default solver converges at tt, ss and ff.
 option rshunt=1e12

@@ -125,12 +125,7 @@ proc model_decks::edge_pwl {low high times} {
 proc model_decks::clock_sources {vdd names} {
     set lines {}
     foreach name $names {
-        switch -glob -- $name {
-            ck500i* { set wave "pulse(0 $vdd 0 50p 50p 950p 2n)" }
-            ck500q* { set wave "pulse(0 $vdd 500p 50p 50p 950p 2n)" }
-            ck250*  { set wave "pulse(0 $vdd 0 50p 50p 1950p 4n)" }
-        }
-        lappend lines "v$name ${name}_src 0 $wave" "r$name ${name}_src $name 50"
+        lappend lines [bench::clock_source $name $vdd]
     }
     return [join $lines \n]
 }
