@@ -84,32 +84,3 @@ proc bench::clock_source {name vdd} {
     return "b$name ${name}_src 0 $wave\nr$name ${name}_src $name 50"
 }
 
-# Writes an .ic line for every node voltage of an operating point that ngspice wrote as an ASCII
-# raw file, device-internal nodes included, and returns how many it wrote.
-proc bench::initial_conditions {raw out} {
-    set lines [split [read [set handle [open $raw]]][close $handle] \n]
-    set variables [lsearch -exact $lines Variables:]
-    set values [lsearch -exact $lines Values:]
-    set count_line [lsearch -inline -glob $lines {No. Variables:*}]
-    if {$variables < 0 || $values < 0 || ![regexp {^No. Variables:\s*(\d+)$} $count_line -> count]
-            || [lsearch -inline -glob $lines {Plotname:*}] ne "Plotname: Operating Point"} {
-        fail "$raw is not an operating point in ASCII"
-    }
-    set ic {}
-    for {set index 0} {$index < $count} {incr index} {
-        set fields [split [string trim [lindex $lines [expr {$variables + 1 + $index}]]] \t]
-        set value [lindex [string trim [lindex $lines [expr {$values + 1 + $index}]]] end]
-        if {[llength $fields] != 3 || [lindex $fields 0] != $index || ![string is double -strict $value]} {
-            fail "$raw: variable $index is garbled"
-        }
-        if {[lindex $fields 2] eq "voltage"} {
-            lappend ic ".ic [lindex $fields 1]=$value"
-        }
-    }
-    if {$ic eq {}} { fail "$raw holds no node voltage" }
-    set handle [open $out w]
-    puts $handle [join $ic \n]
-    close $handle
-    return [llength $ic]
-}
-

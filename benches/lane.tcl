@@ -143,7 +143,8 @@ for {set bit 2} {$bit >= 0} {incr bit -1} {
 }
 
 # DECK
-set circuit "* Sirdo lane, corner $corner
+set deck [open [file join $dir lane.sp] w]
+puts $deck "* Sirdo lane, corner $corner
 .include $header
 [standin_includes $root $standins]
 .include $netlist
@@ -196,29 +197,7 @@ xtx d0 d1 d2 d3 ck250 ck500i ck500q
 
 * CHANNEL AND RECEIVER
 xchannel pin_cp pin_cn pin_dp pin_dn rx_cp rx_cn rx_dp rx_dn 0 flex20cm
-xreceiver rx_dp rx_dn rx_cp rx_cn 0 receiver"
-
-# OPERATING POINT
-# KLU costs about 40% less an iteration, but its own operating point failed at ss and ff with
-# every stepping. The default solver finds it, and the lane starts from that solution with uic.
-set deck [open [file join $dir lane_op.sp] w]
-puts $deck "$circuit
-.control
-set num_threads=1
-option rshunt=1e12
-op
-set filetype=ascii
-write lane_op.raw all
-.endc
-.end"
-close $deck
-bench::ngspice $dir lane_op.sp [file join $dir lane_op.log] lane_op.raw
-bench::initial_conditions [file join $dir lane_op.raw] [file join $dir lane_ic.sp]
-file delete -force [file join $dir sent_bytes.txt] [file join $dir code_check.txt]
-
-set deck [open [file join $dir lane.sp] w]
-puts $deck "$circuit
-.include lane_ic.sp
+xreceiver rx_dp rx_dn rx_cp rx_cn 0 receiver
 
 .control
 set num_threads=1
@@ -228,10 +207,12 @@ set wr_vecnames
 * The bridges and the co-simulation set their own breakpoints, so the analog trtol stands.
 * Through HS the 15 ps cap sets the step, and 10 against 7 cut LP's points by a seventh.
 option xtrtol=10
-option klu rshunt=1e12
+* KLU costs less an iteration, but with the stepped drivers its operating point failed at ss
+* with every stepping, where the default solver converges at tt, ss and ff.
+option rshunt=1e12
 save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
 * Against a 5 ps maximum step, 15 ps puts the receiver's clock crossings 5 ps late in HS and 25 ps 13 ps late.
-tran 10p ${stop_ns}n 0 15p uic
+tran 10p ${stop_ns}n 0 15p
 let supply_power = -v(vdd_bench) * i(vvdd) - v(vddlp_bench) * i(vvddlp) - v(vddhs_bench) * i(vvddhs)
 wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) supply_power v(tx_dp) v(tx_dn)
 .endc
