@@ -39,7 +39,7 @@ model: $(VENV)/installed
 
 # CALIBRATION TRACE AT TT
 calibration: $(VENV)/installed
-	$(SIGNOFF) sim signoff/sirdo.toml driver --corner tt --samples 1 -j 1 | tee build/calibration_tt.txt
+	$(SIGNOFF) sim signoff/sirdo.toml driver --corner tt --samples 2 -j 2 | tee build/calibration_tt.txt
 	$(PYTHON) -m model.driver_report trace $(DRIVER_RUN)/calibration/calibration_trace.txt \
 		--png doc/calibration_tt.png
 	@echo "trace: doc/calibration_tt.png"

@@ -65,11 +65,12 @@ proc bench::logic_outputs {nets} {
     return [list $digital $sources $resistors]
 }
 
-# One bench clock and its 50 ohm: ck500i, ck500q (90 degrees later), ck250 or ck125, phase
-# aligned at t = 0 with each rising edge centred at 25 ps. The edges are tanh-shaped with the
+# One bench clock through 50 ohm onto NODE (its own name by default): ck500i, ck500q (90 degrees
+# later), ck250 or ck125, phase aligned at t = 0 with each rising edge centred at 25 ps. The edges are tanh-shaped with the
 # 30 ps 20 to 80% time of a 50 ps linear ramp. A pulse source puts two breakpoints on every
 # edge, and in the lane deck they cost a third of the Newton iterations.
-proc bench::clock_source {name vdd} {
+proc bench::clock_source {name vdd {node {}}} {
+    if {$node eq {}} { set node $name }
     switch -glob -- $name {
         ck500i* { lassign {500e6 25} frequency centre_ps }
         ck500q* { lassign {500e6 525} frequency centre_ps }
@@ -81,6 +82,6 @@ proc bench::clock_source {name vdd} {
     set sharpness [expr {log(1.6 / 0.4) / ($omega * 30e-12)}]
     set half [expr {$vdd / 2.0}]
     set wave [format {v=%g+%g*tanh(%.4f*sin(%.6g*(time-%dp)))} $half $half $sharpness $omega $centre_ps]
-    return "b$name ${name}_src 0 $wave\nr$name ${name}_src $name 50"
+    return "b$name ${name}_src 0 $wave\nr$name ${name}_src $node 50"
 }
 

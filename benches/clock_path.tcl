@@ -47,9 +47,7 @@ iiref vdd iref 20u
 xbias iref nbias pbias vddlp vdd 0 lp_bias
 
 * CLOCK
-* Quadrature phase through 50 ohm with 50 ps edges.
-vck500q ck500q_src 0 pulse(0 $vdd 500p 50p 50p 950p 2n)
-rck500q ck500q_src ck500q 50
+[bench::clock_source ck500q $vdd]
 
 * CONTROLS
 * HS enabled and the clock running from the start, LP drivers off, every driver group on and

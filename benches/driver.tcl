@@ -65,8 +65,7 @@ vvdd vdd 0 dc $vdd
 vvddhs vddhs 0 pwl(0 $low_rail ${rail_rise_ns}n $low_rail ${rise_end}n $vddhs)
 
 * BYTE CLOCK AND RESET
-vck125 ck125_src 0 pulse(0 $vdd 0 50p 50p 3950p 8n)
-rck125 ck125_src ck125 50
+[bench::clock_source ck125 $vdd]
 cck125 ck125 0 20f
 vrst rst_src 0 pwl(0 0 20n 0 20.05n $vdd)
 

@@ -55,13 +55,9 @@ puts $deck "* Retiming testbench, corner $corner
 vvdd vdd 0 dc $vdd
 
 * CLOCKS
-* Phase aligned at t = 0, each through 50 ohm with 50 ps edges.
-vck500i ck500i_src 0 pulse(0 $vdd 0 50p 50p 950p 2n)
-vck250 ck250_src 0 pulse(0 $vdd 0 50p 50p 1950p 4n)
-vck125 ck125_src 0 pulse(0 $vdd 0 50p 50p 3950p 8n)
-rck500i ck500i_src ck500i 50
-rck250 ck250_src ck250_in 50
-rck125 ck125_src ck125 50
+[bench::clock_source ck500i $vdd]
+[bench::clock_source ck250 $vdd ck250_in]
+[bench::clock_source ck125 $vdd]
 cck125 ck125 0 20f
 
 * LOGIC
