@@ -37,7 +37,7 @@ Lane
 
 The lane run carries LP-11, LP-01, LP-00, HS-zero, the sync byte, 18 bytes of PRBS7, 16 ones and 16 zeros, the trail and LP-11 through the package, the 20 cm flex channel and the receiver model. Both lanes and every block of the data path are transistors. The sequencers, drive steppers, PRBS7 and serializer_8to4 are the RTL, co-simulated in ngspice. The driver codes are those that impedance_calibration finds in Icarus on the transistor replica's table at the corner, and the clock lane's clock_delay is at the model's pick. The eye is measured over the 144 PRBS7 bits only, so no error rate is claimed from it. ngspice's devices are silent in transient, so these runs hold no random noise or jitter.
 
-Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clean clone of commit dca91b4 (default solver, schematic), with the data lane's trail at 8 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
+Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clean clone of commit c2fd9b3 (default solver, smooth bench clocks, schematic), with the data lane's trail at 9 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
 
 .. list-table::
    :header-rows: 1
@@ -56,47 +56,47 @@ Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clea
      - 140 to 270
      - 171.4, 169.7
      - 163.2, 161.0
-     - 181.0, 179.9
+     - 181.1, 179.9
    * - HS common mode (mV)
      - 170 to 230
-     - 201.2, 201.1
-     - 191.5, 191.4
+     - 201.3, 201.2
+     - 191.6, 191.4
      - 212.5, 212.4
    * - eye height at the clock's crossings, both edges (mV)
      - at least 70
-     - 150.7
+     - 150.9
      - 144.6
-     - 158.9
+     - 159.0
    * - eye height at rising, falling clock edges alone (mV)
      - 
-     - 171.2, 176.7
-     - 164.3, 169.0
-     - 179.9, 186.8
+     - 171.2, 176.9
+     - 164.4, 169.0
+     - 180.0, 186.9
    * - eye width against the clock (UI)
      - at least 0.6
-     - 0.848
-     - 0.838
-     - 0.856
+     - 0.850
+     - 0.840
+     - 0.857
    * - eye height and width at the data's own centre (mV, UI)
      - 
-     - 142.7, 0.848
-     - 134.2, 0.839
-     - 152.8, 0.856
+     - 142.5, 0.850
+     - 134.2, 0.840
+     - 152.6, 0.858
    * - clock edge from eye centre, rising (ps)
      - -100 to 100
-     - 18.6, 23.8
-     - 30.8, 36.5
-     - 10.2, 13.7
+     - 18.7, 23.8
+     - 30.6, 36.7
+     - 10.0, 15.0
    * - clock edge from eye centre, falling (ps)
      - -100 to 100
-     - 21.3, 26.6
-     - 27.3, 33.5
-     - 16.8, 21.5
+     - 22.0, 27.2
+     - 27.7, 34.0
+     - 17.3, 22.1
    * - clock duty error at the receiver pins, least and most (ps)
      - -15 to 15
-     - -0.0, 5.7
-     - -6.1, 0.3
-     - 4.8, 10.4
+     - 1.0, 6.2
+     - -5.3, 0.9
+     - 4.9, 10.0
    * - vddhs ripple, LP-01 command to 10 ns after LP-11 (mV)
      - at most 40
      - 8.7
@@ -106,7 +106,7 @@ Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clea
      - 
      - 8.5
      - 8.5
-     - 8.3
+     - 8.2
    * - vdd ripple below 700 MHz, whole burst (mV)
      - at most 15 (own)
      - 6.7
@@ -116,27 +116,27 @@ Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clea
      - at most 20 at tt (stretch 10)
      - 6.80
      - 7.06
-     - 6.65
+     - 6.66
    * - energy of the whole burst, LP-01 command to LP-11 (nJ)
      - 
-     - 3.02
-     - 3.11
-     - 2.97
+     - 3.06
+     - 3.16
+     - 3.01
    * - the same per payload bit (pJ)
      - 
-     - 17.2
-     - 17.7
-     - 16.9
+     - 17.4
+     - 17.9
+     - 17.1
    * - power in LP-11 before the burst (mW)
      - 
      - 4.69
      - 4.76
-     - 4.46
+     - 4.47
    * - model eye over the same bits, against the transistors (%)
      - -20 to 20
-     - 1.5
+     - 1.4
      - 0.6
-     - 1.1
+     - 0.9
    * - driver codes, pull-up / pull-down
      - 
      - 12 / 12
@@ -148,12 +148,12 @@ Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clea
      - 7
      - 7
 
-The clock reaches the receiver 10 to 37 ps after the eye's centre, where the model puts it 9 ps before to 2 ps after the centre at the same code. The model and the lane agree on the eye height over the same bits within 1.5%, but not on the clock's timing, so the model's pick of clock_delay, the last code of its range, is not the centre on the transistors. The offsets are within their limit. The eye in ``eye_tt.png`` is from an earlier tt run. ``make lane`` writes it anew from a sign-off simulation at tt.
+The clock reaches the receiver 10 to 37 ps after the eye's centre, where the model puts it 9 ps before to 3 ps after the centre at the same code. The model and the lane agree on the eye height over the same bits within 1.4%, but not on the clock's timing, so the model's pick of clock_delay, the last code of its range, is not the centre on the transistors. The offsets are within their limit. The eye in ``eye_tt.png`` is from an earlier tt run. ``make lane`` writes it anew from a sign-off simulation at tt.
 
 Model
 -----
 
-The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model part of the same lane runs (commit dca91b4, model with schematic blocks). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with the clock's crosstalk and the rail ripple included. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
+The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model part of the same lane runs (commit c2fd9b3, model with schematic blocks). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with the clock's crosstalk and the rail ripple included. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
 
 .. list-table::
    :header-rows: 1
@@ -165,19 +165,19 @@ The peak-distortion model (``model.rst``) builds the budget at each corner from 
      - ff
    * - eye height (mV)
      - at least 70
-     - 105.5
+     - 105.4
      - 100.8
-     - 109.3
+     - 109.0
    * - eye width (UI)
      - at least 0.6
-     - 0.775
+     - 0.776
      - 0.790
-     - 0.799
+     - 0.797
    * - timing margin at 1e-12 (UI)
      - at least 0.4 (stretch)
-     - 0.564
+     - 0.565
      - 0.579
-     - 0.588
+     - 0.586
    * - clock_delay code picked
      - 
      - 7
@@ -185,9 +185,9 @@ The peak-distortion model (``model.rst``) builds the budget at each corner from 
      - 7
    * - clock against the eye centre at that code (ps)
      - 
-     - -8.9
-     - 2.4
-     - -6.9
+     - -9.2
+     - 2.6
+     - -7.7
 
 The margin still rises at code 7 at every corner. The bathtub at tt is ``bathtub_tt.png``.
 
@@ -208,26 +208,26 @@ Measured at the transmitter pins in the same lane runs, with LP edges taken at t
      - 50
      - 55.7
      - 55.4
-     - 55.7
+     - 55.6
    * - T_HS-PREPARE (ns)
      - 44 (91)
      - 72.8
-     - 69.1
-     - 75.2
+     - 69.0
+     - 75.3
    * - prepare plus HS-zero (ns)
      - 155
      - 165.6
      - 162.0
      - 167.8
-   * - T_HS-TRAIL, 8 trail clocks (ns)
+   * - T_HS-TRAIL, 9 trail clocks (ns)
      - 64
-     - 67.3
-     - 60.6
-     - 67.5
+     - 75.3
+     - 68.6
+     - 75.5
 
-T_HS-TRAIL missed at ss with 8 trail clocks: the stepped driver's last trail clock runs without group 2, and at ss its level is read as the end of HS. The data lane's trail is now 9 byte clocks (sequencer reset and register floor), which adds 8 ns at every corner, about 68.6 ns at ss. No lane has run with it yet.
+The data lane's trail is 9 byte clocks (sequencer reset and register floor). With 8, CI's run of commit dca91b4 read T_HS-TRAIL at 67.3, 60.6 and 67.5 ns: the stepped driver's last trail clock runs without group 2, and at ss its level was read as the end of HS (design note Data lane trail with the stepped driver).
 
-The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (tt and ss on commit 623959f, ff on commit ee23b79, schematic). The retimed clock_run edge is measured against the clock lane's own ck500.
+The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (CI's run of commit c2fd9b3, schematic). The retimed clock_run edge is measured against the clock lane's own ck500.
 
 .. list-table::
    :header-rows: 1
@@ -259,9 +259,9 @@ The clock lane's intervals come from the ``clock_entry`` bench, which runs the c
      - 62.2
    * - retimed clock_run, hold / setup to the clock edge (ps)
      - at least 150
-     - 207 / 773
-     - 282 / 680
-     - 160 / 825
+     - 206 / 772
+     - 281 / 702
+     - 159 / 801
 
 Crossed corners
 ---------------
@@ -408,7 +408,7 @@ The driver's segments turn on at HS-0 in three groups over 24 ns while the hando
 
 The ``handover`` bench runs a data-lane slice on transistors (pre-driver, two sst_driver, handover_load, LP drivers, lp_bias, pads, package, rail decoupling, and a lumped ladder of the flex line's data pair into the receiver model) twice: with the technique, and as a plain driver with all groups following hs_en and no load. The timing is the lane sequencer's at its reset values, from PWL sources through 100 ohm. A step is the largest change of the vddhs package current within 2 ns. Levels are the far-end differential.
 
-Figures from ``signoff sim signoff/sirdo.toml handover`` at each corner on commit 3ca469f (schematic), with the trim and load gating in drive_stepper and the logic's levels on die vss.
+Figures from the handover bench in CI's run of commit c2fd9b3 (schematic), with the trim and load gating in drive_stepper and the logic's levels on die vss. They equal those of ``signoff sim`` on commit 3ca469f to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -605,7 +605,7 @@ Retiming
 
 The ``retime`` bench runs serializer_8to4 in d_cosim into the transistor ser4to2, mux2to1 and clock buffers, with 0xB8 and a walking one. Slack is the distance from the data's last change to the capturing or closing clock edge at vdd/2. The latches' own setup and hold times are not subtracted.
 
-Figures from ``signoff sim signoff/sirdo.toml retime`` at each corner (schematic), the worst over the five latches and the two mux inputs.
+Figures from the retime bench in CI's run of commit c2fd9b3 (schematic), the worst over the five latches and the two mux inputs.
 
 .. list-table::
    :header-rows: 1
@@ -617,14 +617,14 @@ Figures from ``signoff sim signoff/sirdo.toml retime`` at each corner (schematic
      - ff
    * - setup slack (ps)
      - at least 150
-     - 644.1
-     - 305.2
-     - 740.7
+     - 646.3
+     - 307.4
+     - 739.3
    * - hold slack (ps)
      - at least 150
-     - 263.1
-     - 366.7
-     - 192.0
+     - 263.2
+     - 366.9
+     - 192.4
    * - bits out of order
      - 0
      - 0

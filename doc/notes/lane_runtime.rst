@@ -1,7 +1,7 @@
 Lane run time
 =============
 
-The lane bench simulates the whole transistor deck for 610 ns at each corner: both lanes, the package, the 20 cm ladder (1,406 of the 5,898 equations) and the receiver, with the sequencers and serializer_8to4 in d_cosim. It now runs with KLU and a shunt of 1e12 ohm on every node, a maximum step of 15 ps, and a package whose leads are damped above a few GHz. Each signal pin has its own lead.
+The lane bench simulates the whole transistor deck for 625 ns at each corner: both lanes, the package, the 20 cm ladder (1,406 of the 6,673 equations) and the receiver, with the sequencers and serializer_8to4 in d_cosim. It runs on the default solver with a shunt of 1e12 ohm on every node, a maximum step of 15 ps, ``xtrtol=10``, bench clocks with smooth edges, and a package whose leads are damped above a few GHz. Each signal pin has its own lead.
 
 What failed
 -----------
@@ -247,8 +247,107 @@ The stepped handover put an AND gate on every trim bit and enable buffers inside
 - Attempt 3. Settings on windows of the tt deck of commit d940436, with the logic on die vss (default solver as the reference, 0 to 60 ns, one thread beside 5 to 8 other jobs): ``option bypass=1`` left iterations within 2.3% and CPU within the run-to-run spread. ``xtrtol=10`` cut iterations by 17%, points by 9% and CPU by 10% in that LP window with clock crossings within 1.5 ps and ripple within 1.5%, but no HS window was run with it, so it was not adopted. ``trtol`` has no effect on this deck, because with XSPICE devices ngspice takes ``xtrtol`` instead. ``chgtol=1e-13`` took 2.7 times the iterations. Over 40 to 60 ns, with the data lane in LP-11 and the clock lane running, the default solver took 11.5 iterations a point, and one point in five was rejected. We did not find the part of the circuit that causes it.
 - The clock entry bench with KLU and the same shunt at ff took 1,034 CPU seconds against 1,045 with the default solver, with the same figures to the last digit printed, so it keeps the default solver.
 
+Smooth bench clocks
+-------------------
+
+Attempt 4. A pulse source puts a breakpoint at each corner of its ramp, and ngspice restarts its step and its integration order at every breakpoint. The four bench clocks of the lane put about 11 breakpoints in every nanosecond. The benches now take each clock from one procedure in benches/bench_env.tcl as v = vdd/2 (1 + tanh(k sin(2 pi f (t - t0)))), with the mid-rail crossings of the 50 ps ramps it replaces and k set for the same 30 ps from 20 to 80%. The waveform has no breakpoint. The lane, the model's decks, the clock entry, clock path, retiming and driver benches all use it.
+
+First 60 ns of the tt deck of commit dca91b4 (LP-11 with the clock lane running), one thread beside 4 to 8 other jobs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - iterations
+     - accepted points
+     - rejected points
+   * - landed (pulse clocks, ``xtrtol=7``)
+     - 68,038
+     - 7,045
+     - 877
+   * - fixed receiver terminations
+     - 63,946
+     - 6,927
+     - 824
+   * - ``xtrtol=10``
+     - 55,688
+     - 6,059
+     - 416
+   * - KLU
+     - 55,752
+     - 6,647
+     - 771
+   * - smooth clocks
+     - 43,914
+     - 5,612
+     - 734
+   * - smooth clocks, ``xtrtol=10``
+     - 41,059
+     - 4,955
+     - 355
+   * - the same, ``itl4=20``
+     - 41,059
+     - 4,955
+     - 355
+   * - the same, ``vntol=1e-5``
+     - 39,186
+     - 4,888
+     - 325
+
+The same window at ss took 56,386 iterations for 5,419 points, and at ff 50,216 for 5,272. Raising ``itl4`` changed nothing, so the rejected points are rejected on truncation error and not on Newton.
+
+Whole lane at tt, with the circuits and logic of commit dca91b4 and their 610 ns, on the default solver with smooth clocks and ``xtrtol=10``, run outside signoff on one thread beside 4 to 8 other jobs: 35.0 CPU minutes, 258,420 iterations and 44,494 accepted points. Against CI's lane of that commit at tt (pulse clocks, ``xtrtol=7``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - CI, dca91b4
+     - smooth clocks, ``xtrtol=10``
+   * - bit errors in 176
+     - 0
+     - 0
+   * - eye height (mV)
+     - 150.7
+     - 150.9
+   * - eye width (UI)
+     - 0.848
+     - 0.848
+   * - clock offsets (ps)
+     - 18.6, 23.8, 21.3, 26.6
+     - 18.6, 24.0, 22.1, 27.2
+   * - clock duty error (ps)
+     - -0.0, 5.7
+     - 0.8, 6.2
+   * - far-end amplitude (mV)
+     - 171.4, 169.7
+     - 171.4, 169.7
+   * - energy (pJ per PRBS bit)
+     - 6.80
+     - 6.80
+   * - vddhs ripple, whole burst (mV)
+     - 8.74
+     - 8.61
+   * - vdd ripple (mV)
+     - 6.70
+     - 6.71
+   * - T_HS-PREPARE, prepare plus zero, T_HS-TRAIL (ns)
+     - 72.8, 165.6, 67.3
+     - 72.7, 165.5, 67.3
+   * - model eye error (%)
+     - 1.52
+     - 1.42
+
+The largest move is the vddhs ripple, 1.4% lower. The clock crossings moved by at most 0.8 ps.
+
+Through HS the 15 ps cap now sets nearly every step: the whole lane accepts 67 to 72 points a nanosecond from 150 ns to the end, and 72 to 89 in the LP phases before. What is left is the number of Newton iterations a point, and that is higher at ss. The lane at ss on commit 96f85ad (``signoff sim signoff/sirdo.toml lane --corner ss``, beside 2 to 4 other jobs) took about 70 CPU minutes for 44,758 points, twice the tt run's cost for the same points. It decided all 176 bits without error, with an eye of 144.6 mV and T_HS-TRAIL of 68.6 ns.
+
+The clock entry bench at tt went from 639 to 453 CPU seconds (194,553 to 137,612 iterations) with the same figures to 0.01 ns.
+
+KLU was tried once more on top of these settings. Started from the default solver's operating point as nodesets, KLU's own operating point still needed true gmin stepping at ss and failed at ff. Started with ``uic`` from an ``.ic`` line for every node of that operating point, KLU ran the first 60 ns at ff within 8 mV of the default solver on every saved node but took 20% more iterations, and the whole lane at tt (commit 79af456, beside 2 other lanes) took about 33 CPU minutes with the same figures to 0.1 mV. That is within the spread of the machine's load against the 35 minutes of the default solver, so the change was reverted.
+
 Open points
 -----------
 
-- The lane now costs about 70 to 78 CPU minutes a corner on the default solver (CI's run of commit dca91b4, which took 87 minutes and 332 CPU minutes in all on 8 cores), against its own 15 minute target, so it stands in the pending list as lane_runtime. Before the stepped handover it cost 45.5 CPU minutes at tt. With the new settings ss took 42.1 and ff 40.7 CPU minutes (decks run on their own, 4 to 7 other jobs), both with no error in 176 bits and every lane row met (eye 145.8 and 161.9 mV). The bench's time-out stays at 100 minutes, 2.2 times the measured run. Three corners at this cost already take about 137 of the 150 CPU minutes that all of CI's benches and faults may use.
-- What is left is the channel ladder (27% of every iteration, see above), which a vector fit with the delay taken out could replace, and the LP phases, whose cause we did not find. The breakpoints of the clock sources account for about a tenth of the iterations.
+- In CI's run of commit c2fd9b3 on this 8-core machine the three lane decks took 61, 67 and 66 CPU minutes at tt, ss and ff, side by side, with little else running for most of that time. The same tt deck had taken 35 CPU minutes beside 4 to 8 other jobs a few hours before, so the machine's speed moves by more than the last change, and one run's minutes do not measure a change. CI took 76 minutes and 285 CPU minutes in all, against 87 and 332 on commit dca91b4. The lane stays far from its own 15 minute target, so it stands in the pending list as lane_runtime. The bench's time-out stays at 110 minutes.
+- The step now sits at its cap almost everywhere, so what is left is the Newton iterations a point (5.8 over the whole lane at tt, and more at ss) and the cost of an iteration: every transistor with its body network is evaluated on each one, and the channel ladder takes 27% of it. A vector fit of the channel with the delay taken out could replace the ladder. We did not find why ss needs more iterations a point than tt.

@@ -14,4 +14,4 @@ drive_stepper takes group 2 off on the last HS clock, so the last trail clock go
 Fix
 ---
 
-The data lane sequencer resets to 9 trail clocks and the register block's floor for DATA_TRAIL is 9, which adds 8 ns at every corner (about 68.6 ns at ss). The lane runs to 625 ns so that its rail windows still end after LP-11 returns at ss. No lane has run with the change yet, and its row is judged by the next CI run. The clock lane's trail is read by the clock entry bench at 62.1 to 62.3 ns with 8 clocks against 60 ns and is unchanged.
+The data lane sequencer resets to 9 trail clocks and the register block's floor for DATA_TRAIL is 9, which adds 8 ns at every corner (about 68.6 ns at ss). The lane runs to 625 ns so that its rail windows still end after LP-11 returns at ss. The lane at ss on commit 96f85ad (``signoff sim signoff/sirdo.toml lane --corner ss``, schematic) measured T_HS-TRAIL at 68.6 ns with 0 errors in 176 bits. The clock lane's trail is read by the clock entry bench at 62.1 to 62.3 ns with 8 clocks against 60 ns and is unchanged.

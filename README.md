@@ -25,28 +25,28 @@ Every figure names the run that made it. Nothing has been extracted from layout 
 | PRBS7 burst, bit errors / bits checked | 0 / at least 127 | 0 / 176 | 0 / 176 | 0 / 176 | lane, schematic |
 | far-end amplitude, slow pattern (mV) | 140 to 270 | 170 to 171 | 161 to 163 | 180 to 181 | lane, schematic |
 | HS common mode (mV) | 170 to 230 | 201 | 191 | 212 | lane, schematic |
-| far-end eye height at the clock's crossings (mV) | at least 70 | 150.7 | 144.6 | 158.9 | lane, schematic |
-| far-end eye width against the clock (UI) | at least 0.6 | 0.848 | 0.838 | 0.856 | lane, schematic |
-| clock edge from eye centre (ps) | -100 to 100 | 19 to 27 | 27 to 36 | 10 to 22 | lane, schematic |
-| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | 0.0 to 5.7 | -6.1 to 0.3 | 4.8 to 10.4 | lane, schematic |
+| far-end eye height at the clock's crossings (mV) | at least 70 | 150.9 | 144.6 | 159.0 | lane, schematic |
+| far-end eye width against the clock (UI) | at least 0.6 | 0.850 | 0.840 | 0.857 | lane, schematic |
+| clock edge from eye centre (ps) | -100 to 100 | 19 to 27 | 28 to 37 | 10 to 22 | lane, schematic |
+| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | 1.0 to 6.2 | -5.3 to 0.9 | 4.9 to 10.0 | lane, schematic |
 | vddhs ripple, whole burst (mV) | at most 40 | 8.7 | 8.9 | 9.0 | lane, schematic |
 | vdd ripple below 700 MHz, whole burst (mV) | at most 15 (own) | 6.7 | 6.7 | 6.8 | lane, schematic |
-| energy over the PRBS bits, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 6.80 | 7.06 | 6.65 | lane, schematic |
-| T_HS-PREPARE at the pins (ns) | 44 to 91 | 72.8 | 69.1 | 75.2 | lane, schematic |
-| T_HS-TRAIL at the pins, 8 trail clocks (ns) | at least 64 | 67.3 | 60.6 (missed) | 67.5 | lane, schematic |
-| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 1.5 | 0.6 | 1.1 | lane, model and schematic |
+| energy over the PRBS bits, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 6.80 | 7.06 | 6.66 | lane, schematic |
+| T_HS-PREPARE at the pins (ns) | 44 to 91 | 72.8 | 69.0 | 75.3 | lane, schematic |
+| T_HS-TRAIL at the pins, 9 trail clocks (ns) | at least 64 | 75.3 | 68.6 | 75.5 | lane, schematic |
+| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 1.4 | 0.6 | 0.9 | lane, model and schematic |
 | driver impedance after calibration, each half (ohm), 10 samples | 43 to 57 | 48.9 to 50.6 | 48.8 to 51.4 | 48.5 to 51.3 | driver, schematic |
 | calibration comparator offset, mean +- 3 sigma (mV), 10 samples | -3 to 3 | -1.39 to 2.31 | -1.24 to 2.64 | -1.20 to 2.16 | comparator, schematic |
-| retiming setup / hold slack (ps) | at least 150 | 644 / 263 | 305 / 367 | 741 / 192 | retime, schematic |
+| retiming setup / hold slack (ps) | at least 150 | 646 / 263 | 307 / 367 | 739 / 192 | retime, schematic |
 | vddhs current step with the stepped handover, % of a plain driver's, entry / exit | at most 50 | 24 / 9 | 22 / 13 | 26 / 15 | handover, schematic |
 | handover load current against the driver's (%) | -20 to 20 | -2.8 | -12.6 | +3.0 | handover, schematic |
 | handover load ramp, 10 to 90%, on / off (ns) | at least 20 | 33 / 36 | 40 / 47 | 22 / 26 | handover, schematic |
-| model eye height, worst pattern (mV) | at least 70 | 105.5 | 100.8 | 109.3 | lane bench's model, commit dca91b4 |
+| model eye height, worst pattern (mV) | at least 70 | 105.4 | 100.8 | 109.0 | lane bench's model, commit c2fd9b3 |
 | channel SDD21 at 500 MHz (dB) | -6.0 | -6.0 | | | channel model |
 
-The lane figures are from the lane bench in CI's `signoff run` on a clean clone of commit dca91b4 (default solver), with the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). That run missed T_HS-TRAIL at ss (60.6 ns against 64 ns): the stepped driver's last trail clock runs without group 2, and at ss the receiver reads its level as the end of HS. The data lane's trail is now 9 byte clocks, which adds 8 ns at every corner. No lane has run with it yet. The retiming figures are from `signoff sim signoff/sirdo.toml retime` at each corner. The handover figures are from `signoff sim signoff/sirdo.toml handover` at each corner on commit 3ca469f. The driver figures are from the driver bench in the same CI run of commit dca91b4, with the resized comparator. The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
+The lane, model, driver, retiming and handover figures are from CI's `signoff run` on a clean clone of commit c2fd9b3 (default solver, smooth bench clocks), with the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). The data lane's trail is 9 byte clocks: CI's run of commit dca91b4 read T_HS-TRAIL at ss as 60.6 ns with 8, because the stepped driver's last trail clock runs without group 2 and at ss the receiver read its level as the end of HS (`doc/notes/lane_trail.rst`). The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
 
-The lane puts the clock 10 to 37 ps after the eye's centre at the model's code 7, where the model puts it 9 ps before to 2 ps after. The two agree on the eye height within 1.5% and disagree on the clock's timing by 20 to 35 ps, so the model's pick, the last code of the range, is not the centre on the transistors (datasheet, section Lane). The crossed corners (datasheet, section Crossed corners) meet every row but the comparator's at 85 C with low supply and at -40 C with low supply.
+The lane puts the clock 10 to 37 ps after the eye's centre at the model's code 7, where the model puts it 9 ps before to 3 ps after. The two agree on the eye height within 1.4% and disagree on the clock's timing by 18 to 36 ps, so the model's pick, the last code of the range, is not the centre on the transistors (datasheet, section Lane). The crossed corners (datasheet, section Crossed corners) meet every row but the comparator's at 85 C with low supply and at -40 C with low supply.
 
 The full list of rows that are not met and parts not built yet is `signoff/pending`, which CI prints.
 
@@ -57,12 +57,12 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | command | what it does |
 |---|---|
 | `make lane` | runs the lane at tt on transistors and writes `doc/eye_tt.png` |
-| `make calibration` | runs the driver bench at tt (one mismatch sample) and plots its calibration trace as `doc/calibration_tt.png` |
+| `make calibration` | runs the driver bench at tt (two mismatch samples) and plots the first one's calibration trace as `doc/calibration_tt.png` |
 | `make driver-drift` | calibrates at -40 and 85 C and measures the drivers at both temperatures, 10 samples (outside CI) |
 | `make model` | runs the peak-distortion model at tt and writes `doc/bathtub_tt.png` |
 | `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
-CI (`.ci/run`) installs the packages it uses and calls `make check`, which prints the CPU minutes of all benches and faults at its end. The transistor lane costs about 57 CPU minutes a corner at tt and ff with KLU, and more on the default solver that it now runs because KLU failed its operating point at ss (`doc/notes/lane_runtime.rst`), far from its own 15 minute target, so CI's benches and faults together take well over the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes. CI on a clean clone of commit dca91b4 on an 8-core machine took 87 minutes and 332 CPU minutes in all, most of it the three lanes side by side (signoff's bench group 80 minutes, its faults 6 minutes), and ended SIGNOFF FAIL on T_HS-TRAIL at ss, which the trail of 9 byte clocks mends (`doc/notes/lane_trail.rst`). CI has not run since that change.
+CI (`.ci/run`) installs the packages it uses and calls `make check`, which prints the CPU minutes of all benches and faults at its end. CI on a clean clone of commit c2fd9b3 on an 8-core machine, with an empty HOME, took 76 minutes and 285 CPU minutes in all and ended SIGNOFF OPEN. Most of it is the three transistor lanes side by side: their decks took 61, 67 and 66 minutes at tt, ss and ff. That is far from the lane's own target of 15 CPU minutes a corner (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
 
 Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
