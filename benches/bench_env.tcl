@@ -66,9 +66,10 @@ proc bench::logic_outputs {nets} {
 }
 
 # One bench clock through 50 ohm onto NODE (its own name by default): ck500i, ck500q (90 degrees
-# later), ck250 or ck125, phase aligned at t = 0 with each rising edge centred at 25 ps. The edges are tanh-shaped with the
-# 30 ps 20 to 80% time of a 50 ps linear ramp. A pulse source puts two breakpoints on every
-# edge, and in the lane deck they cost a third of the Newton iterations.
+# later), ck250 or ck125, phase aligned at t = 0 with each rising edge centred at 25 ps. The
+# edges are tanh-shaped with the 30 ps 20 to 80% time of a 50 ps linear ramp. A pulse source
+# puts two breakpoints on every edge, and in the lane deck they cost a third of the Newton
+# iterations.
 proc bench::clock_source {name vdd {node {}}} {
     if {$node eq {}} { set node $name }
     switch -glob -- $name {
@@ -84,4 +85,3 @@ proc bench::clock_source {name vdd {node {}}} {
     set wave [format {v=%g+%g*tanh(%.4f*sin(%.6g*(time-%dp)))} $half $half $sharpness $omega $centre_ps]
     return "b$name ${name}_src 0 $wave\nr$name ${name}_src $node 50"
 }
-
