@@ -17,7 +17,7 @@ All figures below are ngspice's ``rusage`` statistics of lane decks at tt, writt
 
 - Every iteration evaluates every transistor of both lanes, each with about five internal nodes. Device evaluation took 51 to 54% of the time with the default solver and factoring 31%. With KLU, factoring fell to 13 to 15%, and in two whole-lane runs side by side an iteration cost 10.1 ms against 18.0 ms.
 - LP phases cost the most. Between 20 and 30 ns, while the data pins settle into LP-11, the deck ran 8.7 iterations a point, against 4.8 over the first 20 ns. In the whole run at a 25 ps maximum step, LP-11 and LP-01 took 90 to 135 points a nanosecond and the HS burst 57. Through HS the step sat at the 25 ps cap, and in LP it stayed near 10 ps with no edge on the data lane.
-- We did not find one device that keeps Newton going in LP. A shunt alone (default solver), abstol of 1e-10 and a 100 ohm termination on the data pair in LP left the iterations and points within 10%, and Gear integration added 20% more points. Smooth clock sources without breakpoints (a diagnostic only) cut accepted points by 17% and iterations by 10%. Ranking every node of a 35 to 50 ns window by its third difference against reltol and vntol puts at the top the driver code lines (fed through 100 ohm, with 3 to 4 mV kicks from the gated segments), the clock lane's LP enable, the serialiser's pair nodes, the package ground lead, and the bodies of the clock pre-driver's nfets. All are near 0 V, where vntol sets the tolerance.
+- We did not find one device that keeps Newton going in LP. A shunt alone (default solver), abstol of 1e-10 and a 100 ohm termination on the data pair in LP left the iterations and points within 10%, and Gear integration added 20% more points. Smooth clock sources without breakpoints (a diagnostic on that deck, adopted in attempt 4) cut accepted points by 17% and iterations by 10%. Ranking every node of a 35 to 50 ns window by its third difference against reltol and vntol puts at the top the driver code lines (fed through 100 ohm, with 3 to 4 mV kicks from the gated segments), the clock lane's LP enable, the serialiser's pair nodes, the package ground lead, and the bodies of the clock pre-driver's nfets. All are near 0 V, where vntol sets the tolerance.
 - The package rang. From an .ac run of the static LP-11 deck (1 A into die vss), the undamped leads gave die vss a peak of 65 ohm at 11.2 GHz with a Q near 5, and die vss rang by 18 mV peak to peak over 20 to 30 ns.
 - The channel ladder is 27% of the cost of an iteration. A 30 ns window with the channel replaced by 1 ohm links (4,492 equations) cost 5.9 ms an iteration against 8.2 ms with it, run side by side at a 25 ps maximum step.
 
@@ -252,7 +252,7 @@ Smooth bench clocks
 
 Attempt 4. A pulse source puts a breakpoint at each corner of its ramp, and ngspice restarts its step and its integration order at every breakpoint. The four bench clocks of the lane put about 11 breakpoints in every nanosecond. The benches now take each clock from one procedure in benches/bench_env.tcl as v = vdd/2 (1 + tanh(k sin(2 pi f (t - t0)))), with the mid-rail crossings of the 50 ps ramps it replaces and k set for the same 30 ps from 20 to 80%. The waveform has no breakpoint. The lane, the model's decks, the clock entry, clock path, retiming and driver benches all use it.
 
-First 60 ns of the tt deck of commit dca91b4 (LP-11 with the clock lane running), one thread beside 4 to 8 other jobs:
+First 60 ns of the tt deck of commit dca91b4 (LP-11 with the clock lane running, schematic), one thread beside 4 to 8 other jobs:
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +296,7 @@ First 60 ns of the tt deck of commit dca91b4 (LP-11 with the clock lane running)
 
 The same window at ss took 56,386 iterations for 5,419 points, and at ff 50,216 for 5,272. Raising ``itl4`` changed nothing, so the rejected points are rejected on truncation error and not on Newton.
 
-Whole lane at tt, with the circuits and logic of commit dca91b4 and their 610 ns, on the default solver with smooth clocks and ``xtrtol=10``, run outside signoff on one thread beside 4 to 8 other jobs: 35.0 CPU minutes, 258,420 iterations and 44,494 accepted points. Against CI's lane of that commit at tt (pulse clocks, ``xtrtol=7``):
+Whole lane at tt (schematic), with the circuits and logic of commit dca91b4 and their 610 ns, on the default solver with smooth clocks and ``xtrtol=10``, run outside signoff on one thread beside 4 to 8 other jobs: 35.0 CPU minutes, 258,420 iterations and 44,494 accepted points. Against CI's lane of that commit at tt (pulse clocks, ``xtrtol=7``):
 
 .. list-table::
    :header-rows: 1
@@ -340,9 +340,9 @@ Whole lane at tt, with the circuits and logic of commit dca91b4 and their 610 ns
 
 The largest move is the vddhs ripple, 1.4% lower. The clock crossings moved by at most 0.8 ps.
 
-Through HS the 15 ps cap now sets nearly every step: the whole lane accepts 67 to 72 points a nanosecond from 150 ns to the end, and 72 to 89 in the LP phases before. What is left is the number of Newton iterations a point, and that is higher at ss. The lane at ss on commit 96f85ad (``signoff sim signoff/sirdo.toml lane --corner ss``, beside 2 to 4 other jobs) took about 70 CPU minutes for 44,758 points, twice the tt run's cost for the same points. It decided all 176 bits without error, with an eye of 144.6 mV and T_HS-TRAIL of 68.6 ns.
+Through HS the 15 ps cap now sets nearly every step: the whole lane accepts 67 to 72 points a nanosecond from 150 ns to the end, and 72 to 89 in the LP phases before. What is left is the number of Newton iterations a point, and that is higher at ss. The lane at ss on commit 96f85ad (``signoff sim signoff/sirdo.toml lane --corner ss``, schematic, beside 2 to 4 other jobs) took about 70 CPU minutes for 44,758 points, twice the tt run's cost for the same points. It decided all 176 bits without error, with an eye of 144.6 mV and T_HS-TRAIL of 68.6 ns.
 
-The clock entry bench at tt went from 639 to 453 CPU seconds (194,553 to 137,612 iterations) with the same figures to 0.01 ns.
+The clock entry bench at tt (decks of commit dca91b4, schematic) went from 639 to 453 CPU seconds (194,553 to 137,612 iterations) with the same figures to 0.01 ns.
 
 KLU was tried once more on top of these settings. Started from the default solver's operating point as nodesets, KLU's own operating point still needed true gmin stepping at ss and failed at ff. Started with ``uic`` from an ``.ic`` line for every node of that operating point, KLU ran the first 60 ns at ff within 8 mV of the default solver on every saved node but took 20% more iterations, and the whole lane at tt (commit 79af456, beside 2 other lanes) took about 33 CPU minutes with the same figures to 0.1 mV. That is within the spread of the machine's load against the 35 minutes of the default solver, so the change was reverted.
 
