@@ -13,7 +13,7 @@ LANE_RUN = build/signoff/sirdo.sim.lane/spec/lane/tt
 DRIVER_RUN = build/signoff/sirdo.sim.driver/spec/driver/tt_sample_1
 MODEL_RUN = build/signoff/sirdo.sim.model/spec/model/tt
 
-.PHONY: all lane model calibration driver-drift crossed lane-late-reset check test pytest rtl-test channel signoff pending clean
+.PHONY: all layout layout-png lane model calibration driver-drift crossed lane-late-reset check test pytest rtl-test channel signoff pending clean
 
 all: check
 
@@ -23,22 +23,41 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
+# DRAWN DRIVER
+# Magic draws, writes the GDS and extracts in one batch run. A Tcl error in the script
+# leaves Magic at its prompt, so stdin is closed and the log is searched for errors.
+LAYOUT = build/layout/sst_driver.gds
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sst_driver.tcl
+	rm -rf build/layout
+	mkdir -p build
+	$(MAGIC) layout/sst_driver.tcl < /dev/null > build/layout.log 2>&1
+	! grep -E '^(Error|.*error parsing)' build/layout.log
+	test -s build/layout/sst_driver.gds
+	test -s build/layout/sst_driver.spice
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/sst_driver_png.py $(LAYOUT) doc/sst_driver_layout.png
+
 # LANE AT TT
-lane: $(VENV)/installed
+lane: $(VENV)/installed $(LAYOUT)
 	$(SIGNOFF) sim signoff/sirdo.toml lane --corner tt | tee build/lane_tt.txt
 	test -f $(LANE_RUN)/eye.png
 	cp $(LANE_RUN)/eye.png doc/eye_tt.png
 	@echo "eye: doc/eye_tt.png"
 
 # MODEL AT TT
-model: $(VENV)/installed
+model: $(VENV)/installed $(LAYOUT)
 	$(SIGNOFF) sim signoff/sirdo.toml model --corner tt | tee build/model_tt.txt
 	test -f $(MODEL_RUN)/bathtub.png
 	cp $(MODEL_RUN)/bathtub.png doc/bathtub_tt.png
 	@echo "bathtub: doc/bathtub_tt.png"
 
 # CALIBRATION TRACE AT TT
-calibration: $(VENV)/installed
+calibration: $(VENV)/installed $(LAYOUT)
 	$(SIGNOFF) sim signoff/sirdo.toml driver --corner tt --samples 2 -j 2 | tee build/calibration_tt.txt
 	$(PYTHON) -m model.driver_report trace $(DRIVER_RUN)/calibration/calibration_trace.txt \
 		--png doc/calibration_tt.png
@@ -49,7 +68,7 @@ calibration: $(VENV)/installed
 # temperatures with each set of codes, for 10 mismatch samples. Outside CI. The sim's
 # own rows find no z_ohm in this mode, so its verdict is ignored and the drift lines
 # are counted instead: 160 (10 samples, 2 calibrations, 2 temperatures, 4 halves).
-driver-drift: $(VENV)/installed
+driver-drift: $(VENV)/installed $(LAYOUT)
 	-DRIVER_TEMPERATURES=-40,85 $(SIGNOFF) sim signoff/sirdo.toml driver --corner tt -j 2 \
 		| tee build/driver_drift.txt
 	grep -h '^drift:' build/signoff/sirdo.sim.driver/spec/driver/tt_sample_*/command.log \
@@ -63,7 +82,7 @@ driver-drift: $(VENV)/installed
 CROSSED_CORNERS = ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
 CROSSED_BENCHES = retime clock_path clock_entry handover driver comparator model
 
-crossed: $(VENV)/installed
+crossed: $(VENV)/installed $(LAYOUT)
 	-$(SIGNOFF) sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 		--samples 2 -j $(CORES) --out build/crossed 2>&1 | tee build/crossed.txt
 	grep -c '^row ' build/crossed.txt
@@ -72,7 +91,7 @@ crossed: $(VENV)/installed
 # Reset released at 14 ns, before the ck250 edge where ck125 rises, where the lane bench
 # releases it at 10 ns, before the edge where ck125 falls (design review DR-2).
 # Outside CI.
-lane-late-reset: $(VENV)/installed
+lane-late-reset: $(VENV)/installed $(LAYOUT)
 	-LANE_RESET_NS=14 $(SIGNOFF) sim signoff/sirdo.toml lane --corner tt \
 		--out build/lane_late_reset 2>&1 | tee build/lane_late_reset.txt
 	grep -q '^row prbs_tt_errors' build/lane_late_reset.txt
@@ -98,7 +117,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The CPU minutes are printed whatever the verdicts, and the target fails if any run is
 # neither PASS nor OPEN.
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed $(LAYOUT)
 	rm -f build/signoff_cpu.txt
 	status=0; \
 	for config in $(CONFIGS); do \

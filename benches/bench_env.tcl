@@ -51,6 +51,16 @@ proc bench::ngspice {dir deck log outputs} {
     }
 }
 
+# Five DC sources for a driver code, named PREFIX4 to PREFIX0 on nodes of the same names.
+proc bench::code_sources {prefix code vdd} {
+    set lines {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        lappend lines "v${prefix}${bit} ${prefix}${bit} 0 dc $level"
+    }
+    return [join $lines \n]
+}
+
 # Bridge lists for logic outputs that reach their nets through 100 ohm: the digital nodes, the
 # analog sources and the resistor lines, in the order of NETS.
 proc bench::logic_outputs {nets} {

@@ -148,15 +148,6 @@ proc calibrate {name temperature} {
 # 3/4 vddhs for the pull-up, so it carries about 2 mA. The replica is held at the same
 # points with trial codes n - 1 and n, which stand for n - 0.5 and n + 0.5. Four
 # operating points: each pin's two halves, then the codes one below and one above.
-proc code_sources {prefix code vdd} {
-    set lines {}
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-        lappend lines "v${prefix}${bit} ${prefix}${bit} 0 dc $level"
-    }
-    return [join $lines \n]
-}
-
 proc code_alters {prefix code} {
     set lines {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
@@ -180,10 +171,10 @@ vvdd vdd 0 dc $vdd
 vvddhs vddhs 0 dc $vddhs
 
 * PINS
-[code_sources ppu $pu_code $vdd]
-[code_sources ppd $pd_code $vdd]
-[code_sources npu $pu_code $vdd]
-[code_sources npd $pd_code $vdd]
+[bench::code_sources ppu $pu_code $vdd]
+[bench::code_sources ppd $pd_code $vdd]
+[bench::code_sources npu $pu_code $vdd]
+[bench::code_sources npd $pd_code $vdd]
 vp_up p_up 0 dc $vdd
 vp_down p_down 0 dc 0
 vn_up n_up 0 dc 0
@@ -194,8 +185,8 @@ vpad_p pad_p 0 dc [expr {0.75 * $vddhs}]
 vpad_n pad_n 0 dc [expr {0.25 * $vddhs}]
 
 * REPLICA
-[code_sources rpu 0 $vdd]
-[code_sources rpd [expr {$pd_code - 1}] $vdd]
+[bench::code_sources rpu 0 $vdd]
+[bench::code_sources rpd [expr {$pd_code - 1}] $vdd]
 vstep1 step1 0 dc 0
 vstep0 step0 0 dc $vdd
 xreplica [bus rpu] [bus rpd] step1 step0 zq_pu zq_pd sense vref vddhs vdd 0 cal_replica

@@ -3,10 +3,11 @@
 * repeated 28 times for the base and 16/8/4/2/1 times for the trim bits. The unit keeps the binary
 * weights exact and gives the layout one cell to step, and each group is written here as that unit
 * with m (and mult, so the kit scales mismatch by the unit count).
+* The cell is drawn (layout/sst_driver.tcl), so its wire loads and the poly legs' capacitance
+* come from the extraction.
 * Three enables step the segments at HS entry and exit: group 0 is 6 base units, group 1 is 15 and
 * group 2 the last 7. The logic gates the code bits with group 2's enable for each lane, so the
 * trim bits follow group 2 and, with all three groups on, the legs on are exactly the code's.
-* Wire loads are estimates (plain capacitors, marked "wire") until the cell is drawn.
 
 .subckt sst_driver up down pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 + pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 group_en2 group_en1 group_en0 pad vddhs vdd vss
@@ -155,95 +156,5 @@ xpd_r_b1 pad pd_d_b1 sky130_fd_pr__res_generic_po w=1.09 l=30 m=2 mult=2
 xpd_m_b1 pd_d_b1 pd_g_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2 m=2 mult=2
 xpd_r_b0 pad pd_d_b0 sky130_fd_pr__res_generic_po w=1.09 l=30
 xpd_m_b0 pd_d_b0 pd_g_b0 vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2
-
-* POLY TO SUBSTRATE
-* The kit's generic_po model has no capacitance of its own, so its field-oxide capacitance is
-* added with the kit's parasitic model, half at each end of every unit (drawn length plus heads)
-xcpu_pad pad vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=29.5
-xcpu_g0 pu_s_g0 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=3
-xcpu_g1 pu_s_g1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=7.5
-xcpu_g2 pu_s_g2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=3.5
-xcpu_b4 pu_s_b4 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=8
-xcpu_b3 pu_s_b3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=4
-xcpu_b2 pu_s_b2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=2
-xcpu_b1 pu_s_b1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=1
-xcpu_b0 pu_s_b0 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=0.5
-xcpd_pad pad vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=29.5
-xcpd_g0 pd_d_g0 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=3
-xcpd_g1 pd_d_g1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=7.5
-xcpd_g2 pd_d_g2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=3.5
-xcpd_b4 pd_d_b4 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=8
-xcpd_b3 pd_d_b3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=4
-xcpd_b2 pd_d_b2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=2
-xcpd_b1 pd_d_b1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=1
-xcpd_b0 pd_d_b0 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1.034 l=32.08 m=0.5
-
-* WIRE LOADS
-* Per unit 0.3 fF on the NAND output, 0.5 fF on the leg gate and 1 fF between NMOS and poly.
-* The group enables and code bits run the length of both halves.
-cw_up up vss 25f
-cw_down down vss 25f
-cw_pad pad vss 20f
-cw_group_en0 group_en0 vss 6f
-cw_group_en1 group_en1 vss 12f
-cw_group_en2 group_en2 vss 7f
-cw_pu_code4 pu_code4 vss 5f
-cw_pu_code3 pu_code3 vss 3f
-cw_pu_code2 pu_code2 vss 2f
-cw_pu_code1 pu_code1 vss 1.5f
-cw_pu_code0 pu_code0 vss 1f
-cw_pd_code4 pd_code4 vss 5f
-cw_pd_code3 pd_code3 vss 3f
-cw_pd_code2 pd_code2 vss 2f
-cw_pd_code1 pd_code1 vss 1.5f
-cw_pd_code0 pd_code0 vss 1f
-cw_pu_nx_g0 pu_nx_g0 vss 1.8f
-cw_pu_nx_g1 pu_nx_g1 vss 4.5f
-cw_pu_nx_g2 pu_nx_g2 vss 2.1f
-cw_pu_nx_b4 pu_nx_b4 vss 4.8f
-cw_pu_nx_b3 pu_nx_b3 vss 2.4f
-cw_pu_nx_b2 pu_nx_b2 vss 1.2f
-cw_pu_nx_b1 pu_nx_b1 vss 0.6f
-cw_pu_nx_b0 pu_nx_b0 vss 0.3f
-cw_pu_g_g0 pu_g_g0 vss 3f
-cw_pu_g_g1 pu_g_g1 vss 7.5f
-cw_pu_g_g2 pu_g_g2 vss 3.5f
-cw_pu_g_b4 pu_g_b4 vss 8f
-cw_pu_g_b3 pu_g_b3 vss 4f
-cw_pu_g_b2 pu_g_b2 vss 2f
-cw_pu_g_b1 pu_g_b1 vss 1f
-cw_pu_g_b0 pu_g_b0 vss 0.5f
-cw_pu_s_g0 pu_s_g0 vss 6f
-cw_pu_s_g1 pu_s_g1 vss 15f
-cw_pu_s_g2 pu_s_g2 vss 7f
-cw_pu_s_b4 pu_s_b4 vss 16f
-cw_pu_s_b3 pu_s_b3 vss 8f
-cw_pu_s_b2 pu_s_b2 vss 4f
-cw_pu_s_b1 pu_s_b1 vss 2f
-cw_pu_s_b0 pu_s_b0 vss 1f
-cw_pd_nx_g0 pd_nx_g0 vss 1.8f
-cw_pd_nx_g1 pd_nx_g1 vss 4.5f
-cw_pd_nx_g2 pd_nx_g2 vss 2.1f
-cw_pd_nx_b4 pd_nx_b4 vss 4.8f
-cw_pd_nx_b3 pd_nx_b3 vss 2.4f
-cw_pd_nx_b2 pd_nx_b2 vss 1.2f
-cw_pd_nx_b1 pd_nx_b1 vss 0.6f
-cw_pd_nx_b0 pd_nx_b0 vss 0.3f
-cw_pd_g_g0 pd_g_g0 vss 3f
-cw_pd_g_g1 pd_g_g1 vss 7.5f
-cw_pd_g_g2 pd_g_g2 vss 3.5f
-cw_pd_g_b4 pd_g_b4 vss 8f
-cw_pd_g_b3 pd_g_b3 vss 4f
-cw_pd_g_b2 pd_g_b2 vss 2f
-cw_pd_g_b1 pd_g_b1 vss 1f
-cw_pd_g_b0 pd_g_b0 vss 0.5f
-cw_pd_d_g0 pd_d_g0 vss 6f
-cw_pd_d_g1 pd_d_g1 vss 15f
-cw_pd_d_g2 pd_d_g2 vss 7f
-cw_pd_d_b4 pd_d_b4 vss 16f
-cw_pd_d_b3 pd_d_b3 vss 8f
-cw_pd_d_b2 pd_d_b2 vss 4f
-cw_pd_d_b1 pd_d_b1 vss 2f
-cw_pd_d_b0 pd_d_b0 vss 1f
 
 .ends sst_driver

@@ -633,6 +633,51 @@ Figures from the retime bench in CI's run of commit c2fd9b3 (schematic), the wor
 
 The retiming bench clocks ser4to2 through clock buffers alone. In the lane both data lane clocks also pass a clock_delay at code 4, which delays them equally.
 
+Drawn driver
+------------
+
+The segmented driver of one pin with its last pre-driver stage (``sst_driver``) is the one drawn block. ``layout/sst_driver.tcl`` draws it in Magic from the kit's device generators, and every bench that includes sst_driver simulates its extraction: capacitance only, with parallel devices merged and each poly leg's body capacitance added (design note Drawn sst_driver). ``signoff run signoff/sst_driver.toml`` finds no DRC error and an LVS match. The plot is ``sst_driver_layout.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - size
+     - 201 by 92 um (18,529 um2)
+   * - units a half
+     - 59 at a 3.2 um pitch, plus a shorted dummy leg at each end
+   * - pins
+     - up, the enables and the pull-up codes on metal3 at the top edge; down and the pull-down codes on metal3 at the bottom edge; pad, vddhs, vdd and vss on metal4 at the left edge
+
+Figures of the ``driver_codes`` bench (each half at its working point, the code nearest 50 ohm) from the extracted layout, in ``signoff run signoff/sst_driver.toml`` at commit CI_COMMIT. They equal the schematic's to the last printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - pull-up impedance at the code nearest 50 ohm (ohm)
+     - 48.5 to 51.5
+     - 50.28
+     - 49.79
+     - 49.52
+   * - pull-down impedance at the code nearest 50 ohm (ohm)
+     - 48.5 to 51.5
+     - 50.37
+     - 50.39
+     - 50.13
+   * - pull-up / pull-down code
+     - 1 to 30
+     - 12 / 12
+     - 25 / 24
+     - 3 / 3
+
+The poly heads and contacts of each leg add about 110 ohm to a unit in silicon, which no simulation counts. With that added the codes move to 14/14, 28/27 and 4/5 (design review LY-3).
+
 Channel
 -------
 

@@ -161,3 +161,43 @@ Lane review
      - risks the model and the eye
      - The flex model takes a causal wideband Debye (Djordjevic-Sarkar) dielectric, and the ladder was fitted again to it. A vector fit of the channel was tried and not kept. See the design note Flex ladder cost and accuracy.
      - ``tests/test_channel.py`` checks that the reference is causal and that a constant loss tangent fails the same check, and holds the ladder's SDD21, far-end and near-end crosstalk to the model to 2 GHz.
+
+Layout review
+-------------
+
+The drawn sst_driver was read for the risks that its layout adds to the schematic. The floorplan and the extraction are described in the design note Drawn sst_driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - LY-1
+     - The pad and vddhs straps carry the whole HS current of the pin to its edge. At 0.4 V into 100 ohm differential with 50 ohm a half, a pin carries 2 mA while it drives. The kit's technology LEF allows 2.8 mA/um average on metal1 and metal2, 6.8 mA/um on metal4, 0.29 mA a via1 and 0.48 mA a via2 or via3 at 90 C.
+     - risks the pin's life
+     - The pad runs on a 4 um metal4 strap over a 1.3 um metal1 strip, vddhs on a 3.6 um metal4 strap, each fed by a via stack at every unit. A unit's leg carries about 50 uA.
+     - Hand count from the drawn widths: 0.5 mA/um in the pad strap and 0.6 mA/um in the vddhs strap at the pin edge, one via a unit at about 50 uA. No simulation of current density was run.
+   * - LY-2
+     - The trim groups are contiguous blocks along a 190 um row. A gradient of sheet resistance across the row moves a group's weight against the others and breaks the binary steps, which mismatch runs do not model.
+     - risks driver_impedance and the code step
+     - One unit stepped at one pitch, the groups' tracks cut only at group edges, a shorted dummy leg at each end of each row, and the trim bits next to each other from the middle of the row to its right end.
+     - The driver bench's code step on the extracted driver (driver_code_step stays in the pending list at ff). Gradients are not simulated.
+   * - LY-3
+     - The poly head and three licon contacts at each end of a leg add about 110 ohm to a 2.0 kohm unit at tt, which neither the kit's res_generic_po model nor a capacitance-only extraction counts. In silicon the codes move up by 1 to 3 and ss loses half of its range above.
+     - risks driver_impedance at ss in silicon
+     - The generator's head was shortened from 1.985 to 0.2 um to the contact centre, which leaves the contacts' resistance as most of it.
+     - ``benches/driver_codes.tcl`` on a copy of the extracted netlist with each leg 2.36 um longer: codes 14/14, 28/27 and 4/5 at tt, ss and ff against 12/12, 25/24 and 3/3, all inside 1 to 30 (scratch run, not kept).
+   * - LY-4
+     - signoff's extraction lists every unit's devices, 944 transistors a pin, and the lane would run with about four times its transistors. Merged with Magic's defaults, a node's whole junction area went to one device and was then multiplied by the merge count, which put 1480 fF on the pad.
+     - blocks the extracted lane
+     - The layout script writes the project's own extraction: capacitance only, flat, parallel devices merged with ``mult`` for their mismatch, junction areas shared out (``ext2spice -d``), and each leg's body capacitance added, which the kit's resistor model lacks.
+     - signoff's pex check matches that netlist with the schematic. ``benches/driver_codes.tcl`` gives the same impedance and codes on it as on the schematic at every corner. ``benches/driver_edges.tcl`` gives 841 fF on the pad at tt. See the comparison table in the design note Drawn sst_driver.
+   * - LY-5
+     - The group tracks that join the leg gates of a group add wire to every leg gate, so the inverters of the last stage see a larger load than the 3 fF a leg that they were sized for.
+     - degrades the edges
+     - Kept: the edges at the pad stay far inside the UI.
+     - ``benches/driver_edges.tcl`` at tt, schematic with estimated loads against the extraction (design note Drawn sst_driver), and the lane's eye on the extracted driver at every corner.

@@ -1,0 +1,35 @@
+"""Plot of the drawn sst_driver from its GDS, with the kit's KLayout layer colours."""
+
+import argparse
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--width", type=int, default=1400)
+    args = parser.parse_args()
+
+    if not os.path.isfile(args.gds):
+        sys.exit(f"sst_driver_png: {args.gds} not found")
+    layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if not os.path.isfile(layers):
+        sys.exit(f"sst_driver_png: {layers} not found")
+
+    view = lay.LayoutView()
+    view.load_layout(args.gds, True)
+    view.load_layer_props(layers)
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
+    height = int(args.width * box.height() / box.width())
+    view.zoom_box(box)
+    view.save_image(args.png, args.width, height)
+
+
+if __name__ == "__main__":
+    main()

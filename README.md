@@ -60,20 +60,23 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | `make calibration` | runs the driver bench at tt (two mismatch samples) and plots the first one's calibration trace as `doc/calibration_tt.png` |
 | `make driver-drift` | calibrates at -40 and 85 C and measures the drivers at both temperatures, 10 samples (outside CI) |
 | `make model` | runs the peak-distortion model at tt and writes `doc/bathtub_tt.png` |
+| `make layout` | draws the sst_driver in Magic and writes its GDS and extracted netlist to `build/layout/`; every target that simulates sst_driver makes it first |
+| `make layout-png` | plots that GDS as `doc/sst_driver_layout.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
 CI (`.ci/run`) installs the packages it uses and calls `make check`, which prints the CPU minutes of all benches and faults at its end. CI on a clean clone of commit c2fd9b3 on an 8-core machine, with an empty HOME, took 76 minutes and 285 CPU minutes in all and ended SIGNOFF OPEN. Most of it is the three transistor lanes side by side: their decks took 61, 67 and 66 minutes at tt, ss and ff. That is far from the lane's own target of 15 CPU minutes a corner (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
 
-Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, Magic with the kit's technology files, KLayout's Python module for the layout plot, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command, which runs Magic, Netgen and KLayout for the drawn block's DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, plus the hierarchy `data_lane`, `clock_lane` and `sirdo_tx` |
+| `layout/` | the Magic script of the drawn sst_driver and the script of its plot |
 | `rtl/` | sequencers, PRBS7, serializer_8to4 and the impedance calibration |
 | `benches/` | the lane bench `lane.tcl`, the retiming bench, the driver and comparator benches, the driver code pick, co-simulation wrappers, the channel, package and receiver parts, and behavioural stand-ins used only while closing the lane bench |
 | `model/` | channel model and ladder generator, lane measurements, PRBS7 reference, eye plot |
 | `tests/` | pytest tests of the model and measurements, Icarus benches in `tests/rtl/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`sirdo.toml` for the slice, `sst_driver.toml` for the drawn block), the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes and plots |
