@@ -62,6 +62,11 @@ proc track {y x1 x2} {
     rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
 }
 
+proc net_label {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name FreeSans 0.3 0 0 0 c $layer
+}
+
 proc pin {name index layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name FreeSans 0.3 0 0 0 c $layer
@@ -221,6 +226,15 @@ foreach side {1 -1} {
             track [expr {$side * $y($net)}] [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]
         }
 
+        # the schematic's names for the group's inner nets
+        set half [expr {$side == 1 ? "pu" : "pd"}]
+        set leg [expr {$side == 1 ? "pu_s" : "pd_d"}]
+        set short [string map {group_en g code b} $group]
+        foreach {net name} [list a_nx ${half}_nx_$short c_ns ${half}_ns_$short \
+                c_g ${half}_g_$short d_low ${leg}_$short] {
+            net_label $name metal2 [expr {$x1 + 0.4}] [expr {$side * $y($net)}]
+        }
+
         set xn [expr {$x1 + 2.1}]
         foreach net {a_nx b_nx c_nx} {
             via2 $xn [expr {$side * $y($net)}]
@@ -311,31 +325,48 @@ ext2spice cthresh 0
 ext2spice rthresh infinite
 ext2spice -d -o sst_driver.raw.spice
 
-# Merged devices keep the kit's mismatch per unit (mult). The kit's res_generic_po
-# has no capacitance and Magic leaves a device's own capacitance to its model, so
-# each leg's poly body gets the field-oxide capacitance of the kit's poly resistors
-# (1.06e-4 F/m2 over the electrical width and the length plus 2.08 um), half at each end.
+# Merged transistors keep the kit's mismatch per unit (mult). The legs' resistors are
+# merged here, each group's into one instance, because ngspice's operating point of
+# the lane landed on a false solution with 122 single resistors where it converges
+# with grouped ones. Shorted dummies carry no current and are left out, but not their
+# capacitance. The kit's res_generic_po has no capacitance and Magic leaves a device's
+# own capacitance to its model, so each leg's poly body gets the field-oxide
+# capacitance of the kit's poly resistors (1.06e-4 F/m2 over the electrical width and
+# the length plus 2.08 um), half at each end.
 set raw [open sst_driver.raw.spice]
 set netlist [open sst_driver.spice w]
-set body 0
+set legs [dict create]
+set bodies [dict create]
 while {[gets $raw line] >= 0} {
-    if {[regexp {^X\S+ (\S+) (\S+) sky130_fd_pr__res_generic_po .*w=(\S+) l=(\S+)(.*)$} $line -> node1 node2 width length rest]} {
-        set count 1
-        regexp {M=(\d+)} $rest -> count
-        set farad [expr {0.5 * $count * ($width - 0.056) * ($length + 2.08) * 1.06e-4 * 1e-12}]
+    if {[regexp {^X\S+ (\S+) (\S+) sky130_fd_pr__res_generic_po w=(\S+) l=(\S+)$} $line -> node1 node2 width length]} {
+        set farad [expr {0.5 * ($width - 0.056) * ($length + 2.08) * 1.06e-4 * 1e-12}]
         foreach node [list $node1 $node2] {
-            lappend bodies "Cbody[incr body] $node vss [format %.4e $farad]"
+            set previous [expr {[dict exists $bodies $node] ? [dict get $bodies $node] : 0.0}]
+            dict set bodies $node [expr {$previous + $farad}]
         }
+        if {$node1 ne $node2} {
+            dict incr legs [list $node1 $node2 $width $length]
+        }
+        continue
+    }
+    if {[regexp {^C\S+ \S+ \S+ 0$} $line]} {
+        continue
     }
     if {[regexp {^X.* sky130_fd_pr__[np]fet_01v8 .* M=(\d+)} $line -> count]} {
         set line "$line mult=$count"
     }
     if {[string match .ends* $line]} {
-        foreach capacitor $bodies {
-            puts $netlist $capacitor
+        set index 0
+        dict for {leg count} $legs {
+            lassign $leg node1 node2 width length
+            puts $netlist "Xleg[incr index] $node1 $node2 sky130_fd_pr__res_generic_po w=$width l=$length m=$count mult=$count"
+        }
+        set index 0
+        dict for {node farad} $bodies {
+            puts $netlist "Cbody[incr index] $node vss [format %.4e $farad]"
         }
     }
-    puts $netlist $line
+    puts $netlist [string map {# {}} $line]
 }
 close $raw
 close $netlist

@@ -24,10 +24,14 @@ The cell is 201 by 92 um (18,529 um2 in ``signoff run signoff/sst_driver.toml``)
 Extraction
 ----------
 
-signoff's own extraction writes one device for every unit, 944 transistors for one pin where the schematic has 112 grouped instances. The lane holds four pins, so it would have run with about four times the transistors that it has now, against a lane that already takes 61 to 67 CPU minutes a corner. The configurations therefore name the project's own extraction (``extracted``), which the layout script makes with Magic on the same layout: capacitance only, flat, with parallel devices merged (``ext2spice merge aggressive``) and each node's junction area shared out over its devices (``ext2spice -d``). signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance. Two things are added to what Magic writes:
+signoff's own extraction writes one device for every unit, 944 transistors for one pin where the schematic has 112 grouped instances. The lane holds four pins, so it would have run with about four times the transistors that it has now, against a lane that already takes 61 to 67 CPU minutes a corner. The configurations therefore name the project's own extraction (``extracted``), which the layout script makes with Magic on the same layout: capacitance only, flat, with parallel transistors merged (``ext2spice merge aggressive``) and each node's junction area shared out over its devices (``ext2spice -d``). Each group's inner nets carry a label with the schematic's name, so the netlist uses the schematic's net names. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance. The script then edits what Magic writes:
 
 - ``mult`` equal to the merge count on every merged transistor, so that the kit draws a group's mismatch as that of its units
+- the legs' resistors merged into one instance a group, with ``m`` and ``mult``, and the shorted dummies left out (their capacitance stays)
 - the field-oxide capacitance of every poly leg's body, half at each end, by the formula that the kit gives its own poly resistors (1.06e-4 F/m2 over the width less 0.056 um and the length plus 2.08 um), because the kit's res_generic_po model has none and Magic leaves a device's own capacitance to its model
+- capacitors of 0 F dropped
+
+The resistors are merged because of the lane's operating point. With the 118 legs as single resistors, five of six runs of the lane deck at tt converged to an operating point with the four pins at -0.594 V and 1.23 mA out of vddhs, where the grouped schematic gives 0 V. About 2 mA then enters the die with no path out, so that point is false, and each of those transients stopped within 63 ps with a time step too small at the die's vss lead. The sixth run, signoff's own lane at tt, started from the right point but stopped at 65 ns with the same message after 28 CPU minutes. The six netlists differed only in capacitors of 0 F, net names, the dummies and the order of the band A tracks. With the resistors grouped the operating point was right in all four runs, and the three that ran the lane's first 100 ns took 595 to 603 CPU seconds, against 588 for the schematic with its estimated loads (scratch copies of that lane deck, run side by side, not kept).
 
 The first extraction left out ``-d``. Magic then gave each node's whole junction area to one device, and a merged device multiplies its area by the merge count, so the junctions were counted up to 16 times. The pad's capacitance with every leg off came out at 1480 fF and the 20 to 80% edges at 134 and 117 ps (``driver_edges`` bench at tt), against 841 fF and 52 and 38 ps with the areas shared out. A lane run had been started on that netlist and was stopped when the pad figure came in.
 
