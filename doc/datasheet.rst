@@ -3,7 +3,7 @@ Sirdo datasheet
 
 Sirdo is a D-PHY-style dual-mode transmitter slice in SKY130 at 1.8 V. A data lane sends 1.0 Gb/s beside a forwarded 500 MHz DDR clock lane. Each lane's two pins carry LP states from the 1.2 V rail and a 200 mV differential HS burst from the 0.4 V rail. The HS driver is a segmented NMOS-over-NMOS source-series-terminated driver with res_generic_po legs, an always-on base of 64% of the nominal conductance and a 5-bit binary trim.
 
-Every figure below names the run that made it. No block is drawn yet, so transistor figures come from the schematic (kit models, junction areas and estimated wire loads). Channel figures come from the Python channel model, and budget figures from the peak-distortion model.
+Every figure below names the run that made it. One block is drawn, the segmented driver with its last pre-driver stage (section Drawn driver). Every bench that includes it (lane, model, driver, clock path, clock entry, handover) simulates its extraction, and those figures are marked "extracted driver". The other blocks are their schematics (kit models, junction areas and estimated wire loads), and figures of benches without the driver are marked "schematic". Channel figures come from the Python channel model, and budget figures from the peak-distortion model.
 
 Operating conditions
 --------------------
@@ -37,7 +37,7 @@ Lane
 
 The lane run carries LP-11, LP-01, LP-00, HS-zero, the sync byte, 18 bytes of PRBS7, 16 ones and 16 zeros, the trail and LP-11 through the package, the 20 cm flex channel and the receiver model. Both lanes and every block of the data path are transistors. The sequencers, drive steppers, PRBS7 and serializer_8to4 are the RTL, co-simulated in ngspice. The driver codes are those that impedance_calibration finds in Icarus on the transistor replica's table at the corner, and the clock lane's clock_delay is at the model's pick. The eye is measured over the 144 PRBS7 bits only, so no error rate is claimed from it. ngspice's devices are silent in transient, so these runs hold no random noise or jitter.
 
-Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clean clone of commit c2fd9b3 (default solver, smooth bench clocks, schematic), with the data lane's trail at 9 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
+Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clean clone of commit 44d6e84 (extracted driver), with the data lane's trail at 9 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
 
 .. list-table::
    :header-rows: 1
@@ -54,89 +54,89 @@ Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clea
      - 0 / 176
    * - far-end amplitude, slow pattern, ones and zeros (mV)
      - 140 to 270
-     - 171.4, 169.7
-     - 163.2, 161.0
-     - 181.1, 179.9
+     - 171.3, 169.4
+     - 163.3, 160.6
+     - 180.8, 179.9
    * - HS common mode (mV)
      - 170 to 230
-     - 201.3, 201.2
-     - 191.6, 191.4
-     - 212.5, 212.4
+     - 201.8, 201.7
+     - 192.2, 192.1
+     - 213.0, 212.9
    * - eye height at the clock's crossings, both edges (mV)
      - at least 70
-     - 150.9
-     - 144.6
-     - 159.0
+     - 151.2
+     - 145.2
+     - 159.3
    * - eye height at rising, falling clock edges alone (mV)
      - 
-     - 171.2, 176.9
-     - 164.4, 169.0
-     - 180.0, 186.9
+     - 170.6, 176.1
+     - 164.1, 168.5
+     - 179.5, 186.1
    * - eye width against the clock (UI)
      - at least 0.6
-     - 0.850
-     - 0.840
+     - 0.847
+     - 0.841
      - 0.857
    * - eye height and width at the data's own centre (mV, UI)
      - 
-     - 142.5, 0.850
-     - 134.2, 0.840
-     - 152.6, 0.858
+     - 143.1, 0.849
+     - 134.8, 0.842
+     - 153.1, 0.857
    * - clock edge from eye centre, rising (ps)
      - -100 to 100
-     - 18.7, 23.8
-     - 30.6, 36.7
-     - 10.0, 15.0
+     - 17.4, 25.6
+     - 28.0, 38.6
+     - 8.3, 15.6
    * - clock edge from eye centre, falling (ps)
      - -100 to 100
-     - 22.0, 27.2
-     - 27.7, 34.0
-     - 17.3, 22.1
+     - 19.8, 27.7
+     - 24.9, 35.3
+     - 16.0, 22.5
    * - clock duty error at the receiver pins, least and most (ps)
      - -15 to 15
-     - 1.0, 6.2
-     - -5.3, 0.9
-     - 4.9, 10.0
+     - -1.1, 6.8
+     - -8.2, 2.1
+     - 3.3, 11.0
    * - vddhs ripple, LP-01 command to 10 ns after LP-11 (mV)
      - at most 40
-     - 8.7
-     - 8.9
-     - 9.0
+     - 10.1
+     - 11.7
+     - 10.5
    * - vddhs ripple over the PRBS bits (mV)
      - 
-     - 8.5
-     - 8.5
-     - 8.2
+     - 10.1
+     - 10.2
+     - 9.9
    * - vdd ripple below 700 MHz, whole burst (mV)
      - at most 15 (own)
-     - 6.7
-     - 6.7
-     - 6.8
+     - 10.8
+     - 11.1
+     - 11.0
    * - energy over the PRBS bits, per PRBS bit (pJ)
      - at most 20 at tt (stretch 10)
-     - 6.80
-     - 7.06
-     - 6.66
+     - 10.00
+     - 10.66
+     - 9.58
    * - energy of the whole burst, LP-01 command to LP-11 (nJ)
      - 
-     - 3.06
-     - 3.16
-     - 3.01
+     - 4.39
+     - 4.66
+     - 4.22
    * - the same per payload bit (pJ)
      - 
-     - 17.4
-     - 17.9
-     - 17.1
+     - 25.0
+     - 26.5
+     - 24.0
    * - power in LP-11 before the burst (mW)
      - 
-     - 4.69
-     - 4.76
-     - 4.47
+     - 6.52
+     - 6.82
+     - 6.14
    * - model eye over the same bits, against the transistors (%)
      - -20 to 20
-     - 1.4
+     - 1.1
      - 0.6
-     - 0.9
+     - 1.4
    * - driver codes, pull-up / pull-down
      - 
      - 12 / 12
@@ -148,12 +148,14 @@ Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clea
      - 7
      - 7
 
-The clock reaches the receiver 10 to 37 ps after the eye's centre, where the model puts it 9 ps before to 3 ps after the centre at the same code. The model and the lane agree on the eye height over the same bits within 1.4%, but not on the clock's timing, so the model's pick of clock_delay, the last code of its range, is not the centre on the transistors. The offsets are within their limit. The eye in ``eye_tt.png`` is from an earlier tt run. ``make lane`` writes it anew from a sign-off simulation at tt.
+The clock reaches the receiver 8 to 39 ps after the eye's centre, where the model puts it 8 ps before to 8 ps after the centre at the same code. The model and the lane agree on the eye height over the same bits within 1.4%, but not on the clock's timing, so the model's pick of clock_delay, the last code of its range, is not the centre on the transistors. The offsets are within their limit.
+
+Against CI's run of commit c2fd9b3, where the driver was its schematic with estimated wire loads, the eye heights moved by 0.2 to 0.4% and the widths by 0.4% at most. The energy rose from 6.80, 7.06 and 6.66 to 10.00, 10.66 and 9.58 pJ per PRBS bit at tt, ss and ff, the power in LP-11, where the clock lane already runs, from 4.47 to 4.76 mW to 6.14 to 6.82 mW, and vdd ripple from 6.7 to 6.8 mV to 10.8 to 11.1 mV. The drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the estimates, and they switch with the data (design note Drawn sst_driver). The energy row of 20 pJ/bit is met, and its stretch goal of 10 pJ/bit is missed at tt by 0.02%. The eye in ``eye_tt.png`` is from the tt lane of CI's run of commit 44d6e84. ``make lane`` writes it anew from a sign-off simulation at tt.
 
 Model
 -----
 
-The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model part of the same lane runs (commit c2fd9b3, model with schematic blocks). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with the clock's crosstalk and the rail ripple included. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
+The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model part of the same lane runs (commit 44d6e84, block decks with the extracted driver). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with the clock's crosstalk and the rail ripple included. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
 
 .. list-table::
    :header-rows: 1
@@ -165,19 +167,19 @@ The peak-distortion model (``model.rst``) builds the budget at each corner from 
      - ff
    * - eye height (mV)
      - at least 70
-     - 105.4
-     - 100.8
-     - 109.0
+     - 105.3
+     - 101.3
+     - 110.1
    * - eye width (UI)
      - at least 0.6
-     - 0.776
-     - 0.790
-     - 0.797
+     - 0.787
+     - 0.784
+     - 0.794
    * - timing margin at 1e-12 (UI)
      - at least 0.4 (stretch)
-     - 0.565
-     - 0.579
-     - 0.586
+     - 0.576
+     - 0.573
+     - 0.583
    * - clock_delay code picked
      - 
      - 7
@@ -185,9 +187,9 @@ The peak-distortion model (``model.rst``) builds the budget at each corner from 
      - 7
    * - clock against the eye centre at that code (ps)
      - 
-     - -9.2
-     - 2.6
-     - -7.7
+     - -7.9
+     - 7.7
+     - -4.6
 
 The margin still rises at code 7 at every corner. The bathtub at tt is ``bathtub_tt.png``.
 
@@ -208,16 +210,16 @@ Measured at the transmitter pins in the same lane runs, with LP edges taken at t
      - 50
      - 55.7
      - 55.4
-     - 55.6
+     - 55.7
    * - T_HS-PREPARE (ns)
      - 44 (91)
-     - 72.8
-     - 69.0
-     - 75.3
+     - 72.9
+     - 69.2
+     - 75.2
    * - prepare plus HS-zero (ns)
      - 155
      - 165.6
-     - 162.0
+     - 162.2
      - 167.8
    * - T_HS-TRAIL, 9 trail clocks (ns)
      - 64
@@ -227,7 +229,7 @@ Measured at the transmitter pins in the same lane runs, with LP edges taken at t
 
 The data lane's trail is 9 byte clocks (sequencer reset and register floor). With 8, CI's run of commit dca91b4 read T_HS-TRAIL at 67.3, 60.6 and 67.5 ns: the stepped driver's last trail clock runs without group 2, and at ss its level was read as the end of HS (design note Data lane trail with the stepped driver).
 
-The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (CI's run of commit c2fd9b3, schematic). The retimed clock_run edge is measured against the clock lane's own ck500.
+The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (CI's run of commit 44d6e84, extracted driver). The retimed clock_run edge is measured against the clock lane's own ck500.
 
 .. list-table::
    :header-rows: 1
@@ -240,18 +242,18 @@ The clock lane's intervals come from the ``clock_entry`` bench, which runs the c
    * - LP-01 (ns)
      - 50
      - 56.0
-     - 56.0
+     - 56.1
      - 56.0
    * - T_CLK-PREPARE (ns)
      - 38 (95)
-     - 64.0
+     - 64.1
      - 60.2
      - 66.6
    * - prepare plus HS-0 (ns)
      - 300
-     - 314.9
-     - 311.0
-     - 317.4
+     - 315.0
+     - 311.1
+     - 317.5
    * - T_CLK-TRAIL (ns)
      - 60
      - 62.1
@@ -259,9 +261,9 @@ The clock lane's intervals come from the ``clock_entry`` bench, which runs the c
      - 62.2
    * - retimed clock_run, hold / setup to the clock edge (ps)
      - at least 150
-     - 206 / 772
-     - 281 / 702
-     - 159 / 801
+     - 209 / 780
+     - 278 / 724
+     - 159 / 831
 
 Crossed corners
 ---------------
@@ -408,7 +410,7 @@ The driver's segments turn on at HS-0 in three groups over 24 ns while the hando
 
 The ``handover`` bench runs a data-lane slice on transistors (pre-driver, two sst_driver, handover_load, LP drivers, lp_bias, pads, package, rail decoupling, and a lumped ladder of the flex line's data pair into the receiver model) twice: with the technique, and as a plain driver with all groups following hs_en and no load. The timing is the lane sequencer's at its reset values, from PWL sources through 100 ohm. A step is the largest change of the vddhs package current within 2 ns. Levels are the far-end differential.
 
-Figures from the handover bench in CI's run of commit c2fd9b3 (schematic), with the trim and load gating in drive_stepper and the logic's levels on die vss. They equal those of ``signoff sim`` on commit 3ca469f to the digits shown.
+Figures from the handover bench in CI's run of commit 44d6e84 (extracted driver), with the trim and load gating in drive_stepper and the logic's levels on die vss. With the schematic driver (CI's run of commit c2fd9b3) the steps were 22 to 26% at entry and 9 to 15% at exit, and with the extracted driver they are 23 to 29% and 14 to 20%. The cause of the rise was not looked into.
 
 .. list-table::
    :header-rows: 1
@@ -425,61 +427,61 @@ Figures from the handover bench in CI's run of commit c2fd9b3 (schematic), with 
      - 3 / 3
    * - entry step, with / without the technique (mA)
      - 
-     - 1.087 / 4.50
-     - 0.914 / 4.20
-     - 1.269 / 4.89
+     - 1.221 / 4.59
+     - 1.006 / 4.29
+     - 1.445 / 4.97
    * - entry step, with against without (%)
      - at most 50
-     - 24.2
-     - 21.7
-     - 26.0
+     - 26.6
+     - 23.4
+     - 29.1
    * - exit step, with / without the technique (mA)
      - 
-     - 0.207 / 2.31
-     - 0.278 / 2.12
-     - 0.365 / 2.52
+     - 0.324 / 2.29
+     - 0.422 / 2.10
+     - 0.400 / 2.50
    * - exit step, with against without (%)
      - at most 50
-     - 9.0
-     - 13.1
-     - 14.5
+     - 14.1
+     - 20.1
+     - 16.0
    * - vddhs ripple over the entry, with / without (mV)
      - 
-     - 3.95 / 11.1
-     - 5.01 / 11.4
-     - 4.44 / 10.9
+     - 4.96 / 11.7
+     - 5.90 / 12.0
+     - 5.74 / 11.7
    * - vddhs ripple over the exit, with / without (mV)
      - 
-     - 3.56 / 7.07
-     - 4.28 / 6.92
-     - 4.06 / 7.53
+     - 5.25 / 6.98
+     - 5.06 / 7.23
+     - 6.19 / 6.93
    * - settled HS-0 current of the driver (mA)
      - 
-     - 1.897
-     - 1.819
-     - 1.974
+     - 1.896
+     - 1.815
+     - 1.967
    * - load current against the driver's (%)
      - -20 to 20
-     - -2.8
-     - -12.6
-     - +3.0
+     - -2.7
+     - -12.4
+     - +3.4
    * - load ramp, 10 to 90%, on / off (ns)
      - at least 20
-     - 33.5 / 35.6
-     - 40.3 / 47.3
-     - 22.2 / 25.8
+     - 33.5 / 35.3
+     - 40.3 / 46.5
+     - 22.2 / 26.0
    * - charge a plain driver draws at HS-0 beyond its settled current (pC)
      - 
-     - 3.05
-     - 2.65
-     - 3.47
+     - 2.86
+     - 2.40
+     - 3.35
    * - far-end level: first step, all groups, last trail clock (mV)
      - 
-     - 52 / 189 / 129
-     - 39 / 180 / 103
-     - 69 / 200 / 159
+     - 52 / 189 / 130
+     - 39 / 180 / 104
+     - 69 / 200 / 161
 
-The technique reduces the current step at the handover and does not remove it. The step that remains at entry is the channel charging to its HS levels through the first group. The first step drives HS-0 at under 100 mV, so the lane's near-end detector dates the start of HS-0 from the second step, two byte clocks later. At ss the load is 12.6% short of the driver at HS-0, partly because its ramp is not complete 88 ns into LP-00. The lane and clock entry benches keep the logic's levels on board ground, because with unity sources onto die vss the lane deck failed its operating point at ff (design note Handover load and stepped driver turn-on).
+The technique reduces the current step at the handover and does not remove it. The step that remains at entry is the channel charging to its HS levels through the first group. The first step drives HS-0 at under 100 mV, so the lane's near-end detector dates the start of HS-0 from the second step, two byte clocks later. At ss the load is 12.4% short of the driver at HS-0, partly because its ramp is not complete 88 ns into LP-00. The lane and clock entry benches keep the logic's levels on board ground, because with unity sources onto die vss the lane deck failed its operating point at ff (design note Handover load and stepped driver turn-on).
 
 Registers
 ---------
@@ -605,7 +607,7 @@ Retiming
 
 The ``retime`` bench runs serializer_8to4 in d_cosim into the transistor ser4to2, mux2to1 and clock buffers, with 0xB8 and a walking one. Slack is the distance from the data's last change to the capturing or closing clock edge at vdd/2. The latches' own setup and hold times are not subtracted.
 
-Figures from the retime bench in CI's run of commit c2fd9b3 (schematic), the worst over the five latches and the two mux inputs.
+Figures from the retime bench in CI's run of commit 44d6e84 (schematic, the bench holds no driver), the worst over the five latches and the two mux inputs. They equal those of commit c2fd9b3.
 
 .. list-table::
    :header-rows: 1
@@ -650,7 +652,7 @@ The segmented driver of one pin with its last pre-driver stage (``sst_driver``) 
    * - pins
      - up, the enables and the pull-up codes on metal3 at the top edge; down and the pull-down codes on metal3 at the bottom edge; pad, vddhs, vdd and vss on metal4 at the left edge
 
-Figures of the ``driver_codes`` bench (each half at its working point, the code nearest 50 ohm) from the extracted layout, in ``signoff run signoff/sst_driver.toml`` at commit CI_COMMIT. They equal the schematic's to the last printed digit.
+Figures of the ``driver_codes`` bench (each half at its working point, the code nearest 50 ohm) from the extracted layout, in CI's ``signoff run signoff/sst_driver.toml`` on commit 44d6e84. They equal the schematic's to the last printed digit.
 
 .. list-table::
    :header-rows: 1

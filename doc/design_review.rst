@@ -34,7 +34,7 @@ First review
      - Segments weighted by code make Z go as 1/code, 6 to 8% a step, so a sign-only search can stop a whole step off.
      - blocks driver_impedance
      - Always-on base of 64% plus a 5-bit binary trim of 2.26% a step, search rounded to the nearest code.
-     - ``benches/driver_codes.tcl`` prints the largest step of the code sweep at each corner, 3.57% between codes 0 and 1. The driver bench prints the step to the next code on either side of the code that the calibration found: 2.5 to 2.7% at tt, 1.9 to 2.1% at ss and 3.1 to 3.4% at ff, so the 3% target is missed at ff (``driver_code_step`` in the pending list). With 10 mismatch samples at each corner every half lies within 48.5 to 51.7 ohm (driver bench through ``signoff sim``, schematic).
+     - ``benches/driver_codes.tcl`` prints the largest step of the code sweep at each corner, 3.57% between codes 0 and 1. The driver bench prints the step to the next code on either side of the code that the calibration found: 2.5 to 2.7% at tt, 1.9 to 2.1% at ss and 3.1 to 3.4% at ff, so the 3% target is missed at ff (``driver_code_step`` in the pending list). On the extracted driver in CI's run of commit 44d6e84 the step at ff is 3.2 to 3.6%. With 10 mismatch samples at each corner every half lies within 48.5 to 51.7 ohm (driver bench through ``signoff sim``, schematic).
    * - DR-5
      - A replica balanced at vddhs/2 runs its legs at twice the driver's voltage, so non-linearity and body effect bias the pull-up 3 to 6% high.
      - risks driver_impedance and hs_common_mode
@@ -120,7 +120,7 @@ Lane review
      - The lane hit the bench's 100 minute time-out at about 96 CPU minutes in CI beside other jobs, where a quiet machine took 48 to 50. Every Newton iteration evaluates every transistor, LP phases took 8.5 to 9.5 iterations a point, ``tran 10p`` capped every step at 10 ps, and die vss rang at 12 GHz on the undamped rail leads.
      - blocks CI
      - The package leads keep 1 nH and 0.3 ohm to 1 GHz and lose their Q above a few GHz through 50 ohm and 0.5 pF across each lead, and each signal pin has its own lead. The lane runs on the default solver with a 1e12 ohm shunt, a 15 ps maximum step settled against a 5 ps run, ``xtrtol=10``, and bench clocks with smooth edges that put no breakpoints in the run. The trim-bit and load gating moved from transistors into drive_stepper. See the design note Lane run time.
-     - The lane bench fails a run whose operating point fell back to a transient one. An A/B of the whole lane at tt against the landed settings decided every bit alike with every figure within 2%. The smooth clocks and ``xtrtol=10`` cut the iterations of the lane's first 60 ns at tt from 68,038 to 41,059, and a whole-lane run at tt moved no figure by more than 1.4% against CI's run of commit dca91b4. The run time is an own target of 15 CPU minutes a corner, not met (61, 67 and 66 CPU minutes at tt, ss and ff in CI's run of commit c2fd9b3, 76 minutes and 285 CPU minutes for all of CI), and stands in the pending list as lane_runtime.
+     - The lane bench fails a run whose operating point fell back to a transient one. An A/B of the whole lane at tt against the landed settings decided every bit alike with every figure within 2%. The smooth clocks and ``xtrtol=10`` cut the iterations of the lane's first 60 ns at tt from 68,038 to 41,059, and a whole-lane run at tt moved no figure by more than 1.4% against CI's run of commit dca91b4. The run time is an own target of 15 CPU minutes a corner, not met (61, 67 and 66 CPU minutes at tt, ss and ff in CI's run of commit c2fd9b3, 76 minutes and 285 CPU minutes for all of CI; 63, 76 and 67 CPU minutes with the extracted driver in CI's run of commit 44d6e84, 88 minutes and 313 CPU minutes for all of CI), and stands in the pending list as lane_runtime.
    * - LR-2
      - The handover load left a current step at HS-0 (3.47 mA peak against 1.98 mA settled, 3.90 mA without the load), because the channel's common mode charges at HS-0. The load let go late, drew 26% more than the driver at ff, lifted its rail to 2.1 V, did nothing at exit, and the clock lane had none.
      - degrades vddhs_ripple
@@ -197,7 +197,7 @@ The drawn sst_driver was read for the risks that its layout adds to the schemati
      - The layout script writes the project's own extraction: capacitance only, flat, parallel devices merged with ``mult`` for their mismatch, junction areas shared out (``ext2spice -d``), and each leg's body capacitance added, which the kit's resistor model lacks.
      - signoff's pex check matches that netlist with the schematic. ``benches/driver_codes.tcl`` gives the same impedance and codes on it as on the schematic at every corner. ``benches/driver_edges.tcl`` gives 841 fF on the pad at tt. See the comparison table in the design note Drawn sst_driver.
    * - LY-5
-     - The group tracks that join the leg gates of a group add wire to every leg gate, so the inverters of the last stage see a larger load than the 3 fF a leg that they were sized for.
-     - degrades the edges
-     - Kept: the edges at the pad stay far inside the UI.
-     - ``benches/driver_edges.tcl`` at tt, schematic with estimated loads against the extraction (design note Drawn sst_driver), and the lane's eye on the extracted driver at every corner.
+     - The group tracks that join the NAND outputs and the leg gates of a group run in two or three bands over all its units, about 0.8 pF of wiring a pin against 0.15 pF estimated. The last stage's inverters see more load than the 3 fF a leg that they were sized for, and the wiring switches with the data.
+     - degrades the edges and the energy
+     - Kept for now. The edges stay far inside the UI and the energy row is met, but the stretch goal of 10 pJ/bit is missed at tt by 0.02% (``energy_stretch`` in the pending list). Shorter tracks that stop at each unit's jumper would take most of the wiring back (not tried).
+     - ``benches/driver_edges.tcl`` at tt, schematic with estimated loads against the extraction (design note Drawn sst_driver). CI's lane of commit 44d6e84: eye within 0.4% of the schematic's, energy 10.00, 10.66 and 9.58 pJ/bit at tt, ss and ff against 6.80, 7.06 and 6.66, vdd ripple 10.8 to 11.1 mV against its own 15 mV.

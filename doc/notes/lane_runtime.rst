@@ -349,5 +349,6 @@ KLU was tried once more on top of these settings. Started from the default solve
 Open points
 -----------
 
+- With the drawn driver's extraction (merged transistors, grouped legs, Magic's capacitance) the lane decks took 63, 76 and 67 CPU minutes at tt, ss and ff in CI's run of commit 44d6e84, and CI 88 minutes and 313 CPU minutes in all. The first 100 ns of the tt deck took 595 CPU seconds with that netlist against 588 with the schematic driver, side by side on this machine, so the extraction itself costs little. With the legs as 118 single resistors the deck ran 65 ns in 28 CPU minutes and stopped (design note Drawn sst_driver).
 - In CI's run of commit c2fd9b3 on this 8-core machine the three lane decks took 61, 67 and 66 CPU minutes at tt, ss and ff, side by side, with little else running for most of that time. The same tt deck had taken 35 CPU minutes beside 4 to 8 other jobs a few hours before, so the machine's speed moves by more than the last change, and one run's minutes do not measure a change. CI took 76 minutes and 285 CPU minutes in all, against 87 and 332 on commit dca91b4. The lane stays far from its own 15 minute target, so it stands in the pending list as lane_runtime. The bench's time-out stays at 110 minutes.
 - The step now sits at its cap almost everywhere, so what is left is the Newton iterations a point (5.8 over the whole lane at tt, and more at ss) and the cost of an iteration: every transistor with its body network is evaluated on each one, and the channel ladder takes 27% of it. A vector fit of the channel with the delay taken out could replace the ladder. We did not find why ss needs more iterations a point than tt.

@@ -43,6 +43,25 @@ Each leg's poly has a head of 0.115 um from the resistor body to three licon con
 Schematic and extraction at tt
 ------------------------------
 
-The schematic column is the schematic as it stood before the drawing, with its estimated wire loads and poly capacitance (commit c8ec15d). The impedance is the code sweep's code nearest 50 ohm; edges and pad capacitance come from ``benches/driver_edges.tcl``, one pin toggled at 500 MHz through its last stage into 50 ohm to vddhs/2 and 200 fF, and a second pin with every leg off under a 500 MHz AC source.
+The schematic column is the schematic as it stood before the drawing, with its estimated wire loads and poly capacitance (commit c8ec15d). The impedance is that of the code sweep's code nearest 50 ohm. Edges and pad capacitance come from ``benches/driver_edges.tcl``, one pin toggled at 500 MHz through its last stage into 50 ohm to vddhs/2 and 200 fF, and a second pin with every leg off under a 500 MHz AC source.
 
-TABLE
+======================================= ===================== ============ =============
+figure at tt                            schematic (c8ec15d)   extracted    change
+======================================= ===================== ============ =============
+pull-up impedance, code 12 (ohm)        50.28                 50.28        0%
+pull-down impedance, code 12 (ohm)      50.37                 50.37        0%
+pad capacitance, every leg off (fF)     712                   841          +18%
+pad rise, 20 to 80% (ps)                38.7                  51.5         +33%
+pad fall, 80 to 20% (ps)                26.7                  37.8         +41%
+lane eye height at the clock (mV)       150.9                 151.2        +0.2%
+lane eye width against the clock (UI)   0.850                 0.847        -0.4%
+======================================= ===================== ============ =============
+
+The schematic's lane figures are CI's run of commit c2fd9b3 and the extracted ones CI's run of commit 44d6e84. The impedance is a DC figure and the devices are the same, so it does not move. The other moves over 5% have one cause, wiring that the estimates put too low:
+
+- Magic gives the pad 78 fF of wiring (the metal1 strip under the legs' feet, the 4 um metal4 strap and a via stack a unit) against 20 fF estimated, and the nodes between each leg's NMOS and its poly 84 to 93 fF a half against 59 fF. Seen through the poly, those add about 130 fF at the pad, and the pad's time constant (25 ohm with the 200 fF load) grows by 14%, about 4.5 ps of each edge.
+- The leg gates carry 171 to 172 fF of wiring a half against 30 fF estimated, and the NAND outputs 242 fF against 18 fF, because each group's inner nets run as tracks over all its units in two or three bands and are joined by a jumper. The last stage's inverters are small, so the legs turn on more slowly and the pad edges slow by another 7 to 8 ps.
+
+The same gate-drive wiring switches with the data, so the lane's energy rose from 6.80 to 10.00 pJ per PRBS bit at tt (9.58 to 10.66 over the corners, against 6.66 to 7.06), its power in LP-11, where the clock lane runs, from 4.69 to 6.52 mW, and vdd ripple from 6.7 to 10.8 mV. The eye did not move by more than 0.4%. Fewer bands for the NAND output and the leg gate, or tracks of a group that stop at each unit's own jumper, would take most of that wiring back (not tried).
+
+The bare schematic, with neither estimates nor poly capacitance, gives 25.4 and 15.6 ps and 159 fF. The extracted edges are 41 to 61 ps over the corners (``driver_edges`` at tt, ss and ff), a twentieth of the unit interval.

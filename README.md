@@ -18,35 +18,37 @@ The technique that sets the design apart is the stepped handover on the 0.4 V ra
 
 ## Results
 
-Every figure names the run that made it. Nothing has been extracted from layout yet, so every transistor figure is from the schematic (kit models, junction areas, estimated wire loads).
+Every figure names the run that made it. One block is drawn: the segmented driver with its last pre-driver stage (sst_driver, `layout/sst_driver.tcl`). Every bench that includes it (lane, model, driver, clock path, clock entry, handover) simulates its extraction, capacitance only, and the figures of those benches say "extracted driver". Every other block is its schematic (kit models, junction areas, estimated wire loads), and the figures of benches without sst_driver say "schematic".
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 burst, bit errors / bits checked | 0 / at least 127 | 0 / 176 | 0 / 176 | 0 / 176 | lane, schematic |
-| far-end amplitude, slow pattern (mV) | 140 to 270 | 170 to 171 | 161 to 163 | 180 to 181 | lane, schematic |
-| HS common mode (mV) | 170 to 230 | 201 | 191 | 212 | lane, schematic |
-| far-end eye height at the clock's crossings (mV) | at least 70 | 150.9 | 144.6 | 159.0 | lane, schematic |
-| far-end eye width against the clock (UI) | at least 0.6 | 0.850 | 0.840 | 0.857 | lane, schematic |
-| clock edge from eye centre (ps) | -100 to 100 | 19 to 27 | 28 to 37 | 10 to 22 | lane, schematic |
-| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | 1.0 to 6.2 | -5.3 to 0.9 | 4.9 to 10.0 | lane, schematic |
-| vddhs ripple, whole burst (mV) | at most 40 | 8.7 | 8.9 | 9.0 | lane, schematic |
-| vdd ripple below 700 MHz, whole burst (mV) | at most 15 (own) | 6.7 | 6.7 | 6.8 | lane, schematic |
-| energy over the PRBS bits, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 6.80 | 7.06 | 6.66 | lane, schematic |
-| T_HS-PREPARE at the pins (ns) | 44 to 91 | 72.8 | 69.0 | 75.3 | lane, schematic |
-| T_HS-TRAIL at the pins, 9 trail clocks (ns) | at least 64 | 75.3 | 68.6 | 75.5 | lane, schematic |
-| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 1.4 | 0.6 | 0.9 | lane, model and schematic |
-| driver impedance after calibration, each half (ohm), 10 samples | 43 to 57 | 48.9 to 50.6 | 48.8 to 51.4 | 48.5 to 51.3 | driver, schematic |
+| PRBS7 burst, bit errors / bits checked | 0 / at least 127 | 0 / 176 | 0 / 176 | 0 / 176 | lane, extracted driver |
+| far-end amplitude, slow pattern (mV) | 140 to 270 | 169 to 171 | 161 to 163 | 180 to 181 | lane, extracted driver |
+| HS common mode (mV) | 170 to 230 | 202 | 192 | 213 | lane, extracted driver |
+| far-end eye height at the clock's crossings (mV) | at least 70 | 151.2 | 145.2 | 159.3 | lane, extracted driver |
+| far-end eye width against the clock (UI) | at least 0.6 | 0.847 | 0.841 | 0.857 | lane, extracted driver |
+| clock edge from eye centre (ps) | -100 to 100 | 17 to 28 | 25 to 39 | 8 to 22 | lane, extracted driver |
+| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | -1.1 to 6.8 | -8.2 to 2.1 | 3.3 to 11.0 | lane, extracted driver |
+| vddhs ripple, whole burst (mV) | at most 40 | 10.1 | 11.7 | 10.5 | lane, extracted driver |
+| vdd ripple below 700 MHz, whole burst (mV) | at most 15 (own) | 10.8 | 11.1 | 11.0 | lane, extracted driver |
+| energy over the PRBS bits, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 10.00 | 10.66 | 9.58 | lane, extracted driver |
+| T_HS-PREPARE at the pins (ns) | 44 to 91 | 72.9 | 69.2 | 75.2 | lane, extracted driver |
+| T_HS-TRAIL at the pins, 9 trail clocks (ns) | at least 64 | 75.3 | 68.6 | 75.5 | lane, extracted driver |
+| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 1.1 | 0.6 | 1.4 | lane, model and extracted driver |
+| driver impedance after calibration, each half (ohm), 10 samples | 43 to 57 | 48.9 to 50.5 | 48.8 to 51.4 | 48.4 to 51.3 | driver, extracted driver |
 | calibration comparator offset, mean +- 3 sigma (mV), 10 samples | -3 to 3 | -1.39 to 2.31 | -1.24 to 2.64 | -1.20 to 2.16 | comparator, schematic |
 | retiming setup / hold slack (ps) | at least 150 | 646 / 263 | 307 / 367 | 739 / 192 | retime, schematic |
-| vddhs current step with the stepped handover, % of a plain driver's, entry / exit | at most 50 | 24 / 9 | 22 / 13 | 26 / 15 | handover, schematic |
-| handover load current against the driver's (%) | -20 to 20 | -2.8 | -12.6 | +3.0 | handover, schematic |
-| handover load ramp, 10 to 90%, on / off (ns) | at least 20 | 33 / 36 | 40 / 47 | 22 / 26 | handover, schematic |
-| model eye height, worst pattern (mV) | at least 70 | 105.4 | 100.8 | 109.0 | lane bench's model, commit c2fd9b3 |
+| vddhs current step with the stepped handover, % of a plain driver's, entry / exit | at most 50 | 27 / 14 | 23 / 20 | 29 / 16 | handover, extracted driver |
+| handover load current against the driver's (%) | -20 to 20 | -2.7 | -12.4 | +3.4 | handover, extracted driver |
+| handover load ramp, 10 to 90%, on / off (ns) | at least 20 | 33 / 35 | 40 / 47 | 22 / 26 | handover, extracted driver |
+| model eye height, worst pattern (mV) | at least 70 | 105.3 | 101.3 | 110.1 | lane bench's model, commit 44d6e84 |
 | channel SDD21 at 500 MHz (dB) | -6.0 | -6.0 | | | channel model |
 
-The lane, model, driver, retiming and handover figures are from CI's `signoff run` on a clean clone of commit c2fd9b3 (default solver, smooth bench clocks), with the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). The data lane's trail is 9 byte clocks: CI's run of commit dca91b4 read T_HS-TRAIL at ss as 60.6 ns with 8, because the stepped driver's last trail clock runs without group 2 and at ss the receiver read its level as the end of HS (`doc/notes/lane_trail.rst`). The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
+The lane, model, driver, retiming and handover figures are from CI's `signoff run` on a clean clone of commit 44d6e84, with the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). The data lane's trail is 9 byte clocks: CI's run of commit dca91b4 read T_HS-TRAIL at ss as 60.6 ns with 8, because the stepped driver's last trail clock runs without group 2 and at ss the receiver read its level as the end of HS (`doc/notes/lane_trail.rst`). The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
 
-The lane puts the clock 10 to 37 ps after the eye's centre at the model's code 7, where the model puts it 9 ps before to 3 ps after. The two agree on the eye height within 1.4% and disagree on the clock's timing by 18 to 36 ps, so the model's pick, the last code of the range, is not the centre on the transistors (datasheet, section Lane). The crossed corners (datasheet, section Crossed corners) meet every row but the comparator's at 85 C with low supply and at -40 C with low supply.
+With the extracted driver the eye moved by less than 0.5% against the schematic's, but the energy rose from 6.80 to 10.00 pJ/bit at tt and vdd ripple from 6.7 to 10.8 mV: the drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the schematic's estimates (`doc/notes/sst_driver_layout.rst`). The stretch goal of 10 pJ/bit is missed by 0.02% at tt.
+
+The lane puts the clock 8 to 39 ps after the eye's centre at the model's code 7, where the model puts it 8 ps before to 8 ps after. The two agree on the eye height within 1.4% and disagree on the clock's timing by 13 to 36 ps, so the model's pick, the last code of the range, is not the centre on the transistors (datasheet, section Lane). The crossed corners (datasheet, section Crossed corners) meet every row but the comparator's at 85 C with low supply and at -40 C with low supply.
 
 The full list of rows that are not met and parts not built yet is `signoff/pending`, which CI prints.
 
@@ -64,7 +66,7 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | `make layout-png` | plots that GDS as `doc/sst_driver_layout.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
-CI (`.ci/run`) installs the packages it uses and calls `make check`, which prints the CPU minutes of all benches and faults at its end. CI on a clean clone of commit c2fd9b3 on an 8-core machine, with an empty HOME, took 76 minutes and 285 CPU minutes in all and ended SIGNOFF OPEN. Most of it is the three transistor lanes side by side: their decks took 61, 67 and 66 minutes at tt, ss and ff. That is far from the lane's own target of 15 CPU minutes a corner (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
+CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and prints the CPU minutes of all benches and faults at its end. CI on a clean clone of commit 44d6e84 on an 8-core machine, with an empty HOME, took 88 minutes and 313 CPU minutes in all and ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn driver. Most of it is the three transistor lanes side by side: their decks took 63, 76 and 67 minutes at tt, ss and ff. That is far from the lane's own target of 15 CPU minutes a corner (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
 
 Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, Magic with the kit's technology files, KLayout's Python module for the layout plot, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command, which runs Magic, Netgen and KLayout for the drawn block's DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
