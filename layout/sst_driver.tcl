@@ -349,6 +349,9 @@ while {[gets $raw line] >= 0} {
         }
         continue
     }
+    if {[string match *res_generic_po* $line]} {
+        error "sst_driver.raw.spice: unexpected resistor line '$line'"
+    }
     if {[regexp {^C\S+ \S+ \S+ 0$} $line]} {
         continue
     }
