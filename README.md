@@ -77,8 +77,8 @@ Tools the project needs, all on the machine image except the Python packages of 
 | `circuits/` | one leaf block a file, plus the hierarchy `data_lane`, `clock_lane` and `sirdo_tx` |
 | `layout/` | the Magic script of the drawn sst_driver and the script of its plot |
 | `rtl/` | sequencers, PRBS7, serializer_8to4 and the impedance calibration |
-| `benches/` | the lane bench `lane.tcl`, the retiming bench, the driver and comparator benches, the driver code pick, co-simulation wrappers, the channel, package and receiver parts, and behavioural stand-ins used only while closing the lane bench |
-| `model/` | channel model and ladder generator, lane measurements, PRBS7 reference, eye plot |
+| `benches/` | the lane bench `lane.tcl`, the retiming bench, the driver and comparator benches, the driver code pick and edge benches, co-simulation wrappers, the channel, package and receiver parts, and behavioural stand-ins used only while closing the lane bench |
+| `model/` | channel model and ladder generator, lane and driver-edge measurements, PRBS7 reference, eye plot |
 | `tests/` | pytest tests of the model and measurements, Icarus benches in `tests/rtl/` |
 | `signoff/` | the sign-off configurations (`sirdo.toml` for the slice, `sst_driver.toml` for the drawn block), the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes and plots |
