@@ -327,8 +327,8 @@ ext2spice -d -o sst_driver.raw.spice
 
 # Merged transistors keep the kit's mismatch per unit (mult). The legs' resistors are
 # merged here, each group's into one instance, because ngspice's operating point of
-# the lane landed on a false solution with 122 single resistors where it converges
-# with grouped ones. Shorted dummies carry no current and are left out, but not their
+# the lane landed on a false solution with the 118 legs as single resistors, where it
+# converges with grouped ones. Shorted dummies carry no current and are left out, but not their
 # capacitance. The kit's res_generic_po has no capacitance and Magic leaves a device's
 # own capacitance to its model, so each leg's poly body gets the field-oxide
 # capacitance of the kit's poly resistors (1.06e-4 F/m2 over the electrical width and
@@ -369,7 +369,7 @@ while {[gets $raw line] >= 0} {
             puts $netlist "Cbody[incr index] $node vss [format %.4e $farad]"
         }
     }
-    puts $netlist [string map {# {}} $line]
+    puts $netlist $line
 }
 close $raw
 close $netlist
