@@ -95,3 +95,84 @@ proc bench::clock_source {name vdd {node {}}} {
     set wave [format {v=%g+%g*tanh(%.4f*sin(%.6g*(time-%dp)))} $half $half $sharpness $omega $centre_ps]
     return "b$name ${name}_src 0 $wave\nr$name ${name}_src $node 50"
 }
+
+# KIT TRANSISTORS OF A DECK
+# Hierarchical paths of the kit's MOSFET models under the top-level instances of a deck,
+# as ngspice names them once it has flattened the deck (m.xtx.xdata.xpre.xa_n.msky130_fd_pr__nfet_01v8).
+# FILES are read for their subcircuits and TOP for its instance lines. A kit transistor is an
+# instance of a subcircuit named sky130_fd_pr__nfet_* or sky130_fd_pr__pfet_* that no file defines,
+# and the kit's wrapper holds one device named after it.
+proc bench::spice_lines {text} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim [regsub {\s\$\s.*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# The instance name and the subcircuit of an X line: the last word before the parameters.
+proc bench::instance_of {line} {
+    set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+    set cell {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} { break }
+        set cell $word
+    }
+    return [list [lindex $words 0] $cell]
+}
+
+proc bench::mosfet_paths {files top} {
+    set cells [dict create]
+    foreach file $files {
+        set handle [open $file]
+        set text [read $handle]
+        close $handle
+        # ngspice keeps the first definition of a subcircuit, and so does this.
+        set name {}
+        foreach line [spice_lines $text] {
+            if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+                if {[dict exists $cells $name]} {
+                    set name {}
+                } else {
+                    dict set cells $name {}
+                }
+            } elseif {[regexp {^\.ends} $line]} {
+                set name {}
+            } elseif {$name ne {} && [string index $line 0] eq "x"} {
+                dict lappend cells $name [instance_of $line]
+            }
+        }
+    }
+
+    set pending {}
+    set inside 0
+    foreach line [spice_lines $top] {
+        if {[regexp {^\.(subckt|control)\M} $line]} {
+            set inside 1
+        } elseif {[regexp {^\.(ends|endc)\M} $line]} {
+            set inside 0
+        } elseif {!$inside && [string index $line 0] eq "x"} {
+            lappend pending [instance_of $line]
+        }
+    }
+    set paths {}
+    while {[llength $pending]} {
+        set pending [lassign $pending entry]
+        lassign $entry path cell
+        if {[dict exists $cells $cell]} {
+            foreach child [dict get $cells $cell] {
+                lassign $child instance subcell
+                lappend pending [list $path.$instance $subcell]
+            }
+        } elseif {[regexp {^sky130_fd_pr__[np]fet_} $cell]} {
+            lappend paths m.$path.m$cell
+        }
+    }
+    return [lsort $paths]
+}

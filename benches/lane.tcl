@@ -143,19 +143,10 @@ for {set bit 2} {$bit >= 0} {incr bit -1} {
 }
 
 # DECK
-set deck [open [file join $dir lane.sp] w]
-puts $deck "* Sirdo lane, corner $corner
-.include $header
-[standin_includes $root $standins]
-.include $netlist
-.include $root/circuits/data_lane.sp
-.include $root/circuits/clock_lane.sp
-.include $root/circuits/sirdo_tx.sp
-.include $root/benches/parts/flex20cm.sp
-.include $root/benches/parts/package.sp
-.include $root/benches/parts/receiver.sp
-
-* SUPPLIES AND PACKAGE
+set includes [list $netlist {*}[lmap file {circuits/data_lane.sp circuits/clock_lane.sp circuits/sirdo_tx.sp
+    benches/parts/flex20cm.sp benches/parts/package.sp benches/parts/receiver.sp} {file join $root $file}]]
+set standin_files [lmap name $standins {file join $root benches standins $name.sp}]
+set body "* SUPPLIES AND PACKAGE
 vvdd vdd_bench 0 dc $vdd
 vvddlp vddlp_bench 0 dc $vddlp
 vvddhs vddhs_bench 0 dc $vddhs
@@ -198,7 +189,26 @@ xtx d0 d1 d2 d3 ck250 ck500i ck500q
 * CHANNEL AND RECEIVER
 xchannel pin_cp pin_cn pin_dp pin_dn rx_cp rx_cn rx_dp rx_dn 0 flex20cm
 xreceiver rx_dp rx_dn rx_cp rx_cn 0 receiver
+"
 
+# BODY NETWORK
+# The kit's nfet_01v8 and pfet_01v8 cards set rbodymod = 1, three more equations for every
+# transistor, 40% of this deck's. In the lane deck alone each transistor gets rbodymod = 0 as an
+# instance parameter before the run. The A/B of the whole lane at tt, ss and ff is in the
+# design note Lane run time. Every block bench and the model's decks keep the body network.
+set mosfets [bench::mosfet_paths [list {*}$standin_files {*}$includes] $body]
+if {[llength $mosfets] < 100} {
+    fail "only [llength $mosfets] kit transistors were found in the lane deck"
+}
+set body_lines [lmap path $mosfets {format {alter @%s[rbodymod]=0} $path}]
+
+set deck [open [file join $dir lane.sp] w]
+puts $deck "* Sirdo lane, corner $corner
+.include $header
+[standin_includes $root $standins]
+[join [lmap file $includes {format ".include %s" $file}] \n]
+
+$body
 .control
 set num_threads=1
 set wr_singlescale
@@ -210,9 +220,12 @@ option xtrtol=10
 * KLU costs less an iteration, but with the stepped drivers its operating point failed at ss
 * with every stepping, where the default solver converges at tt, ss and ff.
 option rshunt=1e12
+[join $body_lines \n]
 save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
 * Against a 5 ps maximum step, 15 ps puts the receiver's clock crossings 5 ps late in HS and 25 ps 13 ps late.
 tran 10p ${stop_ns}n 0 15p
+show m : rbodymod
+rusage all
 let supply_power = -v(vdd_bench) * i(vvdd) - v(vddlp_bench) * i(vvddlp) - v(vddhs_bench) * i(vvddhs)
 wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) supply_power v(tx_dp) v(tx_dn)
 .endc
@@ -227,6 +240,22 @@ close $handle
 if {$code_errors ne {}} {
     fail "drive_stepper's gated codes differ from the bench's: [lindex [split $code_errors \n] 0]"
 }
+
+# Every transistor of the run, as ngspice lists it after the run, must have had its body
+# network off, and no other transistor may be in the deck.
+set handle [open [file join $dir lane.log]]
+set body_modes {}
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\s*rbodymod\s+(.*)$} $line -> values]} { lappend body_modes {*}$values }
+}
+close $handle
+if {[llength $body_modes] != [llength $mosfets]} {
+    fail "ngspice listed rbodymod for [llength $body_modes] transistors, where the deck has [llength $mosfets]"
+}
+if {[lsearch -exact -not $body_modes 0] >= 0} {
+    fail "a transistor of the lane deck ran with its body network on"
+}
+puts "lane_transistors = [llength $mosfets]"
 
 # FIGURES
 cd $root
