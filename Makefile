@@ -9,6 +9,7 @@ export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 SIGNOFF ?= signoff
 CORES ?= $(shell getconf _NPROCESSORS_ONLN)
+JOBS ?= $(CORES)
 LANE_RUN = build/signoff/sirdo.sim.lane/spec/lane/tt
 DRIVER_RUN = build/signoff/sirdo.sim.driver/spec/driver/tt_sample_1
 MODEL_RUN = build/signoff/sirdo.sim.model/spec/model/tt
@@ -122,12 +123,25 @@ signoff: $(VENV)/installed $(LAYOUT)
 	status=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    /usr/bin/time -f "$$name %U %S" -a -o build/signoff_cpu.txt \
-	        $(SIGNOFF) run $$config -j $(CORES) 2>&1 | tee build/signoff_$$name.txt; \
+	    /usr/bin/time -f "$$name %U %S %e" -a -o build/signoff_cpu.txt \
+	        $(SIGNOFF) run $$config -j $(JOBS) 2>&1 | tee build/signoff_$$name.txt || true; \
 	    tail -n 1 build/signoff_$$name.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
-	awk '{ cpu = ($$2 + $$3) / 60; total += cpu; printf "CPU minutes, signoff run %s: %.1f\n", $$1, cpu } \
+	awk '/^Command/ { next } \
+	     { cpu = ($$2 + $$3) / 60; total += cpu; \
+	       printf "CPU minutes, signoff run %s: %.1f in %.1f minutes\n", $$1, cpu, $$4 / 60 } \
 	     END { printf "CPU minutes, all benches and faults: %.1f\n", total }' build/signoff_cpu.txt; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    grep -r --include=command.log '^bench_cpu_s = ' build/signoff/$$name || true; \
+	done | awk -F ' = ' \
+	    '{ count = split($$1, parts, "/"); \
+	       for (i = 2; i < count - 1; i++) if (parts[i] == "spec") { \
+	           corner = parts[i + 2]; sub(/_sample_[0-9]+$$/, "", corner); \
+	           bench = parts[i - 1] " " parts[i + 1] " " corner } \
+	       cpu[bench] += $$2 / 60 } \
+	     END { for (bench in cpu) printf "CPU minutes, bench %s, every sample: %.1f\n", bench, cpu[bench] }' \
+	    | sort; \
 	exit $$status
 
 pending:

@@ -5,6 +5,21 @@ namespace eval bench {
     namespace export fail need
 }
 
+# CPU TIME
+# Every bench prints the CPU seconds of its own process and of every program that it ran,
+# whatever its verdict, and make check sums them by bench. tclsh calls exit at the end of a
+# script too.
+rename exit bench::exit_process
+
+proc exit {{status 0}} {
+    set handle [open /proc/self/stat]
+    set stat [read $handle]
+    close $handle
+    set times [lrange [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "] 11 14]
+    puts [format "bench_cpu_s = %.1f" [expr {[tcl::mathop::+ {*}$times] / double([exec getconf CLK_TCK])}]]
+    bench::exit_process $status
+}
+
 proc bench::fail {message} {
     variable name
     puts stderr "$name: $message"

@@ -245,8 +245,13 @@ if {$code_errors ne {}} {
 # network off, and no other transistor may be in the deck.
 set handle [open [file join $dir lane.log]]
 set body_modes {}
+set cost {}
 foreach line [split [read $handle] \n] {
     if {[regexp {^\s*rbodymod\s+(.*)$} $line -> values]} { lappend body_modes {*}$values }
+    foreach {label name} {"Circuit Equations" equations "Transient iterations" iterations
+            "Accepted timepoints" points "Transient analysis time" seconds} {
+        if {[regexp "^$label = (\\S+)\\s*$" $line -> value]} { dict set cost $name $value }
+    }
 }
 close $handle
 if {[llength $body_modes] != [llength $mosfets]} {
@@ -256,6 +261,12 @@ if {[lsearch -exact -not $body_modes 0] >= 0} {
     fail "a transistor of the lane deck ran with its body network on"
 }
 puts "lane_transistors = [llength $mosfets]"
+
+# Run cost, from ngspice's own count
+foreach name {equations iterations points seconds} {
+    if {![dict exists $cost $name]} { fail "ngspice printed no run statistics in lane.log" }
+    puts "lane_deck_$name = [dict get $cost $name]"
+}
 
 # FIGURES
 cd $root
