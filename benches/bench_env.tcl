@@ -143,39 +143,44 @@ proc bench::instance_of {line} {
 }
 
 proc bench::mosfet_paths {files top} {
-    set cells [dict create]
+    set texts {}
     foreach file $files {
         set handle [open $file]
-        set text [read $handle]
+        lappend texts [read $handle]
         close $handle
-        # ngspice keeps the first definition of a subcircuit, and so does this.
+    }
+    lappend texts $top
+
+    # ngspice keeps the first definition of a subcircuit, and so does this.
+    set cells [dict create]
+    set pending {}
+    set last [expr {[llength $texts] - 1}]
+    foreach text $texts index [lsearch -all $texts *] {
         set name {}
+        set section {}
         foreach line [spice_lines $text] {
             if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+                set section subckt
                 if {[dict exists $cells $name]} {
                     set name {}
                 } else {
                     dict set cells $name {}
                 }
-            } elseif {[regexp {^\.ends} $line]} {
+            } elseif {[regexp {^\.control\M} $line]} {
+                set section control
+            } elseif {[regexp {^\.(ends|endc)\M} $line]} {
                 set name {}
-            } elseif {$name ne {} && [string index $line 0] eq "x"} {
+                set section {}
+            } elseif {[string index $line 0] ne "x"} {
+                continue
+            } elseif {$name ne {}} {
                 dict lappend cells $name [instance_of $line]
+            } elseif {$section eq {} && $index == $last} {
+                lappend pending [instance_of $line]
             }
         }
     }
 
-    set pending {}
-    set inside 0
-    foreach line [spice_lines $top] {
-        if {[regexp {^\.(subckt|control)\M} $line]} {
-            set inside 1
-        } elseif {[regexp {^\.(ends|endc)\M} $line]} {
-            set inside 0
-        } elseif {!$inside && [string index $line 0] eq "x"} {
-            lappend pending [instance_of $line]
-        }
-    }
     set paths {}
     while {[llength $pending]} {
         set pending [lassign $pending entry]
