@@ -90,8 +90,7 @@ if {$mode eq "model"} {
 run [file join $dir iverilog.log] iverilog -g2012 -s lane_logic -o [file join $dir lane_logic.vvp] \
     -P lane_logic.PU_CODE=$pu_code -P lane_logic.PD_CODE=$pd_code \
     [file join $root benches lane_logic.sv] {*}[lsort [glob [file join $root rtl *.sv]]]
-file delete -force [file join $dir sent_bytes.txt] [file join $dir lane_waves.txt] [file join $dir code_check.txt] \
-    [file join $dir lane_op.ic]
+file delete -force [file join $dir sent_bytes.txt] [file join $dir lane_waves.txt] [file join $dir code_check.txt]
 
 # ngspice keeps the first definition of a subcircuit, so a stand-in goes before the netlist.
 proc standin_includes {root names} {
@@ -203,31 +202,13 @@ if {[llength $mosfets] < 100} {
 }
 set body_lines [lmap path $mosfets {format {alter @%s[rbodymod]=0} $path}]
 
-set preamble "* Sirdo lane, corner $corner
+set deck [open [file join $dir lane.sp] w]
+puts $deck "* Sirdo lane, corner $corner
 .include $header
 [standin_includes $root $standins]
 [join [lmap file $includes {format ".include %s" $file}] \n]
 
-$body"
-
-# KLU's own operating point failed at ss with every stepping, so the default solver finds it in a
-# run of its own and the transient starts from its node voltages on KLU. wrnodev writes no
-# branch currents: the inductors start from zero, where the package leads carry tens of uA.
-set deck [open [file join $dir lane_op.sp] w]
-puts $deck "$preamble
-.control
-set num_threads=1
-option rshunt=1e12
-[join $body_lines \n]
-op
-wrnodev lane_op.ic
-.endc
-.end"
-close $deck
-
-set deck [open [file join $dir lane.sp] w]
-puts $deck "$preamble
-.include [file join $dir lane_op.ic]
+$body
 .control
 set num_threads=1
 set wr_singlescale
@@ -236,12 +217,13 @@ set wr_vecnames
 * The bridges and the co-simulation set their own breakpoints, so the analog trtol stands.
 * Through HS the 15 ps cap sets the step, and 10 against 7 cut LP's points by a seventh.
 option xtrtol=10
+* KLU costs less an iteration, but with the stepped drivers its operating point failed at ss
+* with every stepping, where the default solver converges at tt, ss and ff.
 option rshunt=1e12
-option klu
 [join $body_lines \n]
 save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
 * Against a 5 ps maximum step, 15 ps puts the receiver's clock crossings 5 ps late in HS and 25 ps 13 ps late.
-tran 10p ${stop_ns}n 0 15p uic
+tran 10p ${stop_ns}n 0 15p
 show m : rbodymod
 rusage all
 let supply_power = -v(vdd_bench) * i(vvdd) - v(vddlp_bench) * i(vvddlp) - v(vddhs_bench) * i(vvddhs)
@@ -251,7 +233,6 @@ wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd
 close $deck
 
 # SIMULATION
-bench::ngspice $dir lane_op.sp [file join $dir lane_op.log] {lane_op.ic}
 bench::ngspice $dir lane.sp [file join $dir lane.log] {lane_waves.txt sent_bytes.txt code_check.txt}
 set handle [open [file join $dir code_check.txt]]
 set code_errors [string trim [read $handle]]
