@@ -7,7 +7,11 @@ from model import measure
 
 COLUMNS = ("time", "rx_dp", "rx_dn", "rx_cp", "rx_cn")
 MATCH_WINDOW = 250e-12
-HS_LEVEL = 0.4
+
+# A crossing is taken as one in HS where both data pins are below the LP receivers' 450 mV
+# and the pair is apart, which leaves out LP-11 and LP-00, whose differential is zero too.
+LP_LEVEL = 0.45
+HS_SPLIT = 0.04
 
 
 def emit(name, value):
@@ -36,20 +40,23 @@ def paired_crossings(times_a, edges_a, times_b, edges_b, window=MATCH_WINDOW):
     return times_a, times_b[nearest]
 
 
-def compare(waves_a, waves_b, level=HS_LEVEL):
+def in_hs(waves, times):
+    highest = np.interp(times, waves["time"], np.maximum(waves["rx_dp"], waves["rx_dn"]))
+    split = np.interp(times, waves["time"], np.abs(waves["rx_dp"] - waves["rx_dn"]))
+    return (highest < LP_LEVEL) & (split > HS_SPLIT)
+
+
+def compare(waves_a, waves_b):
     """Clock shift (B less A) and data decisions, each run sampled at its own crossings."""
-    results = []
+    crossings = []
     for waves in (waves_a, waves_b):
-        t = waves["time"]
-        times, edges = measure.clock_crossings(t, waves["rx_cp"], waves["rx_cn"])
-        data = waves["rx_dp"] - waves["rx_dn"]
-        results.append((t, data, times, edges))
-    (t_a, data_a, times_a, edges_a), (t_b, data_b, times_b, edges_b) = results
+        crossings.append(measure.clock_crossings(waves["time"], waves["rx_cp"], waves["rx_cn"]))
+    (times_a, edges_a), (times_b, edges_b) = crossings
     times_a, times_b = paired_crossings(times_a, edges_a, times_b, edges_b)
 
-    bits_a, volts_a = measure.decide_bits(t_a, data_a, times_a)
-    bits_b, volts_b = measure.decide_bits(t_b, data_b, times_b)
-    hs = (np.abs(volts_a) < level) & (np.abs(volts_b) < level)
+    bits_a, _ = measure.decide_bits(waves_a["time"], waves_a["rx_dp"] - waves_a["rx_dn"], times_a)
+    bits_b, _ = measure.decide_bits(waves_b["time"], waves_b["rx_dp"] - waves_b["rx_dn"], times_b)
+    hs = in_hs(waves_a, times_a) & in_hs(waves_b, times_b)
     shift = times_b - times_a
     return {
         "crossings": int(times_a.size),

@@ -8,11 +8,12 @@ STEP = 1e-12
 BITS = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0]
 
 
-def lane(clock_delay=0.0, flip=None, bits=BITS, delay_from=None, late=0.0):
+def lane(clock_delay=0.0, flip=None, bits=BITS, delay_from=None, late=0.0, lp_until=0.0):
     """Receiver pins: a 500 MHz clock whose crossings sit in the data's bit centres.
 
     The clock is a sine of 0.2 V, delayed by clock_delay, or by late from time delay_from on.
-    The data is a 0.2 V NRZ pair with 100 ps linear edges.
+    The data is a 0.2 V NRZ pair with 100 ps linear edges, with both pins at 1.2 V (LP-11)
+    before lp_until.
     """
     t = np.arange(0, (len(bits) + 1) * UI, STEP)
     delay = np.full_like(t, clock_delay)
@@ -27,8 +28,10 @@ def lane(clock_delay=0.0, flip=None, bits=BITS, delay_from=None, late=0.0):
     edge = np.clip((t - index * UI) / 100e-12, 0, 1)
     previous = np.concatenate([levels[:1], levels[:-1]])[index]
     data = previous + (levels[index] - previous) * edge
+    lp = t < lp_until
     return {"time": t, "rx_cp": 0.2 + clock / 2, "rx_cn": 0.2 - clock / 2,
-            "rx_dp": 0.2 + 0.1 * (data - 0.5), "rx_dn": 0.2 - 0.1 * (data - 0.5)}
+            "rx_dp": np.where(lp, 1.2, 0.2 + 0.1 * (data - 0.5)),
+            "rx_dn": np.where(lp, 1.2, 0.2 - 0.1 * (data - 0.5))}
 
 
 def test_later_clock_gives_a_positive_shift():
@@ -36,6 +39,12 @@ def test_later_clock_gives_a_positive_shift():
     assert result["clock_shift_mean_ps"] == pytest.approx(3.0, abs=0.05)
     assert result["decisions_differing"] == 0
     assert result["crossings"] == result["hs_crossings"] > 10
+
+
+def test_lp11_crossings_are_not_hs_crossings():
+    result = compare(lane(lp_until=4 * UI), lane(lp_until=4 * UI, clock_delay=2e-12))
+    assert result["crossings"] - result["hs_crossings"] == 4
+    assert result["hs_clock_shift_most_ps"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_runs_in_the_other_order_give_the_negative_shift():
