@@ -37,7 +37,9 @@ Lane
 
 The lane run carries LP-11, LP-01, LP-00, HS-zero, the sync byte, 18 bytes of PRBS7, 16 ones and 16 zeros, the trail and LP-11 through the package, the 20 cm flex channel and the receiver model. Both lanes and every block of the data path are transistors. The sequencers, drive steppers, PRBS7 and serializer_8to4 are the RTL, co-simulated in ngspice. The driver codes are those that impedance_calibration finds in Icarus on the transistor replica's table at the corner, and the clock lane's clock_delay is at the model's pick. The eye is measured over the 144 PRBS7 bits only, so no error rate is claimed from it. ngspice's devices are silent in transient, so these runs hold no random noise or jitter.
 
-Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clean clone of commit 44d6e84 (extracted driver), with the data lane's trail at 9 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
+The lane deck runs on ngspice's default solver with a 1e12 ohm shunt on every node, a 15 ps maximum step, ``xtrtol=10`` and bench clocks with tanh-shaped edges. The kit's body network is off in this deck: each of its 903 transistors gets rbodymod = 0 as an instance parameter, which takes the deck from 6,673 to 3,964 equations at tt, and the bench reads the setting back from ngspice after the run. This is a simulation setting of the lane deck alone. Every block bench and the model's block decks keep the kit's full model. Against the same deck with the body network, run side by side at tt and ff, every bit was decided alike at all 623 clock crossings, the clock offsets and duty errors moved by 0.4 ps at most, the model's eye error by 0.08 points, every other figure of the table below by 0.7% at most, and the receiver's clock crossings through HS by 1.3 ps at most. At ss the deck with the body network did not finish within the bench's 110 minutes beside the other runs. Against CI's run of commit 44d6e84 as this datasheet printed it, every ss figure agreed to its last printed digit except the clock offsets and duty errors, which moved by 0.7 ps at most, and the model's eye error, 0.6 against 0.4% (design note Lane run time).
+
+Figures from the lane bench, ``signoff sim signoff/sirdo.toml lane --corner tt`` (and ss, ff) on commit fbcb5fc (extracted driver, body network off), with the data lane's trail at 9 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
 
 .. list-table::
    :header-rows: 1
@@ -61,45 +63,45 @@ Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clea
      - 170 to 230
      - 201.8, 201.7
      - 192.2, 192.1
-     - 213.0, 212.9
+     - 212.9, 212.9
    * - eye height at the clock's crossings, both edges (mV)
      - at least 70
      - 151.2
      - 145.2
-     - 159.3
+     - 159.4
    * - eye height at rising, falling clock edges alone (mV)
      - 
-     - 170.6, 176.1
+     - 170.7, 176.2
      - 164.1, 168.5
-     - 179.5, 186.1
+     - 179.5, 186.0
    * - eye width against the clock (UI)
      - at least 0.6
-     - 0.847
+     - 0.849
      - 0.841
-     - 0.857
+     - 0.856
    * - eye height and width at the data's own centre (mV, UI)
      - 
-     - 143.1, 0.849
+     - 143.1, 0.850
      - 134.8, 0.842
-     - 153.1, 0.857
+     - 153.1, 0.856
    * - clock edge from eye centre, rising (ps)
      - -100 to 100
-     - 17.4, 25.6
-     - 28.0, 38.6
-     - 8.3, 15.6
+     - 17.4, 25.2
+     - 28.1, 38.6
+     - 8.6, 15.9
    * - clock edge from eye centre, falling (ps)
      - -100 to 100
-     - 19.8, 27.7
-     - 24.9, 35.3
-     - 16.0, 22.5
+     - 19.7, 27.7
+     - 24.2, 35.3
+     - 16.0, 22.3
    * - clock duty error at the receiver pins, least and most (ps)
      - -15 to 15
-     - -1.1, 6.8
-     - -8.2, 2.1
-     - 3.3, 11.0
+     - -1.2, 6.7
+     - -7.8, 2.1
+     - 3.4, 11.1
    * - vddhs ripple, LP-01 command to 10 ns after LP-11 (mV)
      - at most 40
-     - 10.1
+     - 10.2
      - 11.7
      - 10.5
    * - vddhs ripple over the PRBS bits (mV)
@@ -131,12 +133,12 @@ Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clea
      - 
      - 6.52
      - 6.82
-     - 6.14
+     - 6.13
    * - model eye over the same bits, against the transistors (%)
      - -20 to 20
      - 1.1
-     - 0.6
-     - 1.4
+     - 0.4
+     - 1.3
    * - driver codes, pull-up / pull-down
      - 
      - 12 / 12
@@ -148,14 +150,14 @@ Figures from the lane bench in CI's ``signoff run signoff/sirdo.toml`` on a clea
      - 7
      - 7
 
-The clock reaches the receiver 8 to 39 ps after the eye's centre, where the model puts it 8 ps before to 8 ps after the centre at the same code. The model and the lane agree on the eye height over the same bits within 1.4%, but not on the clock's timing, so the model's pick of clock_delay, the last code of its range, is not the centre on the transistors. The offsets are within their limit.
+The clock reaches the receiver 9 to 39 ps after the eye's centre, where the model puts it 8 ps before to 8 ps after the centre at the same code. The model and the lane agree on the eye height over the same bits within 1.4%, but not on the clock's timing, so the model's pick of clock_delay, the last code of its range, is not the centre on the transistors. The offsets are within their limit.
 
-Against CI's run of commit c2fd9b3, where the driver was its schematic with estimated wire loads, the eye heights moved by 0.2 to 0.4% and the widths by 0.4% at most. The energy rose from 6.80, 7.06 and 6.66 to 10.00, 10.66 and 9.58 pJ per PRBS bit at tt, ss and ff, the power in LP-11, where the clock lane already runs, from 4.47 to 4.76 mW to 6.14 to 6.82 mW, and vdd ripple from 6.7 to 6.8 mV to 10.8 to 11.1 mV. The drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the estimates, and they switch with the data (design note Drawn sst_driver). The energy row of 20 pJ/bit is met, and its stretch goal of 10 pJ/bit is missed at tt by 0.02%. The eye in ``eye_tt.png`` is from the tt lane of CI's run of commit 44d6e84. ``make lane`` writes it anew from a sign-off simulation at tt.
+The drawn driver came in with commit 44d6e84. In CI's run of that commit, against CI's run of commit c2fd9b3, where the driver was its schematic with estimated wire loads, the eye heights moved by 0.2 to 0.4% and the widths by 0.4% at most. The energy rose from 6.80, 7.06 and 6.66 to 10.00, 10.66 and 9.58 pJ per PRBS bit at tt, ss and ff, the power in LP-11, where the clock lane already runs, from 4.47 to 4.76 mW to 6.14 to 6.82 mW, and vdd ripple from 6.7 to 6.8 mV to 10.8 to 11.1 mV. The drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the estimates, and they switch with the data (design note Drawn sst_driver). The energy row of 20 pJ/bit is met, and its stretch goal of 10 pJ/bit is missed at tt by 0.02%. The eye in ``eye_tt.png`` is from the tt lane of CI's run of commit 44d6e84. ``make lane`` writes it anew from a sign-off simulation at tt.
 
 Model
 -----
 
-The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model part of the same lane runs (commit 44d6e84, block decks with the extracted driver). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with the clock's crosstalk and the rail ripple included. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
+The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model part of the lane runs in CI's run of commit 44d6e84 (block decks with the extracted driver). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with the clock's crosstalk and the rail ripple included. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +198,7 @@ The margin still rises at code 7 at every corner. The bathtub at tt is ``bathtub
 Pin intervals
 -------------
 
-Measured at the transmitter pins in the same lane runs, with LP edges taken at their 450 mV crossings and HS-0 at 100 mV. The first group of the stepped driver drives HS-0 below 100 mV, so HS-0 is seen from the second group, two byte clocks later, and T_HS-PREPARE is 16 ns longer than the sequencer's count alone would give. The register block's ceiling on DATA_PREPARE follows that (section Registers).
+Measured at the transmitter pins in the lane runs of the section Lane (commit fbcb5fc, body network off), with LP edges taken at their 450 mV crossings and HS-0 at 100 mV. The first group of the stepped driver drives HS-0 below 100 mV, so HS-0 is seen from the second group, two byte clocks later, and T_HS-PREPARE is 16 ns longer than the sequencer's count alone would give. The register block's ceiling on DATA_PREPARE follows that (section Registers).
 
 .. list-table::
    :header-rows: 1

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from model import measure
+from model.lane_report import emit
 
 COLUMNS = ("time", "rx_dp", "rx_dn", "rx_cp", "rx_cn")
 MATCH_WINDOW = 250e-12
@@ -12,11 +13,6 @@ MATCH_WINDOW = 250e-12
 # and the pair is apart, which leaves out LP-11 and LP-00, whose differential is zero too.
 LP_LEVEL = 0.45
 HS_SPLIT = 0.04
-
-
-def emit(name, value):
-    text = str(value) if isinstance(value, int) else f"{value:.6g}"
-    print(f"{name} = {text}", flush=True)
 
 
 def paired_crossings(times_a, edges_a, times_b, edges_b, window=MATCH_WINDOW):

@@ -1,7 +1,7 @@
 Lane run time
 =============
 
-The lane bench simulates the whole transistor deck for 625 ns at each corner: both lanes, the package, the 20 cm ladder (1,406 of the 6,673 equations) and the receiver, with the sequencers and serializer_8to4 in d_cosim. It runs on the default solver with a shunt of 1e12 ohm on every node, a maximum step of 15 ps, ``xtrtol=10``, bench clocks with smooth edges, and a package whose leads are damped above a few GHz. Each signal pin has its own lead.
+The lane bench simulates the whole transistor deck for 625 ns at each corner: both lanes, the package, the 20 cm ladder (1,406 of the 6,673 equations) and the receiver, with the sequencers and serializer_8to4 in d_cosim. It runs on the default solver with a shunt of 1e12 ohm on every node, a maximum step of 15 ps, ``xtrtol=10``, bench clocks with smooth edges, and a package whose leads are damped above a few GHz. Each signal pin has its own lead. The kit's body network is off on every transistor of this deck, which leaves 3,964 equations at tt (section Body network off in the lane deck).
 
 What failed
 -----------
@@ -345,6 +345,207 @@ Through HS the 15 ps cap now sets nearly every step: the whole lane accepts 67 t
 The clock entry bench at tt (decks of commit dca91b4, schematic) went from 639 to 453 CPU seconds (194,553 to 137,612 iterations) with the same figures to 0.01 ns.
 
 KLU was tried once more on top of these settings. Started from the default solver's operating point as nodesets, KLU's own operating point still needed true gmin stepping at ss and failed at ff. Started with ``uic`` from an ``.ic`` line for every node of that operating point, KLU ran the first 60 ns at ff within 8 mV of the default solver on every saved node but took 20% more iterations, and the whole lane at tt (commit 79af456, beside 2 other lanes) took about 33 CPU minutes with the same figures to 0.1 mV. That is within the spread of the machine's load against the 35 minutes of the default solver, so the change was reverted.
+
+Body network off in the lane deck
+---------------------------------
+
+The kit's nfet_01v8 and pfet_01v8 cards set ``rbodymod = 1``, which gives every transistor three more nodes: 2,709 of the 6,673 equations of the lane deck. rbodymod is an instance parameter of this ngspice's BSIM4, so the lane bench sets it to 0 on each transistor of its own deck with ``alter @m.<path>.msky130_fd_pr__nfet_01v8[rbodymod]=0`` (and the pfet's) before ``tran``, without touching the kit's files. ``bench::mosfet_paths`` in benches/bench_env.tcl walks the deck's subcircuits as ngspice flattens them and finds 903 transistors. After the run the bench reads ngspice's own ``show m : rbodymod`` list and fails unless it holds exactly as many transistors as were set, all at 0. A path that ngspice does not know stops the run with an error. This is a setting of the lane deck alone. The driver, handover, clock path, clock entry, retiming and comparator benches and the model's block decks keep the kit's full model.
+
+The A/B ran the lane bench (``signoff sim signoff/sirdo.toml lane --corner tt``, and ss and ff) on commit 8c3614d, the deck as it stood, and on commit fbcb5fc, the same deck with the body network off, each in its own work tree with the extracted driver. All six runs started within four minutes of each other, on one thread each, and two more lane runs of the KLU trial below ran beside them for most of the time, so the 8-core machine carried 8 busy threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - body network on: bench CPU minutes
+     - body network off: bench CPU minutes
+     - equations
+     - iterations
+     - accepted points
+     - transient seconds
+     - ms per iteration
+   * - tt
+     - 95.3
+     - 59.2
+     - 3,964
+     - 254,745
+     - 43,830
+     - 3,439
+     - 13.5
+   * - ss
+     - time-out at 110 minutes (about 106 CPU minutes of ngspice)
+     - 70.5
+     - 3,956
+     - 315,726
+     - 45,092
+     - 4,097
+     - 13.0
+   * - ff
+     - 100.1
+     - 63.4
+     - 3,964
+     - 275,028
+     - 44,198
+     - 3,656
+     - 13.3
+
+The bench CPU minutes count the model's block decks and the calibration as well, about 2 minutes a corner. The counts of the body-off deck are ngspice's ``rusage``; the deck with the body network printed none. Beside 7 other threads an iteration cost 13.0 to 13.5 ms. Windows of the same deck with 2 to 5 jobs on the machine gave 8.4 ms, so the load alone moves the cost by 1.6 times.
+
+Figures of the two arms, as the lane bench printed them. The ss reference is CI's run of commit 44d6e84 as the datasheet printed it, because the ss deck with the body network hit the bench's time-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, on
+     - tt, off
+     - ss, CI 44d6e84
+     - ss, off
+     - ff, on
+     - ff, off
+   * - bit errors in 176
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - eye height (mV)
+     - 151.225
+     - 151.226
+     - 145.2
+     - 145.184
+     - 159.213
+     - 159.362
+   * - eye width (UI)
+     - 0.84906
+     - 0.84910
+     - 0.841
+     - 0.84066
+     - 0.85564
+     - 0.85570
+   * - eye height at the data's centre (mV)
+     - 143.095
+     - 143.068
+     - 134.8
+     - 134.825
+     - 153.069
+     - 153.103
+   * - clock offsets, rising (ps)
+     - 17.43, 25.30
+     - 17.42, 25.17
+     - 28.0, 38.6
+     - 28.14, 38.57
+     - 8.80, 15.83
+     - 8.56, 15.91
+   * - clock offsets, falling (ps)
+     - 19.72, 27.72
+     - 19.68, 27.69
+     - 24.9, 35.3
+     - 24.22, 35.34
+     - 16.35, 22.35
+     - 15.96, 22.31
+   * - clock duty error (ps)
+     - -1.18, 6.71
+     - -1.24, 6.75
+     - -8.2, 2.1
+     - -7.75, 2.11
+     - 3.61, 10.76
+     - 3.43, 11.05
+   * - far-end amplitude (mV)
+     - 171.33, 169.39
+     - 171.32, 169.38
+     - 163.3, 160.6
+     - 163.26, 160.63
+     - 180.80, 179.92
+     - 180.80, 179.93
+   * - HS common mode (mV)
+     - 201.84, 201.70
+     - 201.83, 201.70
+     - 192.2, 192.1
+     - 192.22, 192.05
+     - 212.95, 212.93
+     - 212.95, 212.92
+   * - energy (pJ per PRBS bit)
+     - 10.0016
+     - 10.0016
+     - 10.66
+     - 10.6644
+     - 9.5815
+     - 9.5815
+   * - power in LP-11 (mW)
+     - 6.5227
+     - 6.5217
+     - 6.82
+     - 6.8197
+     - 6.1350
+     - 6.1328
+   * - vddhs ripple, whole burst (mV)
+     - 10.151
+     - 10.153
+     - 11.7
+     - 11.747
+     - 10.457
+     - 10.528
+   * - vdd ripple (mV)
+     - 10.808
+     - 10.809
+     - 11.1
+     - 11.058
+     - 10.995
+     - 10.996
+   * - LP-01, T_HS-PREPARE, prepare plus zero, T_HS-TRAIL (ns)
+     - 55.71, 72.85, 165.63, 75.26
+     - 55.71, 72.86, 165.64, 75.27
+     - 55.4, 69.2, 162.2, 68.6
+     - 55.44, 69.22, 162.22, 68.58
+     - 55.68, 75.18, 167.78, 75.46
+     - 55.68, 75.18, 167.77, 75.46
+   * - model eye against the transistors (%)
+     - 1.17
+     - 1.09
+     - 0.6
+     - 0.42
+     - 1.40
+     - 1.32
+
+At tt and ff every figure moved by 0.7% at most (the vddhs ripple at ff), the clock offsets and duty errors by 0.4 ps at most, and the model's eye error by 0.08 points. At ss every figure agrees with CI's run of commit 44d6e84 to its last printed digit, except the clock offsets and duty errors, within 0.7 ps, and the model's eye error. The model's own figures moved by up to 0.32 ps between the arms at tt, although the model's decks are the same in both: Magic lists the extracted driver's capacitors in another order on each run, and the two work trees drew their own.
+
+The receiver's pins of the two arms at tt and ff, compared by ``python3 -m model.lane_ab`` (each run's data decided at its own clock crossings, the crossings paired by direction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clock crossings, all and in HS
+     - decisions differing
+     - crossing shift, mean (ps)
+     - crossing shift in HS, least and most (ps)
+     - crossing shift over the run, least and most (ps)
+   * - tt
+     - 623, 374
+     - 0
+     - 0.01
+     - -0.75, 0.61
+     - -1.03, 1.38
+   * - ff
+     - 623, 381
+     - 0
+     - 0.02
+     - -0.96, 1.28
+     - -1.43, 3.06
+
+One crossing of the whole ff run, at 40.7 ns in LP-11 before the data lane has left it, moved by 3.06 ps, and every other one by less than 1.9 ps. The body network off is adopted for the lane deck.
+
+KLU from the default solver's operating point
+---------------------------------------------
+
+With the body network off, an iteration of KLU cost 60% of one of the default solver. On the first 150 ns at tt, both run side by side from the same deck, the default solver took 92,629 iterations for 11,194 points in 1,382 s (14.9 ms an iteration) and KLU 90,814 for 11,148 in 810 s (8.9 ms). KLU's own operating point fails at ss, so the default solver's operating point was found in a run of its own and handed to KLU as ``.ic`` lines with ``uic``. Written from ``print all`` at 15 digits, with every inductor's current set by ``alter @l...[ic]``, that start ran the whole lane at ss and ff in 2,491 and 2,162 s, 39 to 41% less than the default solver's whole runs above, with 0 errors, eye heights 0.06 and 0.13% lower and the clock offsets within 0.7 ps. The bench form of it (commit 200c83b) wrote the operating point with ngspice's ``wrnodev`` at 6 digits and started the inductors at zero. Its runs, beside the three body-on lanes, stopped on a time step too small at 46.2 ns at ss, 62.0 ns at ff and 624.5 ns at tt, the last one after 40 CPU minutes of the bench. KLU's own operating point had stopped a tt run at 613 ns in the same way. Three of five whole KLU runs failed, so KLU was reverted (commit a0afa67) and the lane stays on the default solver.
+
+Channel as a vector fit
+-----------------------
+
+Not tried. With the body network off the ladder holds 1,406 of the deck's 3,964 equations. A fit of the line's 8-port with the delay taken out fits within 6.7e-4 with 2 real and 24 complex poles, but its realisation couples every port to every other through the poles' states, where the ladder couples neighbours only, so its cost an iteration is not known without building it, and replacing the channel by short links nearly doubled the iterations. It stays a lever for later.
 
 Open points
 -----------

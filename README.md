@@ -22,19 +22,19 @@ Every figure names the run that made it. One block is drawn: the segmented drive
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 burst, bit errors / bits checked | 0 / at least 127 | 0 / 176 | 0 / 176 | 0 / 176 | lane, extracted driver |
-| far-end amplitude, slow pattern (mV) | 140 to 270 | 169 to 171 | 161 to 163 | 180 to 181 | lane, extracted driver |
-| HS common mode (mV) | 170 to 230 | 202 | 192 | 213 | lane, extracted driver |
-| far-end eye height at the clock's crossings (mV) | at least 70 | 151.2 | 145.2 | 159.3 | lane, extracted driver |
-| far-end eye width against the clock (UI) | at least 0.6 | 0.847 | 0.841 | 0.857 | lane, extracted driver |
-| clock edge from eye centre (ps) | -100 to 100 | 17 to 28 | 25 to 39 | 8 to 22 | lane, extracted driver |
-| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | -1.1 to 6.8 | -8.2 to 2.1 | 3.3 to 11.0 | lane, extracted driver |
-| vddhs ripple, whole burst (mV) | at most 40 | 10.1 | 11.7 | 10.5 | lane, extracted driver |
-| vdd ripple below 700 MHz, whole burst (mV) | at most 15 (own) | 10.8 | 11.1 | 11.0 | lane, extracted driver |
-| energy over the PRBS bits, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 10.00 | 10.66 | 9.58 | lane, extracted driver |
-| T_HS-PREPARE at the pins (ns) | 44 to 91 | 72.9 | 69.2 | 75.2 | lane, extracted driver |
-| T_HS-TRAIL at the pins, 9 trail clocks (ns) | at least 64 | 75.3 | 68.6 | 75.5 | lane, extracted driver |
-| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 1.1 | 0.6 | 1.4 | lane, model and extracted driver |
+| PRBS7 burst, bit errors / bits checked | 0 / at least 127 | 0 / 176 | 0 / 176 | 0 / 176 | lane, extracted driver, body network off |
+| far-end amplitude, slow pattern (mV) | 140 to 270 | 169 to 171 | 161 to 163 | 180 to 181 | lane, extracted driver, body network off |
+| HS common mode (mV) | 170 to 230 | 202 | 192 | 213 | lane, extracted driver, body network off |
+| far-end eye height at the clock's crossings (mV) | at least 70 | 151.2 | 145.2 | 159.4 | lane, extracted driver, body network off |
+| far-end eye width against the clock (UI) | at least 0.6 | 0.849 | 0.841 | 0.856 | lane, extracted driver, body network off |
+| clock edge from eye centre (ps) | -100 to 100 | 17 to 28 | 24 to 39 | 9 to 22 | lane, extracted driver, body network off |
+| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | -1.2 to 6.7 | -7.8 to 2.1 | 3.4 to 11.1 | lane, extracted driver, body network off |
+| vddhs ripple, whole burst (mV) | at most 40 | 10.2 | 11.7 | 10.5 | lane, extracted driver, body network off |
+| vdd ripple below 700 MHz, whole burst (mV) | at most 15 (own) | 10.8 | 11.1 | 11.0 | lane, extracted driver, body network off |
+| energy over the PRBS bits, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 10.00 | 10.66 | 9.58 | lane, extracted driver, body network off |
+| T_HS-PREPARE at the pins (ns) | 44 to 91 | 72.9 | 69.2 | 75.2 | lane, extracted driver, body network off |
+| T_HS-TRAIL at the pins, 9 trail clocks (ns) | at least 64 | 75.3 | 68.6 | 75.5 | lane, extracted driver, body network off |
+| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 1.1 | 0.4 | 1.3 | lane, model and extracted driver, body network off |
 | driver impedance after calibration, each half (ohm), 10 samples | 43 to 57 | 48.9 to 50.5 | 48.8 to 51.4 | 48.4 to 51.3 | driver, extracted driver |
 | calibration comparator offset, mean +- 3 sigma (mV), 10 samples | -3 to 3 | -1.39 to 2.31 | -1.24 to 2.64 | -1.20 to 2.16 | comparator, schematic |
 | retiming setup / hold slack (ps) | at least 150 | 646 / 263 | 307 / 367 | 739 / 192 | retime, schematic |
@@ -44,7 +44,7 @@ Every figure names the run that made it. One block is drawn: the segmented drive
 | model eye height, worst pattern (mV) | at least 70 | 105.3 | 101.3 | 110.1 | lane bench's model, commit 44d6e84 |
 | channel SDD21 at 500 MHz (dB) | -6.0 | -6.0 | | | channel model |
 
-The lane, model, driver, retiming and handover figures are from CI's `signoff run` on a clean clone of commit 44d6e84, with the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). The data lane's trail is 9 byte clocks: CI's run of commit dca91b4 read T_HS-TRAIL at ss as 60.6 ns with 8, because the stepped driver's last trail clock runs without group 2 and at ss the receiver read its level as the end of HS (`doc/notes/lane_trail.rst`). The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
+The lane figures are from the lane bench at each corner (`signoff sim signoff/sirdo.toml lane --corner tt`, and ss and ff) on commit fbcb5fc. The lane deck runs with the kit's body network off (rbodymod = 0 on each of its 903 transistors), a simulation setting of that deck alone, which cut the lane bench's CPU time by 37 to 38% at tt and ff against the same deck with the body network, run side by side, and moved no clock offset or duty error by more than 0.7 ps, the model's eye error against the transistors by 0.2 points at most and no other lane figure by more than 0.7% (`doc/notes/lane_runtime.rst`). Every block bench and the model's decks keep the kit's full model. The model, driver, retiming and handover figures are from CI's `signoff run` on a clean clone of commit 44d6e84. The lane and the model take the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). The data lane's trail is 9 byte clocks: CI's run of commit dca91b4 read T_HS-TRAIL at ss as 60.6 ns with 8, because the stepped driver's last trail clock runs without group 2 and at ss the receiver read its level as the end of HS (`doc/notes/lane_trail.rst`). The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
 
 With the extracted driver the eye moved by less than 0.5% against the schematic's, but the energy rose from 6.80 to 10.00 pJ/bit at tt and vdd ripple from 6.7 to 10.8 mV: the drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the schematic's estimates (`doc/notes/sst_driver_layout.rst`). The stretch goal of 10 pJ/bit is missed by 0.02% at tt.
 
@@ -78,7 +78,7 @@ Tools the project needs, all on the machine image except the Python packages of 
 | `layout/` | the Magic script of the drawn sst_driver and the script of its plot |
 | `rtl/` | sequencers, PRBS7, serializer_8to4 and the impedance calibration |
 | `benches/` | the lane bench `lane.tcl`, the retiming bench, the driver and comparator benches, the driver code pick and edge benches, co-simulation wrappers, the channel, package and receiver parts, and behavioural stand-ins used only while closing the lane bench |
-| `model/` | channel model and ladder generator, lane and driver-edge measurements, PRBS7 reference, eye plot |
+| `model/` | channel model and ladder generator, lane and driver-edge measurements, the A/B comparison of two lane runs, PRBS7 reference, eye plot |
 | `tests/` | pytest tests of the model and measurements, Icarus benches in `tests/rtl/` |
 | `signoff/` | the sign-off configurations (`sirdo.toml` for the slice, `sst_driver.toml` for the drawn block), the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes and plots |
