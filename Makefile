@@ -133,14 +133,12 @@ signoff: $(VENV)/installed $(LAYOUT)
 	     END { printf "CPU minutes, all benches and faults: %.1f\n", total }' build/signoff_cpu.txt; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    grep -r --include=command.log '^bench_cpu_s = ' build/signoff/$$name || true; \
+	    grep -rs --include=command.log '^bench_cpu_s = ' build/signoff/$$name || true; \
 	done | awk -F ' = ' \
-	    '{ count = split($$1, parts, "/"); \
-	       for (i = 2; i < count - 1; i++) if (parts[i] == "spec") { \
-	           corner = parts[i + 2]; sub(/_sample_[0-9]+$$/, "", corner); \
-	           bench = parts[i - 1] " " parts[i + 1] " " corner } \
-	       cpu[bench] += $$2 / 60 } \
-	     END { for (bench in cpu) printf "CPU minutes, bench %s, every sample: %.1f\n", bench, cpu[bench] }' \
+	    '{ run = $$1; sub(/^build\/signoff\//, "", run); sub(/\/command\.log:.*$$/, "", run); \
+	       sub(/\/faults\//, "/", run); sub(/\/run\/spec\//, "/", run); sub(/\/spec\//, "/", run); \
+	       sub(/_sample_[0-9]+$$/, "", run); gsub(/\//, " ", run); cpu[run] += $$2 / 60 } \
+	     END { for (run in cpu) printf "CPU minutes, %s, every sample: %.1f\n", run, cpu[run] }' \
 	    | sort; \
 	exit $$status
 

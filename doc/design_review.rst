@@ -120,7 +120,7 @@ Lane review
      - The lane hit the bench's 100 minute time-out at about 96 CPU minutes in CI beside other jobs, where a quiet machine took 48 to 50. Every Newton iteration evaluates every transistor, LP phases took 8.5 to 9.5 iterations a point, ``tran 10p`` capped every step at 10 ps, and die vss rang at 12 GHz on the undamped rail leads.
      - blocks CI
      - The package leads keep 1 nH and 0.3 ohm to 1 GHz and lose their Q above a few GHz through 50 ohm and 0.5 pF across each lead, and each signal pin has its own lead. The lane runs on the default solver with a 1e12 ohm shunt, a 15 ps maximum step settled against a 5 ps run, ``xtrtol=10``, and bench clocks with smooth edges that put no breakpoints in the run. The trim-bit and load gating moved from transistors into drive_stepper. The kit's body network is off on the lane deck's 903 transistors (rbodymod = 0 per instance, read back after the run), a setting of that deck alone. See the design note Lane run time.
-     - The lane bench fails a run whose operating point fell back to a transient one. An A/B of the whole lane at tt against the landed settings decided every bit alike with every figure within 2%. The smooth clocks and ``xtrtol=10`` cut the iterations of the lane's first 60 ns at tt from 68,038 to 41,059, and a whole-lane run at tt moved no figure by more than 1.4% against CI's run of commit dca91b4. The run time is an own target of 15 CPU minutes a corner, not met (61, 67 and 66 CPU minutes at tt, ss and ff in CI's run of commit c2fd9b3, 76 minutes and 285 CPU minutes for all of CI; 63, 76 and 67 CPU minutes with the extracted driver in CI's run of commit 44d6e84, 88 minutes and 313 CPU minutes for all of CI), and stands in the pending list as lane_runtime.
+     - The lane bench fails a run whose operating point fell back to a transient one. An A/B of the whole lane at tt against the landed settings decided every bit alike with every figure within 2%. The smooth clocks and ``xtrtol=10`` cut the iterations of the lane's first 60 ns at tt from 68,038 to 41,059, and a whole-lane run at tt moved no figure by more than 1.4% against CI's run of commit dca91b4. The run time is an own target of 15 CPU minutes a corner, not met (61, 67 and 66 CPU minutes at tt, ss and ff in CI's run of commit c2fd9b3, 76 minutes and 285 CPU minutes for all of CI; 63, 76 and 67 CPU minutes with the extracted driver in CI's run of commit 44d6e84, 88 minutes and 313 CPU minutes for all of CI), and stands in the pending list as lane_runtime. With the body network off in the lane deck the lane benches took 59, 71 and 63 CPU minutes at tt, ss and ff against 95, a time-out and 100 with it, side by side on one machine, with every bit decided alike and the clock crossings within 1.3 ps through HS, and 57, 69 and 63 CPU minutes in CI's run of commit 91fdd6a, 79 minutes and 285 CPU minutes for all of CI.
    * - LR-2
      - The handover load left a current step at HS-0 (3.47 mA peak against 1.98 mA settled, 3.90 mA without the load), because the channel's common mode charges at HS-0. The load let go late, drew 26% more than the driver at ff, lifted its rail to 2.1 V, did nothing at exit, and the clock lane had none.
      - degrades vddhs_ripple

@@ -547,9 +547,59 @@ Channel as a vector fit
 
 Not tried. With the body network off the ladder holds 1,406 of the deck's 3,964 equations. A fit of the line's 8-port with the delay taken out fits within 6.7e-4 with 2 real and 24 complex poles, but its realisation couples every port to every other through the poles' states, where the ladder couples neighbours only, so its cost an iteration is not known without building it, and replacing the channel by short links nearly doubled the iterations. It stays a lever for later.
 
+CI with the body network off
+----------------------------
+
+``bash .ci/run`` on a clean clone of commit 91fdd6a, with an empty HOME, on this 8-core machine with nothing else running, at ``-j 8`` (the Makefile's ``JOBS``, which defaults to the number of cores). It passed (exit 0) in 79.1 minutes, with 285 CPU minutes for the two sign-off runs, and ended SIGNOFF OPEN for the slice (48 of 51 items, the three flow rows open, all 3 planted faults caught in 450 s) and SIGNOFF PASS for the drawn driver. The Makefile now prints each bench's CPU minutes at each corner from the ``bench_cpu_s`` line that every bench prints at its exit, whatever its verdict.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lane bench CPU minutes
+     - lane deck transient seconds
+     - iterations
+     - accepted points
+     - ms per iteration
+     - lane deck finished after CI's start (minutes)
+   * - tt
+     - 56.8
+     - 3,230
+     - 253,535
+     - 43,803
+     - 12.7
+     - 59.2
+   * - ss
+     - 68.7
+     - 3,944
+     - 308,355
+     - 44,908
+     - 12.8
+     - 71.0
+   * - ff
+     - 62.5
+     - 3,549
+     - 274,349
+     - 44,177
+     - 12.9
+     - 64.8
+
+Every lane figure equals that of the runs in the A/B above within 0.03%, and the clock offsets within 0.5 ps. The three lanes make 188 of the 285 CPU minutes. The clock entry bench takes 12 to 14 CPU minutes a corner, the planted faults 13.5 and every other bench 6 or less.
+
+Set-up and tests took 2 minutes, and signoff started the three lanes first. The other benches ran beside them on the five slots left and were done 21 minutes after CI's start, so the three lanes ran alone on the machine for their last 40 to 50 minutes. An iteration still cost 12.7 to 12.9 ms, as it had beside 8 busy threads in the A/B (13.0 to 13.5 ms), where windows of the same deck had cost 8.4 ms on another day with 2 to 5 jobs on the machine. On this machine on this day the load did not set the cost of an iteration. The machine's own speed from one day to the next did. The wall time is the ss lane's 71 minutes, the planted faults' 7.5 minutes, which signoff runs after every bench, and 2 minutes of set-up and tests.
+
+Schedule. Only ``-j 8`` was measured. ``-j 4`` and ``-j 6`` were not run, because one CI run took 79 minutes of a session that had about 90 left. With the figures above, ``-j 6`` leaves three slots for the 82 CPU minutes of the other benches, about 28 minutes beside the lanes, so its wall time would be the same as at ``-j 8`` unless the load slows the lanes. ``-j 4`` leaves one slot, which cannot finish them before the ss lane ends. ``JOBS`` stays at the number of cores.
+
+Targets for CI. Each lane deck at most 40 CPU minutes and CI at most 75 minutes: both are missed, with lane decks of 54 to 66 CPU minutes of transient (57 to 69 for the bench) and CI at 79 minutes. CI's benches and faults take 285 CPU minutes, above the 150 that a 2-core machine would need to pass within CI's 120 minutes. The body network off cut the lane bench's CPU time by 37 to 38% at tt and ff side by side, and its 254,000 to 316,000 iterations a corner are what is left. KLU would cut the cost of an iteration by 40% but does not run every corner to the end.
+
+Makefile. ``.SHELLFLAGS := -eu -o pipefail -c`` stopped the loop over the configurations at the first SIGNOFF FAIL, so a failing slice skipped the drawn driver's configuration and the CPU sum. Each run's status is now caught on its own line, every configuration runs, the CPU minutes are printed, and the target still fails when a configuration ends neither PASS nor OPEN.
+
 Open points
 -----------
 
+- The lane stays far from its own target of 15 CPU minutes a corner, and above the 40 aimed for inside CI, so it stands in the pending list as lane_runtime. The bench's time-out stays at 110 minutes.
+- What is left is the number of Newton iterations, 254,000 at tt and 308,000 to 316,000 at ss, and the cost of each. We did not find why ss needs more iterations a point than tt.
+- KLU costs 40% less an iteration but stopped three of five whole runs on a time step too small. A vector fit of the channel was not built.
 - With the drawn driver's extraction (merged transistors, grouped legs, Magic's capacitance) the lane decks took 63, 76 and 67 CPU minutes at tt, ss and ff in CI's run of commit 44d6e84, and CI 88 minutes and 313 CPU minutes in all. The first 100 ns of the tt deck took 595 CPU seconds with that netlist against 588 with the schematic driver, side by side on this machine, so the extraction itself costs little. With the legs as 118 single resistors the deck ran 65 ns in 28 CPU minutes and stopped (design note Drawn sst_driver).
-- In CI's run of commit c2fd9b3 on this 8-core machine the three lane decks took 61, 67 and 66 CPU minutes at tt, ss and ff, side by side, with little else running for most of that time. The same tt deck had taken 35 CPU minutes beside 4 to 8 other jobs a few hours before, so the machine's speed moves by more than the last change, and one run's minutes do not measure a change. CI took 76 minutes and 285 CPU minutes in all, against 87 and 332 on commit dca91b4. The lane stays far from its own 15 minute target, so it stands in the pending list as lane_runtime. The bench's time-out stays at 110 minutes.
-- The step now sits at its cap almost everywhere, so what is left is the Newton iterations a point (5.8 over the whole lane at tt, and more at ss) and the cost of an iteration: every transistor with its body network is evaluated on each one, and the channel ladder takes 27% of it. A vector fit of the channel with the delay taken out could replace the ladder. We did not find why ss needs more iterations a point than tt.
+- In CI's run of commit c2fd9b3 on this 8-core machine the three lane decks took 61, 67 and 66 CPU minutes at tt, ss and ff, side by side, with little else running for most of that time. The same tt deck had taken 35 CPU minutes beside 4 to 8 other jobs a few hours before, so the machine's speed moves by more than the last change, and one run's minutes do not measure a change. CI took 76 minutes and 285 CPU minutes in all, against 87 and 332 on commit dca91b4.
+- CI on a clean clone of commit 8c3614d, the deck before the body network was turned off, on a machine that carried other simulations for its first 40 minutes, hit the lane bench's 110 minute time-out at ss after about 88 CPU minutes and ended SIGNOFF FAIL after 117 minutes. The Makefile's loop then stopped before the drawn driver's configuration.

@@ -66,7 +66,7 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | `make layout-png` | plots that GDS as `doc/sst_driver_layout.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
-CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and prints the CPU minutes of all benches and faults at its end. CI on a clean clone of commit 44d6e84 on an 8-core machine, with an empty HOME, took 88 minutes and 313 CPU minutes in all and ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn driver. Most of it is the three transistor lanes side by side: their decks took 63, 76 and 67 minutes at tt, ss and ff. That is far from the lane's own target of 15 CPU minutes a corner (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
+CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and, whatever the verdicts, prints the CPU minutes of each bench at each corner, of each planted fault and of all benches and faults together. CI on a clean clone of commit 91fdd6a on an 8-core machine, with an empty HOME, took 79 minutes and 285 CPU minutes in all and ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn driver. Most of it is the three transistor lanes side by side, with the body network off: their benches took 57, 69 and 63 CPU minutes at tt, ss and ff, and the ss lane ended 71 minutes after CI's start. That is far from the lane's own target of 15 CPU minutes a corner and above the 40 aimed for inside CI (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
 
 Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, Magic with the kit's technology files, KLayout's Python module for the layout plot, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command, which runs Magic, Netgen and KLayout for the drawn block's DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
