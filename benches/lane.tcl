@@ -218,7 +218,8 @@ set wr_vecnames
 * Through HS the 15 ps cap sets the step, and 10 against 7 cut LP's points by a seventh.
 option xtrtol=10
 * KLU costs less an iteration, but with the stepped drivers its operating point failed at ss
-* with every stepping, where the default solver converges at tt, ss and ff.
+* with every stepping, where the default solver converges at tt, ss and ff. Started from the
+* default solver's operating point, KLU stopped three of five whole runs on a time step too small.
 option rshunt=1e12
 [join $body_lines \n]
 save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
