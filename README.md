@@ -64,7 +64,7 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | `make model` | runs the peak-distortion model at tt and writes `doc/bathtub_tt.png` |
 | `make layout` | draws the sst_driver in Magic and writes its GDS and extracted netlist to `build/layout/`; every target that simulates sst_driver makes it first |
 | `make layout-png` | plots that GDS as `doc/sst_driver_layout.png` with KLayout's Python module (`$PYTHON_EXE`) |
-| `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/` with `-j` set by `JOBS` (the number of cores unless given), prints the CPU minutes and `signoff/pending` |
 
 CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and, whatever the verdicts, prints the CPU minutes of each bench at each corner, of each planted fault and of all benches and faults together. CI on a clean clone of commit 91fdd6a on an 8-core machine, with an empty HOME, took 79 minutes and 285 CPU minutes in all and ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn driver. Most of it is the three transistor lanes side by side, with the body network off: their benches took 57, 69 and 63 CPU minutes at tt, ss and ff, and the ss lane ended 71 minutes after CI's start. That is far from the lane's own target of 15 CPU minutes a corner and above the 40 aimed for inside CI (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
 
