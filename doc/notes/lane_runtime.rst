@@ -588,7 +588,7 @@ Every lane figure equals that of the runs in the A/B above within 0.03%, and the
 
 Set-up and tests took 2 minutes, and signoff started the three lanes first. The other benches ran beside them on the five slots left and were done 21 minutes after CI's start, so the three lanes ran alone on the machine for their last 40 to 50 minutes. An iteration still cost 12.7 to 12.9 ms, as it had beside 8 busy threads in the A/B (13.0 to 13.5 ms), where windows of the same deck had cost 8.4 ms on another day with 2 to 5 jobs on the machine. On this machine on this day the load did not set the cost of an iteration. The machine's own speed from one day to the next did. The wall time is the ss lane's 71 minutes, the planted faults' 7.5 minutes, which signoff runs after every bench, and 2 minutes of set-up and tests.
 
-Schedule. Only ``-j 8`` was measured. ``-j 4`` and ``-j 6`` were not measured as whole CI runs, each of which takes about 80 minutes here. With the figures above, ``-j 6`` leaves three slots for the 82 CPU minutes of the other benches, which they would finish about 28 minutes in, and ``-j 4`` leaves one slot, then more as the tt and ff lanes end, which would finish them about 69 minutes in, just before the ss lane ends. Both would end about when the ss lane does, as ``-j 8`` did, unless fewer jobs beside the lanes made an iteration cheaper, which this run did not show. ``JOBS`` stays at the number of cores.
+Schedule. ``JOBS=6 bash .ci/run`` on a clean clone of commit 201c3c6, with an empty HOME, passed in 81.7 minutes with 279.7 CPU minutes: the other benches were done 30.5 minutes in, the lane benches took 56.2, 70.6 and 58.5 CPU minutes at tt, ss and ff, and the ss lane ended 72.8 minutes in, 2.6 minutes later than at ``-j 8``. ``-j 4`` was not measured. With the figures above, ``-j 6`` leaves three slots for the 82 CPU minutes of the other benches, which they would finish about 28 minutes in, and ``-j 4`` leaves one slot, then more as the tt and ff lanes end, which would finish them about 69 minutes in, just before the ss lane ends. Both would end about when the ss lane does, as ``-j 8`` did, unless fewer jobs beside the lanes made an iteration cheaper, which this run did not show. ``JOBS`` stays at the number of cores.
 
 Targets for CI. Each lane deck at most 40 CPU minutes and CI at most 75 minutes: both are missed, with lane decks of 54 to 66 CPU minutes of transient (57 to 69 for the bench) and CI at 79 minutes. CI's benches and faults take 285 CPU minutes, above the 150 that a 2-core machine would need to pass within CI's 120 minutes. The body network off cut the lane bench's CPU time by 37 to 38% at tt and ff side by side, and its 254,000 to 316,000 iterations a corner are what is left. KLU would cut the cost of an iteration by 40% but does not run every corner to the end.
 
