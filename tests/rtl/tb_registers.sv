@@ -549,6 +549,8 @@ module tb_registers;
     run_set("clock prepare 12 zero 30");
 
     run_half_written();
+    run_load_in_burst("loaded in HS-zero", 0);
+    run_load_in_burst("loaded in the trail", 1);
     run_timeouts();
     run_other_registers();
 
@@ -581,6 +583,129 @@ module tb_registers;
     repeat (2) @(negedge ck125);
     record_bursts();
     check_intervals("half-written: the loaded set in the next LP-11");
+  endtask
+
+  // SET LOADED DURING A BURST
+  // Software writes the changed data timings and TIMING_LOAD, one a clock,
+  // while the data lane is in HS-zero or in the trail. The running burst
+  // must end on the old set. The LP-11 after it and the next burst run on
+  // the new one.
+  int old_written [TIMINGS];
+
+  task automatic stream_changed_set();
+    @(negedge ck125);
+    write = 1'b1;
+    for (int t = 0; t < CLOCK_FIRST; t++)
+      if (written[t] != old_written[t]) begin
+        address    = 5'(t);
+        write_data = 8'(written[t]);
+        @(negedge ck125);
+      end
+    address    = TIMING_LOAD;
+    write_data = 8'h01;
+    @(negedge ck125);
+    write = 1'b0;
+  endtask
+
+  // Checks the n-th data burst (from 0), LP-01 up to the break after HS.
+  task automatic check_data_burst(input string label, input int n, input int lpx, input int prepare,
+                                  input int zero, input int trail);
+    int r, hs_start, hs_length, zeros, trail_bytes;
+    bit entry_ok, hs_ok;
+
+    r = nth_data_run(LP01, n);
+    entry_ok = (r >= 0) && (r + 4 < data_run_count) &&
+               data_run_length[r] == lpx &&
+               data_run_phase[r + 1] == LP00 && data_run_length[r + 1] == prepare - 1 &&
+               data_run_phase[r + 2] == BREAK_IN && data_run_length[r + 2] == 1 &&
+               data_run_phase[r + 3] == HS &&
+               data_run_phase[r + 4] == BREAK_OUT && data_run_length[r + 4] == 1;
+    report($sformatf("%s: LPX %0d, PREPARE %0d and both breaks", label, lpx, prepare), entry_ok,
+           data_pattern(r, 5));
+
+    zeros = 0;
+    trail_bytes = 0;
+    hs_length = 0;
+    hs_ok = 0;
+    if (r >= 0 && r + 3 < data_run_count && data_run_phase[r + 3] == HS) begin
+      hs_start  = data_run_start[r + 3];
+      hs_length = data_run_length[r + 3];
+      while (zeros < hs_length && data_byte[hs_start + zeros] == 8'h00)
+        zeros++;
+      while (trail_bytes < hs_length && data_byte[hs_start + hs_length - 1 - trail_bytes] == 8'h00)
+        trail_bytes++;
+      hs_ok = zeros + 3 + trail_bytes == hs_length &&
+              data_byte[hs_start + zeros] == 8'hB8 && data_byte[hs_start + zeros + 1] == 8'h5A &&
+              data_byte[hs_start + zeros + 2] == 8'hA5;
+    end
+    report($sformatf("%s: HS-zero of %0d clocks", label, zero), hs_ok && zeros == zero,
+           $sformatf("%0d zero bytes", zeros));
+    report($sformatf("%s: %0d trail clocks and the flush", label, trail), hs_ok && trail_bytes == trail + 1,
+           $sformatf("%0d trail bytes, HS for %0d clocks", trail_bytes, hs_length));
+  endtask
+
+  task automatic run_load_in_burst(input string label, input bit in_trail);
+    int old_use [TIMINGS];
+    int r;
+    bit in_interval;
+
+    // Old set, loaded in LP-11 after reset
+    reset_values();
+    if (in_trail)
+      written[3] = 12;
+    expect_set();
+    for (int t = 0; t < TIMINGS; t++) begin
+      old_use[t] = in_use[t];
+      old_written[t] = written[t];
+    end
+    reset_all();
+    write_set(1);
+
+    // New set, legal, every data interval changed
+    written[0] = 8;
+    written[DATA_PREPARE] = 12;
+    written[DATA_ZERO] = 12;
+    written[3] = in_trail ? 9 : 10;
+    written[4] = 13;
+    expect_set();
+
+    samples = 0;
+    clock_was_running = 0;
+    recording = 1;
+    tx_request = 1'b1;
+    if (in_trail) begin
+      for (int k = 0; k < 1200 && !(hs_en_d === 1'b1 && byte_out === 8'hA5); k++) @(negedge ck125);
+      @(negedge ck125);
+    end else begin
+      for (int k = 0; k < 1200 && data_phase_now() != HS; k++) @(negedge ck125);
+    end
+    // Zero bytes in HS at both ends of the stream: still HS-zero, or still the trail
+    in_interval = hs_en_d === 1'b1 && byte_out === 8'h00;
+    stream_changed_set();
+    in_interval &= hs_en_d === 1'b1 && byte_out === 8'h00 && timing_load === 1'b1;
+    report({label, in_trail ? ": set written and loaded in the trail" : ": set written and loaded in HS-zero"},
+           in_interval, $sformatf("at the load hs_en %b, byte %02h, timing_load %b", hs_en_d, byte_out, timing_load));
+
+    // Record to the end of the next burst
+    for (int k = 0; k < 1200 && burst_active !== 1'b0; k++) @(negedge ck125);
+    for (int k = 0; k < 1200 && burst_active !== 1'b1; k++) @(negedge ck125);
+    for (int k = 0; k < 1200 && burst_active !== 1'b0; k++) @(negedge ck125);
+    repeat (2) @(negedge ck125);
+    recording  = 0;
+    tx_request = 1'b0;
+    cut_runs();
+
+    check_data_burst({label, ", running burst"}, 0, old_use[0], old_use[DATA_PREPARE], old_use[DATA_ZERO],
+                     old_use[3]);
+    r = nth_data_run(LP01, 0);
+    report($sformatf("%s: LP-11 of %0d clocks after the burst", label, larger(in_use[0], in_use[4])),
+           r >= 0 && r + 6 < data_run_count && data_run_phase[r + 5] == LP11 &&
+           data_run_length[r + 5] == larger(in_use[0], in_use[4]) && data_run_phase[r + 6] == LP01,
+           data_pattern(r + 5, 2));
+    check_data_burst({label, ", next burst"}, 1, in_use[0], in_use[DATA_PREPARE], in_use[DATA_ZERO], in_use[3]);
+
+    for (int k = 0; k < 1200 && !(data_phase_now() == LP11 && clock_phase_now() == LP11); k++)
+      @(negedge ck125);
   endtask
 
   // TIME-OUTS

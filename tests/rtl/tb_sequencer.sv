@@ -12,14 +12,19 @@ module tb_sequencer;
   always #4000 ck125 = ~ck125;
 
   // BURST SOURCE
-  // payload_bytes of PRBS7 and slow pattern, as sent in the lane run.
+  // payload_bytes of PRBS7 and slow pattern, as sent in the lane run, or of
+  // the two listed bytes while listed_on is set.
   int         payload_bytes = 22;
+  bit         listed_on = 0;
+  logic [7:0] listed [2];
   logic [4:0] source_index;
   logic [7:0] prbs_byte, source_byte;
   logic       source_valid, byte_ready, accept;
 
   always_comb begin
-    if (source_index < PRBS_BYTES)
+    if (listed_on)
+      source_byte = (source_index == 5'd0) ? listed[0] : listed[1];
+    else if (source_index < PRBS_BYTES)
       source_byte = prbs_byte;
     else if (source_index < PRBS_BYTES + 2)
       source_byte = 8'hFF;
@@ -271,7 +276,9 @@ module tb_sequencer;
       payload_errors = 0;
       for (int k = 0; k < payload; k++) begin
         logic [7:0] expected;
-        if (k < PRBS_BYTES)
+        if (listed_on)
+          expected = (k == 0) ? listed[0] : listed[1];
+        else if (k < PRBS_BYTES)
           expected = reference[k];
         else if (k < PRBS_BYTES + 2)
           expected = 8'hFF;
@@ -280,8 +287,8 @@ module tb_sequencer;
         if (data_byte[sync_at + 1 + k] !== expected)
           payload_errors++;
       end
-      report({label, ": payload is PRBS7 then FF FF 00 00"}, payload_errors == 0,
-             $sformatf("%0d bytes wrong", payload_errors));
+      report({label, listed_on ? ": payload as listed" : ": payload is PRBS7 then FF FF 00 00"},
+             payload_errors == 0, $sformatf("%0d bytes wrong", payload_errors));
       i = sync_at + 1 + payload;
     end else begin
       report({label, ": no sync, HS-zero until the time-out"}, zeros == zero, $sformatf("%0d clocks", zeros));
@@ -339,6 +346,55 @@ module tb_sequencer;
   task automatic finish_case(input string label);
     report({label, ": no unknown output after reset"}, unknown_samples == 0, $sformatf("%0d samples", unknown_samples));
     report({label, ": HS never with an LP driver on or high"}, overlap_samples == 0, $sformatf("%0d samples", overlap_samples));
+  endtask
+
+  // TRAIL LEVEL
+  // Payloads that end on a byte whose bit 0 differs from its bit 7. Bit 7
+  // leaves last, so every trail bit up to the end of HS, the flush clock
+  // included, must be its inverse. The level is taken from the byte offered,
+  // not from byte_out.
+  task automatic run_trail_level(input logic [7:0] first, input logic [7:0] last, input int count);
+    string label;
+    int start, after, hs_start, hs_end, sync_at, trail_start, wrong_bits;
+    logic level;
+
+    if (count == 1)
+      label = $sformatf("trail after %02h", last);
+    else
+      label = $sformatf("trail after %02h %02h", first, last);
+    listed_on = 1;
+    listed[0] = first;
+    listed[1] = last;
+    payload_bytes = count;
+    continuous = 1'b1;
+    reset_and_check(label);
+    #8000 tx_request = 1'b1;
+    drop_request_when_active();
+    repeat (80) @(posedge ck125);
+
+    start = first_data(LP01, 0);
+    check_burst(label, start, 7, 11, 13, 9, count, 1, after);
+    report({label, ": one burst only"}, after > 0 && first_data(LP01, after) < 0);
+
+    level = ~last[7];
+    hs_start = first_data(HS, 0);
+    hs_end = (hs_start < 0) ? -1 : hs_start + data_run(hs_start);
+    sync_at = hs_start;
+    while (sync_at >= 0 && sync_at < hs_end && data_byte[sync_at] == 8'h00)
+      sync_at++;
+    trail_start = sync_at + 1 + count;
+    wrong_bits = 0;
+    for (int k = trail_start; k < hs_end; k++)
+      for (int b = 0; b < 8; b++)
+        if (data_byte[k][b] !== level)
+          wrong_bits++;
+    report($sformatf("%s: 9 trail clocks and the flush at level %0d", label, level),
+           hs_start >= 0 && hs_end - trail_start == 10 && wrong_bits == 0,
+           $sformatf("%0d clocks, %0d bits wrong", hs_end - trail_start, wrong_bits));
+    finish_case(label);
+
+    tx_request = 1'b0;
+    listed_on = 0;
   endtask
 
   // CASES
@@ -456,6 +512,11 @@ module tb_sequencer;
              clock_phase[run_end + 9] == C_LP11 && first_clock(C_LP01, run_end) < 0);
     end
     finish_case("clock burst");
+
+    run_trail_level(8'h80, 8'h01, 2);
+    run_trail_level(8'h01, 8'h80, 2);
+    run_trail_level(8'h01, 8'h01, 1);
+    run_trail_level(8'h80, 8'h80, 1);
 
     $display("tb_sequencer: %0d failed", failures);
     $finish;
