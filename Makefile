@@ -14,7 +14,7 @@ LANE_RUN = build/signoff/sirdo.sim.lane/spec/lane/tt
 DRIVER_RUN = build/signoff/sirdo.sim.driver/spec/driver/tt_sample_1
 MODEL_RUN = build/signoff/sirdo.sim.model/spec/model/tt
 
-.PHONY: all layout layout-png lane model calibration driver-drift crossed lane-late-reset check test pytest rtl-test channel signoff pending clean
+.PHONY: all layout layout-png lane model calibration driver-drift crossed lane-late-reset check test pytest rtl-test slips channel signoff pending clean
 
 all: check
 
@@ -98,13 +98,17 @@ lane-late-reset: $(VENV)/installed $(LAYOUT)
 	grep -q '^row prbs_tt_errors' build/lane_late_reset.txt
 
 # TESTS
-test: pytest rtl-test
+test: pytest rtl-test slips
 
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 rtl-test:
 	bash tests/rtl/run.sh
+
+# Each planted slip in tests/slips/ applied to a copy of the tree must fail its named test.
+slips: $(VENV)/installed
+	bash tests/slips/run.sh
 
 # CHANNEL LADDER
 channel: $(VENV)/installed
