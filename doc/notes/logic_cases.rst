@@ -54,12 +54,65 @@ Timing set loaded during a burst
 
 Both sets are within the register block's ranges. Each case checks at the outputs that the load landed in zero bytes of HS with ``timing_load`` high. It then checks, in byte clocks, that the running burst keeps the old set in every interval (LP-01, LP-00, both break clocks, HS-zero, sync and payload, trail and flush), that the LP-11 after it lasts 13 clocks (the larger of the new LPX and EXIT), and that the next burst runs on the new set. The sequencer takes the set in the first clock of LP-11, so the LP-11 after the running burst already counts the new EXIT.
 
-The clock sequencer copies its set under the same LP-11 condition, but these cases change only the data lane's timings. No case loads a clock lane set while the clock lane is out of LP-11.
+These cases change only the data lane's timings.
+
+Clock lane set loaded during a clock burst
+------------------------------------------
+
+The clock sequencer copies its set under the same LP-11 condition. Five cases in ``tests/rtl/tb_registers.sv`` load a clock lane set through the bus while the clock lane is in HS. After reset the old set is loaded in LP-11. The request is dropped once the first data burst has started, so the clock lane leaves HS after that burst, and it is raised again at the clock lane's break out for a second clock burst around the second data burst. The seven changed clock timings and TIMING_LOAD are written one a clock. Every write and the first clock with ``timing_load`` high fall in the same interval of the running clock burst, with clocks of that interval still to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - LPX
+     - PREPARE
+     - ZERO
+     - PRE
+     - POST
+     - TRAIL
+     - EXIT
+   * - old
+     - 7
+     - 10
+     - 33
+     - 16
+     - 24
+     - 20
+     - 15
+   * - new
+     - 8
+     - 13
+     - 30
+     - 1
+     - 14
+     - 8
+     - 12
+
+Both sets are within the register block's ranges. The new set is shorter in every interval that can still run after a load, so a set taken early shows as a short interval.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - TIMING_LOAD first high
+   * - loaded in HS-zero
+     - 10th of 33 clocks of HS-zero
+   * - loaded in T_CLK-PRE
+     - 10th of 16 clocks of T_CLK-PRE
+   * - loaded during a data burst
+     - 29th of 46 clocks with the clock running and ready, the data lane in HS
+   * - loaded in T_CLK-POST
+     - 10th of 24 clocks of T_CLK-POST
+   * - loaded in the clock trail
+     - 10th of 20 clocks of the trail
+
+Each case checks at the clock sequencer's outputs, in byte clocks, that the running clock burst keeps the old set in every interval (LP-01, LP-00, both break clocks, HS-zero, T_CLK-PRE, T_CLK-POST and the trail), that the LP-11 after it lasts 12 clocks (the larger of the new LPX and EXIT), and that the next clock burst runs on the new set.
 
 Planted slips
 -------------
 
-Each slip is a patch in ``tests/slips/``. We applied each one with ``git apply`` to a copy of the tree and ran ``bash tests/rtl/run.sh`` (Icarus Verilog 13.0). The same tree without a patch gives 622 passed, 0 failed, and ``tclsh benches/logic.tcl`` prints failures = 0.
+Each slip is a patch in ``tests/slips/``. We applied each one with ``git apply`` to a copy of the tree and ran ``bash tests/rtl/run.sh`` (Icarus Verilog 13.0). The same tree without a patch gives 682 passed, 0 failed, and ``tclsh benches/logic.tcl`` prints failures = 0.
 
 .. list-table::
    :header-rows: 1
@@ -69,9 +122,12 @@ Each slip is a patch in ``tests/slips/``. We applied each one with ``git apply``
      - result
    * - ``trail_bit0.patch``
      - trail level from bit 0 of the last byte
-     - 614 passed, 8 failed. Every trail case fails both its trail check and its bit check, with 80 of 80 bits wrong.
+     - 674 passed, 8 failed. Every trail case fails both its trail check and its bit check, with 80 of 80 bits wrong.
    * - ``timing_load_any_state.patch``
-     - set copied in any state
-     - 619 passed, 3 failed. Loaded in HS-zero, the running burst has 12 zero bytes and 10 trail clocks plus the flush. Loaded in the trail, it has 9 trail clocks plus the flush where the old set gives 12.
+     - data lane set copied in any state
+     - 679 passed, 3 failed. Loaded in HS-zero, the running burst has 12 zero bytes and 10 trail clocks plus the flush. Loaded in the trail, it has 9 trail clocks plus the flush where the old set gives 12.
+   * - ``clock_timing_load_any_state.patch``
+     - clock lane set copied in any state
+     - 670 passed, 12 failed. Each clock case fails on every interval from its load on. Loaded in HS-zero, the running burst has HS-zero 30, T_CLK-PRE 1, T_CLK-POST 14 and a trail of 8. Loaded in T_CLK-PRE it has T_CLK-PRE 11, loaded before the trail it has T_CLK-POST 14 and a trail of 8, and loaded in the trail it has a trail of 11.
 
-With the second slip, HS-zero of 12 clocks makes prepare plus zero 23 clocks, 152.2 ns at ss against the minimum of 155 ns (Register block, section Register map). Every failing check belongs to the new cases. Before these cases, both patched trees gave 534 passed, 0 failed. ``tclsh benches/logic.tcl`` on the patched trees prints failures = 8 and failures = 3.
+With the data lane slip, HS-zero of 12 clocks makes prepare plus zero 23 clocks, 152.2 ns at ss against the minimum of 155 ns (Register block, section Register map). With the clock lane slip, the old PREPARE 10 and the new ZERO 30 make prepare plus zero 40 clocks. With the 36.4 ns offset of an LP edge at ss (Register block, section Clamps) that is an estimated 283.6 ns against the minimum of 300 ns. The other shortened clock intervals stay at or above their own minimums, but the burst then runs on a mix of two sets. Every failing check belongs to the new cases. Before the trail and data lane cases, the first two patched trees gave 534 passed, 0 failed, and before the clock lane cases the third gave 622 passed, 0 failed. ``tclsh benches/logic.tcl`` on the patched trees prints failures = 8, 3 and 12.

@@ -551,6 +551,11 @@ module tb_registers;
     run_half_written();
     run_load_in_burst("loaded in HS-zero", 0);
     run_load_in_burst("loaded in the trail", 1);
+    run_clock_load("clock set loaded in HS-zero", IN_ZERO);
+    run_clock_load("clock set loaded in T_CLK-PRE", IN_PRE);
+    run_clock_load("clock set loaded during a data burst", IN_RUN);
+    run_clock_load("clock set loaded in T_CLK-POST", IN_POST);
+    run_clock_load("clock set loaded in the clock trail", IN_TRAIL);
     run_timeouts();
     run_other_registers();
 
@@ -586,16 +591,15 @@ module tb_registers;
   endtask
 
   // SET LOADED DURING A BURST
-  // Software writes the changed data timings and TIMING_LOAD, one a clock,
-  // while the data lane is in HS-zero or in the trail. The running burst
-  // must end on the old set. The LP-11 after it and the next burst run on
-  // the new one.
+  // Software writes the changed timings and TIMING_LOAD, one a clock, while
+  // a lane is out of LP-11. The running burst must end on the old set. The
+  // LP-11 after it and the next burst run on the new one.
   int old_written [TIMINGS];
 
   task automatic stream_changed_set();
     @(negedge ck125);
     write = 1'b1;
-    for (int t = 0; t < CLOCK_FIRST; t++)
+    for (int t = 0; t < TIMINGS; t++)
       if (written[t] != old_written[t]) begin
         address    = 5'(t);
         write_data = 8'(written[t]);
@@ -703,6 +707,156 @@ module tb_registers;
            data_run_length[r + 5] == larger(in_use[0], in_use[4]) && data_run_phase[r + 6] == LP01,
            data_pattern(r + 5, 2));
     check_data_burst({label, ", next burst"}, 1, in_use[0], in_use[DATA_PREPARE], in_use[DATA_ZERO], in_use[3]);
+
+    for (int k = 0; k < 1200 && !(data_phase_now() == LP11 && clock_phase_now() == LP11); k++)
+      @(negedge ck125);
+  endtask
+
+  // CLOCK SET LOADED DURING A CLOCK BURST
+  // The clock lane leaves HS after the first data burst and enters again for
+  // the second. The new set is shorter in every interval that can still run
+  // after the load, so a set taken early shows as a short interval. Its
+  // PREPARE 13 and ZERO 30 with the old PREPARE 10 would give prepare plus
+  // zero of 40 clocks against the 43 needed.
+  typedef enum int {IN_ZERO, IN_PRE, IN_RUN, IN_POST, IN_TRAIL} clock_interval_t;  // in the order of the runs
+
+  int clock_old_set [7] = '{7, 10, 33, 16, 24, 20, 15};
+  int clock_new_set [7] = '{8, 13, 30, 1, 14, 8, 12};
+
+  function automatic int clock_run_at(input int sample);
+    for (int r = 0; r < clock_run_count; r++)
+      if (sample >= clock_run_start[r] && sample < clock_run_start[r] + clock_run_length[r])
+        return r;
+    return -1;
+  endfunction
+
+  // Checks the n-th clock burst (from 0), LP-01 up to the break after HS.
+  task automatic check_clock_burst(input string label, input int n, input int lpx, input int prepare,
+                                   input int zero, input int pre, input int post, input int trail);
+    phase_t expected [9] = '{LP01, LP00, BREAK_IN, HS0, PRE, RUN, POST, HS0, BREAK_OUT};
+    int r;
+    bit order_ok;
+    string detail;
+
+    r = nth_clock_run(LP01, n);
+    order_ok = (r >= 0) && (r + 8 < clock_run_count);
+    for (int i = 0; i < 9 && order_ok; i++)
+      order_ok &= clock_run_phase[r + i] == expected[i];
+    detail = clock_pattern(r, 9);
+
+    report($sformatf("%s: LPX %0d, PREPARE %0d and the break in", label, lpx, prepare),
+           order_ok && clock_run_length[r] == lpx && clock_run_length[r + 1] == prepare - 1 &&
+           clock_run_length[r + 2] == 1, detail);
+    report($sformatf("%s: HS-zero of %0d clocks", label, zero), order_ok && clock_run_length[r + 3] == zero,
+           detail);
+    report($sformatf("%s: T_CLK-PRE of %0d clocks", label, pre), order_ok && clock_run_length[r + 4] == pre,
+           detail);
+    report($sformatf("%s: T_CLK-POST of %0d clocks", label, post), order_ok && clock_run_length[r + 6] == post,
+           detail);
+    report($sformatf("%s: trail of %0d clocks and the break out", label, trail),
+           order_ok && clock_run_length[r + 7] == trail && clock_run_length[r + 8] == 1, detail);
+  endtask
+
+  task automatic wait_clock_break_out();
+    for (int k = 0; k < 1200 && !(lp_cp === 1'b1 && lp_oe_c === 1'b0 && hs_en_c === 1'b0); k++)
+      @(negedge ck125);
+  endtask
+
+  // Streams the new set and returns the samples of its first write and of
+  // the first clock with timing_load high, and the level of timing_load then.
+  task automatic load_clock_set(output int first_write, output int first_loaded, output logic load_level);
+    #1000 first_write = samples;
+    stream_changed_set();
+    #1000 first_loaded = samples - 1;
+    load_level = timing_load;
+  endtask
+
+  task automatic run_clock_load(input string label, input clock_interval_t where);
+    string interval_names [5] = '{"HS-zero", "T_CLK-PRE", "RUN with the data lane in HS", "T_CLK-POST",
+                                  "the trail"};
+    int old_use [TIMINGS];
+    int first_write, first_loaded, r, run_written, run_loaded, position;
+    logic load_level;
+    bit placed;
+
+    // Old set, loaded in LP-11 after reset
+    reset_values();
+    for (int t = 0; t < 7; t++)
+      written[CLOCK_FIRST + t] = clock_old_set[t];
+    expect_set();
+    for (int t = 0; t < TIMINGS; t++) begin
+      old_use[t] = in_use[t];
+      old_written[t] = written[t];
+    end
+    reset_all();
+    write_set(1);
+
+    // New set, legal, every clock interval changed
+    for (int t = 0; t < 7; t++)
+      written[CLOCK_FIRST + t] = clock_new_set[t];
+    expect_set();
+
+    // First clock burst, around the first data burst
+    samples = 0;
+    clock_was_running = 0;
+    recording = 1;
+    first_write = -1;
+    first_loaded = -1;
+    load_level = 1'bx;
+    tx_request = 1'b1;
+    if (where == IN_ZERO || where == IN_PRE) begin
+      for (int k = 0; k < 1200 && hs_en_c !== 1'b1; k++) @(negedge ck125);
+      if (where == IN_PRE)
+        for (int k = 0; k < 1200 && clock_run !== 1'b1; k++) @(negedge ck125);
+      load_clock_set(first_write, first_loaded, load_level);
+    end
+    for (int k = 0; k < 1200 && burst_active !== 1'b1; k++) @(negedge ck125);
+    tx_request = 1'b0;
+    if (where == IN_RUN) begin
+      for (int k = 0; k < 1200 && hs_en_d !== 1'b1; k++) @(negedge ck125);
+      load_clock_set(first_write, first_loaded, load_level);
+    end
+    if (where == IN_POST || where == IN_TRAIL) begin
+      for (int k = 0; k < 1200 && !(hs_en_c === 1'b1 && clock_run === 1'b1 && clock_ready === 1'b0); k++)
+        @(negedge ck125);
+      if (where == IN_TRAIL)
+        for (int k = 0; k < 1200 && !(hs_en_c === 1'b1 && clock_run === 1'b0); k++) @(negedge ck125);
+      load_clock_set(first_write, first_loaded, load_level);
+    end
+
+    // Request again as soon as the clock lane leaves HS, and record the
+    // second clock burst to its break out
+    wait_clock_break_out();
+    tx_request = 1'b1;
+    for (int k = 0; k < 1200 && burst_active !== 1'b1; k++) @(negedge ck125);
+    tx_request = 1'b0;
+    for (int k = 0; k < 1200 && hs_en_c !== 1'b1; k++) @(negedge ck125);
+    wait_clock_break_out();
+    repeat (2) @(negedge ck125);
+    recording = 0;
+    cut_runs();
+
+    // The whole stream and the load fall in the interval, with clocks left
+    r = nth_clock_run(LP01, 0);
+    run_written = clock_run_at(first_write);
+    run_loaded = clock_run_at(first_loaded);
+    position = (run_loaded >= 0) ? first_loaded - clock_run_start[run_loaded] + 1 : 0;
+    placed = r >= 0 && first_write >= 0 && run_written == r + 3 + int'(where) && run_loaded == run_written &&
+             position < clock_run_length[run_loaded] && load_level === 1'b1;
+    if (where == IN_RUN)
+      placed &= data_phase[first_write] == HS && data_phase[first_loaded] == HS;
+    report({label, ": set written and loaded in ", interval_names[where]}, placed,
+           $sformatf("first write in run %0d, load in run %0d at clock %0d, timing_load %b,%s", run_written - r,
+                     run_loaded - r, position, load_level, clock_pattern(r, 9)));
+
+    check_clock_burst({label, ", running burst"}, 0, old_use[6], old_use[CLOCK_PREPARE], old_use[CLOCK_ZERO],
+                      old_use[9], old_use[10], old_use[11]);
+    report($sformatf("%s: LP-11 of %0d clocks after the burst", label, larger(in_use[6], in_use[CLOCK_EXIT])),
+           r >= 0 && r + 10 < clock_run_count && clock_run_phase[r + 9] == LP11 &&
+           clock_run_length[r + 9] == larger(in_use[6], in_use[CLOCK_EXIT]) && clock_run_phase[r + 10] == LP01,
+           clock_pattern(r + 9, 2));
+    check_clock_burst({label, ", next burst"}, 1, in_use[6], in_use[CLOCK_PREPARE], in_use[CLOCK_ZERO],
+                      in_use[9], in_use[10], in_use[11]);
 
     for (int k = 0; k < 1200 && !(data_phase_now() == LP11 && clock_phase_now() == LP11); k++)
       @(negedge ck125);
