@@ -155,6 +155,8 @@ def fall_delay(rising, after_fall, gap, step=GRID):
     below = np.flatnonzero(falling < middle)
     if below.size == 0:
         raise ValueError("the falling step never reaches its middle")
+    if below[0] == 0:
+        raise ValueError("the falling step is past its middle before it starts")
     grid = np.arange(rising.start, rising.end, 1e-12)
     rise_middle = grid[np.argmax(rising(grid) >= rising.final / 2)]
     index = below[0]
