@@ -81,7 +81,7 @@ Each reader is given a missing file, a missing column and a garbled line (non-nu
 - read_path fails on a data mux sending another pattern and on a clock or code that never switches.
 - read_rails fails on a run that ends before the second load step and on one that starts after the first.
 - build fails on each of its six files missing, and lane_report on a missing, incomplete, text or truncated model file.
-- build must fail on a step deck whose stepping pair is swapped. It does not: the falling step is then past its middle from the first sample, fall_delay interpolates between that sample and the window's last one and returns 2000 ps, and the budget goes on to a closed eye and exits 0. Both cases of ``tests/test_model_step_polarity.py`` fail for that reason at commit 8d7e8a0. With fall_delay raising when the first sample already lies past the middle, they pass, and so does every other model test.
+- build fails on a step deck whose stepping pair is swapped. Before fall_delay checked for it, the falling step was past its middle from the first sample, fall_delay interpolated between that sample and the window's last one and returned 2000 ps, and the budget went on to a closed eye and exited 0. Both cases of ``tests/test_model_step_polarity.py`` failed for that reason at commit 8d7e8a0. fall_delay now raises when the first sample already lies past the middle, and the slip ``fall_delay_swapped_pair`` takes that check out again.
 
 Planted slips
 -------------
@@ -135,3 +135,5 @@ Each slip is a patch in ``tests/slips``. We applied each to a copy of the tree a
      - ``tests/test_model_figures.py``
 
 Each command is ``build/venv/bin/python -m pytest -q`` on the file named, run from the repository root, as the patch's own header gives it.
+
+The slip ``fall_delay_swapped_pair`` (fall_delay without its check on a step already past its middle) is caught by ``tests/test_model_step_polarity.py``. ``make slips`` runs every patch in ``tests/slips`` this way and fails on a patch that does not apply or is not caught.
