@@ -55,31 +55,57 @@ for patch in "${patches[@]}"; do
 done
 
 # SLIPS
+# One copy a slip, run side by side up to the machine's cores.
+run_slip() {
+  local name="$1" patch="$2" command="$3"
+  copy_tree "$work/$name" || { echo "copy" > "$work/$name.result"; return; }
+  if ! (cd "$work/$name" && git apply "$patch") > "$work/$name.apply" 2>&1; then
+    echo "apply" > "$work/$name.result"
+    return
+  fi
+  (cd "$work/$name" && bash -c "$command") > "$work/$name.log" 2>&1
+  echo "$?" > "$work/$name.result"
+  rm -rf "${work:?}/$name"
+}
+
+jobs_limit="${SLIP_JOBS:-$(getconf _NPROCESSORS_ONLN)}"
 for patch in "${patches[@]}"; do
   name="$(basename "$patch" .patch)"
   command="$(header_line "$patch" "Caught by")"
   [ -z "$command" ] && continue
-  copy_tree "$work/$name" || { echo "FAIL: cannot copy the tree for $name"; failed=$((failed + 1)); continue; }
-  if ! (cd "$work/$name" && git apply "$patch") > "$work/$name.apply" 2>&1; then
-    cat "$work/$name.apply"
-    echo "FAIL: $name does not apply"
-    failed=$((failed + 1))
-    continue
-  fi
-  (cd "$work/$name" && bash -c "$command") > "$work/$name.log" 2>&1
-  status=$?
+  while [ "$(jobs -rp | wc -l)" -ge "$jobs_limit" ]; do
+    wait -n
+  done
+  run_slip "$name" "$patch" "$command" &
+done
+wait
+
+for patch in "${patches[@]}"; do
+  name="$(basename "$patch" .patch)"
+  command="$(header_line "$patch" "Caught by")"
+  [ -z "$command" ] && continue
+  result="$(cat "$work/$name.result" 2>/dev/null)"
   reason="$(sed -n "s/^$name  *//p" "$here/misses" 2>/dev/null | head -n 1)"
-  if [ "$status" -ne 0 ]; then
-    echo "caught: $name ($command)"
-    caught=$((caught + 1))
-  elif [ -n "$reason" ]; then
-    echo "listed miss: $name ($reason)"
-    listed=$((listed + 1))
-  else
-    echo "FAIL: $name passes '$command'"
-    failed=$((failed + 1))
-  fi
-  rm -rf "${work:?}/$name"
+  case "$result" in
+    ""|copy)
+      echo "FAIL: $name did not run"
+      failed=$((failed + 1)) ;;
+    apply)
+      cat "$work/$name.apply"
+      echo "FAIL: $name does not apply"
+      failed=$((failed + 1)) ;;
+    0)
+      if [ -n "$reason" ]; then
+        echo "listed miss: $name ($reason)"
+        listed=$((listed + 1))
+      else
+        echo "FAIL: $name passes '$command'"
+        failed=$((failed + 1))
+      fi ;;
+    *)
+      echo "caught: $name ($command)"
+      caught=$((caught + 1)) ;;
+  esac
 done
 
 echo "slips: ${#patches[@]}, caught $caught, listed misses $listed, failed $failed"
