@@ -14,7 +14,7 @@ LANE_RUN = build/signoff/sirdo.sim.lane/spec/lane/tt
 DRIVER_RUN = build/signoff/sirdo.sim.driver/spec/driver/tt_sample_1
 MODEL_RUN = build/signoff/sirdo.sim.model/spec/model/tt
 
-.PHONY: all layout layout-png lane model calibration driver-drift crossed lane-late-reset check test pytest rtl-test slips channel signoff pending clean
+.PHONY: all layout layout-png lane model calibration driver-drift crossed lane-late-reset logic-timing check test pytest rtl-test slips channel signoff pending clean
 
 all: check
 
@@ -96,6 +96,13 @@ lane-late-reset: $(VENV)/installed $(LAYOUT)
 	-LANE_RESET_NS=14 $(SIGNOFF) sim signoff/sirdo.toml lane --corner tt \
 		--out build/lane_late_reset 2>&1 | tee build/lane_late_reset.txt
 	grep -q '^row prbs_tt_errors' build/lane_late_reset.txt
+
+# LOGIC TIMING
+# sirdo_logic synthesised as the stock flow does and timed by OpenSTA with ideal clocks
+# at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95. Outside CI.
+logic-timing:
+	mkdir -p build
+	bash flow/logic_timing.sh | tee build/logic_timing.txt
 
 # TESTS
 test: pytest rtl-test slips

@@ -73,19 +73,19 @@ module impedance_calibration #(
   // TRIAL CODE FOR THE NEXT DECISION
   function automatic logic [4:0] bit_trial(input phase_t next, input logic [4:0] base);
     case (next)
-      BIT4:    return base | 5'b10000;
-      BIT3:    return base | 5'b01000;
-      BIT2:    return base | 5'b00100;
-      BIT1:    return base | 5'b00010;
-      BIT0:    return base | 5'b00001;
-      default: return base;
+      BIT4:    bit_trial = base | 5'b10000;
+      BIT3:    bit_trial = base | 5'b01000;
+      BIT2:    bit_trial = base | 5'b00100;
+      BIT1:    bit_trial = base | 5'b00010;
+      BIT0:    bit_trial = base | 5'b00001;
+      default: bit_trial = base;
     endcase
   endfunction
 
   // Confirmations need a full code of room on each side of the crossing. The code
   // taken is result + 1, so result must lie in 1 to 29.
   function automatic logic room(input logic [4:0] crossing);
-    return (crossing >= 5'd1) && (crossing <= 5'd29);
+    room = (crossing >= 5'd1) && (crossing <= 5'd29);
   endfunction
 
   always_ff @(posedge ck125 or negedge rst_n) begin
