@@ -53,7 +53,7 @@ module clock_sequencer (
   } state_t;
 
   state_t     state, state_next;
-  logic [8:0] count;
+  logic [9:0] elapsed;       // clocks in the state, this one included, held at 512
   logic       after_burst;
   logic       start;         // first clock after reset
   logic       need;
@@ -82,19 +82,26 @@ module clock_sequencer (
   end
 
   // INTERVAL ENDS
-  // A zero setting is taken as one clock. The count saturates, so the
-  // comparison is one bit wider to avoid a wrap at 511.
-  function automatic logic [9:0] at_least_one(input logic [7:0] clocks);
-    at_least_one = (clocks == 0) ? 10'd1 : {2'b0, clocks};
-  endfunction
-
-  logic [9:0] elapsed, lp00_length;
+  // Each state ends when its elapsed clocks reach its length, and a zero setting is
+  // taken as one clock. Since elapsed is at least 1, a setting of 0 and of 1 end
+  // alike without a floor. The prepare length and the trail's length less one are
+  // formed a clock after the shadow is loaded, which keeps their subtractions out of
+  // the state's own path. Neither is needed before LP-00.
+  logic [7:0] lp00_length, trail_before;
   logic       idle_done;
 
-  assign elapsed     = {1'b0, count} + 10'd1;
-  assign lp00_length = (prepare_clocks < 8'd2) ? 10'd1 : {2'b0, prepare_clocks} - 10'd1;
-  assign idle_done   = (elapsed >= {2'b0, lpx_clocks}) && (!after_burst || elapsed >= {2'b0, exit_clocks});
-  assign need        = continuous || request || data_active;
+  always_ff @(posedge ck125 or negedge rst_n) begin
+    if (!rst_n) begin
+      lp00_length  <= RESET_PREPARE - 8'd1;
+      trail_before <= RESET_TRAIL - 8'd1;
+    end else begin
+      lp00_length  <= (prepare_clocks < 8'd2) ? 8'd1 : prepare_clocks - 8'd1;
+      trail_before <= (trail_clocks == 0) ? 8'd0 : trail_clocks - 8'd1;
+    end
+  end
+
+  assign idle_done = (elapsed >= {2'b0, lpx_clocks}) && (!after_burst || elapsed >= {2'b0, exit_clocks});
+  assign need      = continuous || request || data_active;
 
   // NEXT STATE
   // With continuous set the lane run needs the clock in HS from reset on, so
@@ -104,15 +111,15 @@ module clock_sequencer (
     case (state)
       IDLE:      if (start && continuous) state_next = RUN;
                  else if (need && idle_done) state_next = LP01;
-      LP01:      if (elapsed >= at_least_one(lpx_clocks)) state_next = LP00;
-      LP00:      if (elapsed >= lp00_length) state_next = BREAK_IN;
+      LP01:      if (elapsed >= {2'b0, lpx_clocks}) state_next = LP00;
+      LP00:      if (elapsed >= {2'b0, lp00_length}) state_next = BREAK_IN;
       BREAK_IN:  state_next = ZERO;
-      ZERO:      if (elapsed >= at_least_one(zero_clocks)) state_next = PRE;
-      PRE:       if (elapsed >= at_least_one(pre_clocks)) state_next = RUN;
+      ZERO:      if (elapsed >= {2'b0, zero_clocks}) state_next = PRE;
+      PRE:       if (elapsed >= {2'b0, pre_clocks}) state_next = RUN;
       RUN:       if (!need) state_next = POST;
       POST:      if (need) state_next = RUN;
-                 else if (elapsed >= at_least_one(post_clocks)) state_next = TRAIL;
-      TRAIL:     if (elapsed >= at_least_one(trail_clocks)) state_next = BREAK_OUT;
+                 else if (elapsed >= {2'b0, post_clocks}) state_next = TRAIL;
+      TRAIL:     if (elapsed >= {2'b0, trail_clocks}) state_next = BREAK_OUT;
       BREAK_OUT: state_next = IDLE;
       default:   state_next = IDLE;
     endcase
@@ -137,12 +144,13 @@ module clock_sequencer (
     endcase
   end
 
-  // The trail's last clock is the one whose count reaches its length.
+  // The trail's last clock is the one whose elapsed clocks reach its length, so the
+  // next clock is the last one when this one's elapsed reaches the length less one.
   logic closing_next;
 
   assign closing_next = (state_next == BREAK_OUT) ||
                         (state_next == TRAIL &&
-                         ((state_next != state) ? 10'd1 : elapsed + 10'd1) >= at_least_one(trail_clocks));
+                         ((state_next != state) ? (trail_before == 8'd0) : (elapsed >= {2'b0, trail_before})));
 
   // STATE AND REGISTERED OUTPUTS
   logic hs_en_q, lp_oe_q, lp_p_q, lp_n_q, run_q, ready_q, closing_q;
@@ -150,7 +158,7 @@ module clock_sequencer (
   always_ff @(posedge ck125 or negedge rst_n) begin
     if (!rst_n) begin
       state       <= IDLE;
-      count       <= '0;
+      elapsed     <= 10'd1;
       after_burst <= 1'b0;
       start       <= 1'b1;
       hs_en_q     <= 1'b0;
@@ -164,9 +172,9 @@ module clock_sequencer (
       state <= state_next;
       start <= 1'b0;
       if (state_next != state)
-        count <= '0;
-      else if (count != 9'h1FF)
-        count <= count + 9'd1;
+        elapsed <= 10'd1;
+      else if (elapsed != 10'd512)
+        elapsed <= elapsed + 10'd1;
       if (state == BREAK_OUT)
         after_burst <= 1'b1;
 

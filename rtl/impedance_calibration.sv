@@ -29,6 +29,7 @@ module impedance_calibration #(
 
   localparam int WAIT_BITS = $clog2(REPEAT_CLOCKS + 1);
   localparam int AGE_BITS  = $clog2(TIMEOUT_CLOCKS + 1);
+  localparam int AGE_LOW   = AGE_BITS / 2;
 
   // Each decision takes SETTLE_CLOCKS byte clocks with the new trial code and the
   // comparator in reset, then one with the strobe high, and the decision is taken at
@@ -59,6 +60,7 @@ module impedance_calibration #(
   logic        cycle_fail;
   logic [WAIT_BITS-1:0] wait_count;
   logic [AGE_BITS-1:0]  age;
+  logic        age_wrap;       // lower half of age all ones
   logic [2:0]  settle_count;
   logic        too_weak;
   logic        timed_out;
@@ -100,6 +102,7 @@ module impedance_calibration #(
       cycle_fail    <= 1'b0;
       wait_count    <= '0;
       age           <= '0;
+      age_wrap      <= 1'b0;
       settle_count  <= '0;
       pu_code       <= RESET_CODE;
       pd_code       <= RESET_CODE;
@@ -113,8 +116,14 @@ module impedance_calibration #(
       busy       <= 1'b0;
       wait_count <= '0;
     end else begin
-      if (busy && !timed_out)
-        age <= age + 1'b1;
+      // The upper half of the age steps when the lower half wraps. The wrap is
+      // registered a clock ahead, so no carry runs through all of the age in a clock.
+      if (busy && !timed_out) begin
+        age[AGE_LOW-1:0] <= age[AGE_LOW-1:0] + 1'b1;
+        age_wrap         <= (age[AGE_LOW-1:0] == AGE_LOW'((1 << AGE_LOW) - 2));
+        if (age_wrap)
+          age[AGE_BITS-1:AGE_LOW] <= age[AGE_BITS-1:AGE_LOW] + 1'b1;
+      end
 
       case (state)
 
@@ -127,6 +136,7 @@ module impedance_calibration #(
           else if (lane_lp11) begin
             busy       <= 1'b1;
             age        <= '0;
+            age_wrap   <= 1'b0;
             cycle_fail <= 1'b0;
             step       <= STEP_RAIL;
             settle_count <= 3'(MUX_CLOCKS - 1);

@@ -59,7 +59,7 @@ module lane_sequencer (
   } state_t;
 
   state_t     state, state_next;
-  logic [8:0] count;
+  logic [9:0] elapsed;       // clocks in the state, this one included, held at 512
   logic       after_burst;
 
   logic [7:0] lpx_clocks, prepare_clocks, zero_clocks, trail_clocks, exit_clocks, timeout_clocks;
@@ -85,24 +85,30 @@ module lane_sequencer (
   end
 
   // INTERVAL ENDS
-  // A zero setting is taken as one clock, so no state is skipped. The count
-  // saturates, so the comparison is one bit wider to avoid a wrap at 511.
-  logic [9:0] elapsed, lp01_length, lp00_length, zero_length, zero_limit, trail_length;
+  // Each state ends when its elapsed clocks reach its length, and a zero setting is
+  // taken as one clock, so no state is skipped. Since elapsed is at least 1, a
+  // setting of 0 and of 1 end alike without a floor. The prepare length is formed a
+  // clock after the shadow is loaded, which keeps its subtraction out of the state's
+  // own path. It is first needed in LP-00, at least a clock after the last LP-11
+  // clock in which the shadow can change. The time-out compares the clocks spent in
+  // HS-zero beyond its length with the setting, so no sum of the two is needed.
+  logic [7:0] lp00_length;
+  logic [7:0] overtime;      // clocks in HS-zero beyond its length
   logic       idle_done, lp01_done, lp00_done, zero_done, zero_expired, trail_done;
 
-  assign elapsed      = {1'b0, count} + 10'd1;
-  assign lp01_length  = (lpx_clocks == 0) ? 10'd1 : {2'b0, lpx_clocks};
-  assign lp00_length  = (prepare_clocks < 8'd2) ? 10'd1 : {2'b0, prepare_clocks} - 10'd1;
-  assign zero_length  = (zero_clocks == 0) ? 10'd1 : {2'b0, zero_clocks};
-  assign zero_limit   = zero_length + {2'b0, timeout_clocks};
-  assign trail_length = (trail_clocks == 0) ? 10'd1 : {2'b0, trail_clocks};
+  always_ff @(posedge ck125 or negedge rst_n) begin
+    if (!rst_n)
+      lp00_length <= RESET_PREPARE - 8'd1;
+    else
+      lp00_length <= (prepare_clocks < 8'd2) ? 8'd1 : prepare_clocks - 8'd1;
+  end
 
   assign idle_done    = (elapsed >= {2'b0, lpx_clocks}) && (!after_burst || elapsed >= {2'b0, exit_clocks});
-  assign lp01_done    = (elapsed >= lp01_length);
-  assign lp00_done    = (elapsed >= lp00_length);
-  assign zero_done    = (elapsed >= zero_length);
-  assign zero_expired = (elapsed >= zero_limit);
-  assign trail_done   = (elapsed >= trail_length);
+  assign lp01_done    = (elapsed >= {2'b0, lpx_clocks});
+  assign lp00_done    = (elapsed >= {2'b0, lp00_length});
+  assign zero_done    = (elapsed >= {2'b0, zero_clocks});
+  assign zero_expired = zero_done && (overtime >= timeout_clocks);
+  assign trail_done   = (elapsed >= {2'b0, trail_clocks});
 
   assign byte_ready = (state == SYNC) || (state == PAYLOAD);
 
@@ -144,7 +150,8 @@ module lane_sequencer (
   always_ff @(posedge ck125 or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
-      count        <= '0;
+      elapsed      <= 10'd1;
+      overtime     <= '0;
       after_burst  <= 1'b0;
       hs_en        <= 1'b0;
       lp_p         <= 1'b1;
@@ -157,9 +164,13 @@ module lane_sequencer (
     end else begin
       state <= state_next;
       if (state_next != state)
-        count <= '0;
-      else if (count != 9'h1FF)
-        count <= count + 9'd1;
+        elapsed <= 10'd1;
+      else if (elapsed != 10'd512)
+        elapsed <= elapsed + 10'd1;
+      if (state == ZERO && state_next == ZERO && zero_done)
+        overtime <= overtime + 8'd1;
+      else
+        overtime <= '0;
       if (state == BREAK_OUT)
         after_burst <= 1'b1;
 

@@ -95,7 +95,8 @@ module tb_prbs;
   endtask
 
   // Feeds BITS bits to the checker from reset and compares its counts with
-  // the reference checker and with the known answer.
+  // the reference checker and with the known answer. The counts take in a
+  // byte two clocks after the clock that takes the byte.
   task automatic run_case(input string label, input logic [BITS - 1:0] bits, input bit want_lock,
                           input int want_checked, input int want_errors);
     bit will_lock;
@@ -112,6 +113,7 @@ module tb_prbs;
     end
     @(negedge ck125);
     check_en = 1'b0;
+    repeat (2) @(negedge ck125);
 
     expected(bits, will_lock, checked, errors);
     report({label, ": reference checker gives the known answer"},
@@ -120,6 +122,71 @@ module tb_prbs;
     report($sformatf("%s: locked %0d, %0d bits checked, %0d errors", label, want_lock, want_checked, want_errors),
            locked === want_lock && bits_checked === 16'(want_checked) && error_count === 16'(want_errors),
            $sformatf("locked %b, %0d bits, %0d errors", locked, bits_checked, error_count));
+  endtask
+
+  // LATENCY
+  // A clean burst checks eight bits in each of its last two bytes, so the
+  // counts read 121, 129 and 137 on the clock after the last byte and the two
+  // after it.
+  task automatic run_latency(input logic [BITS - 1:0] bits);
+    int seen [3];
+
+    rst_n = 1'b0;
+    repeat (2) @(posedge ck125);
+    #1000 rst_n = 1'b1;
+    for (int k = 0; k < BYTES; k++) begin
+      @(negedge ck125);
+      check_en = 1'b1;
+      for (int b = 0; b < 8; b++)
+        check_byte[b] = bits[8 * k + b];
+    end
+    for (int n = 0; n < 3; n++) begin
+      @(negedge ck125);
+      check_en = 1'b0;
+      seen[n] = bits_checked;
+    end
+    report("counts take in a byte two clocks after it",
+           seen[0] == 121 && seen[1] == 129 && seen[2] == 137 && error_count === 16'd0,
+           $sformatf("%0d, %0d, %0d bits", seen[0], seen[1], seen[2]));
+  endtask
+
+  // SATURATION
+  // The sent bits with every bit after the seed inverted: the first byte checks
+  // its last bit, and every later bit is checked and wrong. After 8192 bytes
+  // the counts are 65529 and 65528, and the next byte would pass 16'hFFFF, so
+  // both hold there for every byte after it.
+  task automatic run_saturation();
+    logic [7:0] source;
+    int         readings [3];
+    int         held;
+
+    rst_n = 1'b0;
+    repeat (2) @(posedge ck125);
+    #1000 rst_n = 1'b1;
+    held = 1;
+    for (int k = 0; k < 8200; k++) begin
+      @(negedge ck125);
+      check_en = 1'b1;
+      for (int b = 0; b < 8; b++)
+        source[b] = sent[(8 * k + b) % 127];
+      check_byte = (k == 0) ? source : ~source;
+      if (k == 8194) begin
+        readings[0] = bits_checked;
+        readings[1] = error_count;
+      end
+      if (k > 8194 && (bits_checked !== 16'hFFFF || error_count !== 16'hFFFF))
+        held = 0;
+    end
+    @(negedge ck125);
+    check_en = 1'b0;
+    repeat (2) @(negedge ck125);
+    readings[2] = error_count;
+    report("counts 65529 and 65528 after 8192 bytes",
+           readings[0] == 65529 && readings[1] == 65528,
+           $sformatf("%0d bits, %0d errors", readings[0], readings[1]));
+    report("counts hold at 16'hFFFF from the byte that would pass it",
+           held == 1 && bits_checked === 16'hFFFF && readings[2] == 16'hFFFF,
+           $sformatf("%0d bits, %0d errors", bits_checked, error_count));
   endtask
 
   // CASES
@@ -160,6 +227,9 @@ module tb_prbs;
     bits = sent[BITS - 1:0];
     bits[3] = ~bits[3];
     run_case("flip during lock", bits, 1, 137, 67);
+
+    run_latency(sent[BITS - 1:0]);
+    run_saturation();
 
     $display("tb_prbs: %0d failed", failures);
     $finish;
