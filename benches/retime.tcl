@@ -21,13 +21,23 @@ if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
 }
 set half [expr {$vdd / 2.0}]
 
-# Clock-to-output of the logic's flops, from the sky130_fd_sc_hd dfrtp_1 tables at
-# about 5 fF (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), chosen by the corner's
-# process. It is applied in the adc_bridge that clocks the co-simulated logic.
-array set flop_delay_ps {tt 350 ss 700 ff 200}
+# NIBBLE DELAY
+# The nibble's delay after the ck250 crossing, chosen by the corner's process and
+# applied in the adc_bridge that clocks the co-simulated logic. At the slow process it
+# is the nibble budget of the logic's SDC, against which the flow times the nibble. At
+# tt and ff it is the clock-to-output of the sky130_fd_sc_hd dfrtp_1 tables at about
+# 5 fF (tt_025C_1v80, ff_n40C_1v95).
+set sdc [file join $root flow sirdo_logic.sdc]
+if {[catch {open $sdc} handle]} { fail "cannot read $sdc" }
+set text [read $handle][close $handle]
+if {![regexp -line {^set nibble_budget_ns ([0-9]+\.[0-9]+)\s*$} $text -> budget_ns]} {
+    fail "no nibble_budget_ns line in $sdc"
+}
+array set flop_delay_ps [list tt 350 ss [expr {round($budget_ns * 1000)}] ff 200]
 set process [need SIGNOFF_PROCESS]
 if {![info exists flop_delay_ps($process)]} { fail "no flop delay for process $process" }
 set flop_delay $flop_delay_ps($process)
+puts stderr "retime: nibble delay $flop_delay ps"
 
 # Timeline in ns. Reset ends between ck125 edges, so byte 1 leaves at 16 ns and
 # byte n at 16 + 8 (n - 1). Bytes 1 to 11 are 0xB8, 0x01 ... 0x80, 0xB8, 0x00.

@@ -20,6 +20,21 @@ puts "latches = [llength [all_registers -level_sensitive]]"
 puts [format "setup_slack_ns = %.3f" [worst_slack -max]]
 puts [format "hold_slack_ns = %.3f" [worst_slack -min]]
 
+# WORST SETUP BY BLOCK
+# Endpoints are grouped by the instance of sirdo_logic that holds them, ports apart.
+set worst [dict create]
+foreach end [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1 \
+        -unique_paths_to_endpoint] {
+    set name [get_full_name [$end pin]]
+    if {![regexp {^([A-Za-z_0-9]+)\.} $name -> block]} { set block ports }
+    set slack [expr {[$end slack] * 1e9}]
+    if {![dict exists $worst $block] || $slack < [dict get $worst $block]} { dict set worst $block $slack }
+}
+puts "setup slack by block:"
+foreach block [lsort [dict keys $worst]] {
+    puts [format "  %-14s %8.3f" $block [dict get $worst $block]]
+}
+
 # WORST PATHS
 set ends [find_timing_paths -path_delay max -sort_by_slack -group_path_count 1]
 if {[llength $ends] == 0} { error "no setup path found" }

@@ -85,8 +85,13 @@ done
 for corner in "${corners[@]}"; do
   case "$corner" in ss_*) ;; *) continue ;; esac
   log="$out/sta_$corner.log"
+  blocks=$(sed -n '/^setup slack by block:$/,/^worst setup path:$/p' "$log" | sed '1d;$d')
+  [ -n "$blocks" ] || fail "no setup slack by block in $log"
   path=$(sed -n '/^worst setup path:$/,/slack (/p' "$log")
   printf '%s\n' "$path" | grep -q 'slack (' || fail "no worst setup path in $log"
+  echo
+  echo "worst setup slack by block at $corner:"
+  printf '%s\n' "$blocks"
   echo
   echo "worst setup path at $corner:"
   printf '%s\n' "$path" | sed '1d'

@@ -2,10 +2,11 @@ current_design sirdo_logic
 
 # NIBBLE BUDGET
 # Latest arrival of the nibble after the ck250 fall that launches it, at this block's
-# ports. ser4to2's masters close on the ck500i fall 1 ns after that edge, and at 0.84 ns
-# they keep 150 ps of setup at ss, hot and cold. benches/retime.tcl delays the nibble
-# by this figure at the slow process and fails without this line.
-set nibble_budget_ns 0.84
+# ports. ser4to2's masters take it on the ck500i fall 1 ns after that edge. The retime
+# bench at ss keeps every bit in order with 0.70 ns and loses 14 of 88 with 0.84 ns,
+# where the masters miss the nibble. benches/retime.tcl delays the nibble by this
+# figure at the slow process and fails without this line.
+set nibble_budget_ns 0.70
 
 # CLOCKS
 create_clock -name ck125 -period 8.0 [get_ports ck125]
