@@ -4,31 +4,16 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bathtub, measure, rails
-from model.prbs import byte_bits, prbs7_bytes
+from model import bathtub, burst, measure, rails
+from model.burst import launch, payload_bits
 from model.responses import PERIOD, UI, Step, fall_delay, read_path, read_rails, read_settings, read_step
 
 HISTORY = 2000  # bits of history summed cursor by cursor; older ones are lumped
 PRECURSORS = 3
 OFFSETS = np.arange(-0.5 * UI, 0.5 * UI + 1e-13, 2e-12)
-ZERO_BITS = 100  # HS-zero ahead of the sync in the model's own burst
-PRBS_BYTES = 18
-SLOW_BYTES = (0xFF, 0xFF, 0x00, 0x00)
 
 
 # LAUNCH TIMES
-
-def launch(slots, previous, current, data_phases):
-    """Mux launch time of each bit boundary, from its slot parity and direction.
-
-    slots are bit indices in bench time (even slots start on ck500i rises).
-    """
-    slots = np.asarray(slots)
-    rising = np.asarray(current) > np.asarray(previous)
-    parity = np.where(slots % 2 == 0, "even", "odd")
-    offsets = np.array([data_phases[f"{p}_{'rise' if r else 'fall'}"] for p, r in zip(parity, rising)])
-    return slots * UI + offsets
-
 
 def symmetric_launch(slots, data_phases):
     """Launch time of a boundary when its direction is free: the mean of both."""
@@ -212,12 +197,7 @@ class Model:
         """Eye over the PRBS bits of a burst, each sampled where the modelled clock
         samples it. The burst starts at an even slot after an HS-zero of zeros.
         """
-        history = np.concatenate((np.zeros(ZERO_BITS, dtype=int), bits))
-        slots = np.arange(history.size) - ZERO_BITS
-        previous = np.concatenate(([0], history[:-1]))
-        change = history != previous
-        edges = launch(slots[change], previous[change], history[change], self.data_phases)
-        signs = np.where(history[change] > previous[change], 1.0, -1.0)
+        edges, signs = burst.edges(bits, self.data_phases)
 
         base, shift = self.samples()
         chosen = np.flatnonzero(kinds == "prbs")
@@ -236,19 +216,6 @@ class Model:
         top, bottom = values[picked == 1].min(), values[picked == 0].max()
         return {"height": float(top - bottom - self.closure(max(clean, 0.0))),
                 "top": float(top), "bottom": float(bottom)}
-
-
-def payload_bits(records=None):
-    """Sync, PRBS and slow bits of a burst: the lane's own, or the model's copy of it."""
-    if records is None:
-        data = [0xB8] + prbs7_bytes(PRBS_BYTES) + list(SLOW_BYTES)
-        kinds = ["sync"] + ["prbs"] * PRBS_BYTES + ["slow"] * len(SLOW_BYTES)
-        records = list(zip(kinds, data))
-    bits, kinds = [], []
-    for kind, byte in records:
-        bits += byte_bits(byte)
-        kinds += [kind] * 8
-    return np.array(bits), np.array(kinds)
 
 
 # BUILD AND STORE

@@ -1,6 +1,6 @@
 import numpy as np
 
-from model import measure
+from model import burst, measure
 from model.responses import LEAD, PERIOD, UI, Step
 
 GRID = 10e-12
@@ -57,17 +57,11 @@ def payload_ripple(model, impedance, path, data, clock, bits, kinds):
     data transition from the data step deck (rising and falling taken alike,
     because a differential edge switches one pin up and one down either way).
     """
-    from model.budget import ZERO_BITS, launch
-
-    history = np.concatenate((np.zeros(ZERO_BITS, dtype=int), bits))
-    slots = np.arange(history.size) - ZERO_BITS
-    previous = np.concatenate(([0], history[:-1]))
-    change = history != previous
-    data_times = launch(slots[change], previous[change], history[change], model.data_phases)
+    data_times, _ = burst.edges(bits, model.data_phases)
 
     prbs = np.flatnonzero(kinds == "prbs")
     start, stop = prbs[0] * UI, (prbs[-1] + 2) * UI
-    grid = np.arange(slots[0] * UI - WARM_UP, stop + 5e-9, GRID)
+    grid = np.arange(-burst.ZERO_BITS * UI - WARM_UP, stop + 5e-9, GRID)
     clock_times = []
     for count in range(int((grid[0] - 40e-9) // PERIOD), int(grid[-1] // PERIOD) + 1):
         clock_times += [count * PERIOD + path["clock"]["rise"], count * PERIOD + path["clock"]["fall"]]
