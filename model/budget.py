@@ -25,35 +25,40 @@ def symmetric_launch(slots, data_phases):
 
 # CLOCK AT THE RECEIVER
 
-def periodic(step, phases, signs, times):
-    """Steady response to a clock that has run for ever: alternate steps every UI."""
+def periodic(step, rise, fall, times):
+    """Steady response to a clock that has run for HISTORY periods from its low
+    level: one pulse a period, from each rising launch to the falling one after it.
+    """
     times = np.asarray(times, dtype=float)
+    fall = rise + (fall - rise) % PERIOD
     total = np.zeros_like(times)
-    for count in range(HISTORY):
-        for phase, sign in zip(phases, signs):
-            total += sign * (step(times - phase + count * PERIOD) - step.final)
+    counts = np.arange(-HISTORY, int(np.ceil((times.max() - rise) / PERIOD)) + 1)
+    for chunk in np.array_split(counts, -(-counts.size // 200)):
+        shifted = times[None, :] - chunk[:, None] * PERIOD
+        total += (step(shifted - rise) - step(shifted - fall)).sum(axis=0)
     return total
 
 
 def clock_at_receiver(clock_step, crosstalk_step, low, clock_phases):
     """Far-end clock crossings and the crosstalk it puts on the data pair.
 
-    The clock's rising and falling launches alternate, so its far-end wave is the
-    sum of rising steps at the rising launches less those at the falling ones.
     Returns crossing phases (bench time modulo one period) and the crosstalk as a
     function of phase.
     """
+    # The wave stands on the settled low level of the clock step deck and is sliced
+    # at 0 V, as the receiver does. With duty error its mean is off 0 V, so it is
+    # never recentred on it.
     grid = np.arange(0, 2 * PERIOD, 1e-12)
-    phases = (clock_phases["rise"], clock_phases["fall"])
-    wave = low + clock_step.final / 2 + periodic(clock_step, phases, (1, -1), grid)
-    wave -= np.mean(wave)
+    rise, fall = clock_phases["rise"], clock_phases["fall"]
+    wave = low + periodic(clock_step, rise, fall, grid)
     times, signs = measure._signed_crossings(grid, wave, 0.0, 0.0)
     if not ((signs == 1).any() and (signs == -1).any()):
         raise ValueError("the modelled clock at the receiver never crosses zero both ways")
     crossing = {"rise": float(times[signs == 1][0] % PERIOD), "fall": float(times[signs == -1][0] % PERIOD)}
+
+    # the data step deck holds the clock lane low, so the crosstalk counts from there
     crosstalk_grid = np.arange(0, PERIOD, 1e-12)
-    crosstalk = periodic(crosstalk_step, phases, (1, -1), crosstalk_grid)
-    crosstalk -= np.mean(crosstalk)
+    crosstalk = periodic(crosstalk_step, rise, fall, crosstalk_grid)
     return crossing, crosstalk_grid, crosstalk
 
 

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from model import bathtub, budget, rails, responses
-from model.responses import Step
+from model import bathtub, budget, measure, rails, responses
+from model.responses import PERIOD, Step
 
 UI = 1e-9
 PHASES = {"even_rise": 0.0, "even_fall": 0.0, "odd_rise": 0.0, "odd_fall": 0.0}
@@ -195,6 +195,58 @@ def test_settings_missing_or_garbled(tmp_path):
 def test_budget_fails_on_a_missing_run(tmp_path, capsys):
     assert budget.main([str(tmp_path)]) == 1
     assert "model_settings.json" in capsys.readouterr().err
+
+
+# CLOCK AT THE RECEIVER
+
+def delayed_pole(amplitude, tau=0.35e-9, delay=1.2e-9, window=30e-9, step=1e-12):
+    """Single-pole step that leaves the launch after a channel delay."""
+    times = np.arange(-1e-9, window, step)
+    values = np.where(times > delay, amplitude * (1 - np.exp(-np.maximum(times - delay, 0) / tau)), 0.0)
+    return Step.fit(-1e-9, step, values, final=amplitude)
+
+
+def superposed_clock(step, low, rise, fall, periods=40, grid=0.1e-12):
+    """A clock that starts at its low level, step by step: the last three periods."""
+    fall = rise + (fall - rise) % PERIOD
+    times = np.arange((periods - 3) * PERIOD, periods * PERIOD, grid)
+    wave = np.full_like(times, low)
+    for count in range(periods):
+        wave += step(times - rise - count * PERIOD) - step(times - fall - count * PERIOD)
+    return times, wave
+
+
+@pytest.mark.parametrize("rise", [0.3e-9, 0.9e-9, 1.6e-9])
+@pytest.mark.parametrize("skew", [-28.4e-12, 28.4e-12])
+def test_clock_crossings_of_a_direct_superposition(rise, skew):
+    # 1 ns of tau 0.35 ns leaves the clock 5.7% short of each level, and its
+    # high time is off by more than the skew; the receiver slices at 0 V
+    step, low = delayed_pole(0.38), -0.19
+    fall = (rise + UI + skew) % PERIOD
+    times, wave = superposed_clock(step, low, rise, fall)
+    edges, signs = measure._signed_crossings(times, wave, 0.0, 0.0)
+    expected_rise = edges[signs == 1][0]
+    expected_fall = edges[(signs == -1) & (edges > expected_rise)][0]
+    assert abs(expected_fall - expected_rise - UI) > abs(skew)
+
+    crossing, _, _ = budget.clock_at_receiver(step, delayed_pole(0.01), low, {"rise": rise, "fall": fall})
+    assert measure.wrap(crossing["rise"] - expected_rise, PERIOD) == pytest.approx(0, abs=0.2e-12)
+    assert measure.wrap(crossing["fall"] - expected_fall, PERIOD) == pytest.approx(0, abs=0.2e-12)
+
+
+def test_clock_crosstalk_counts_from_the_clock_low():
+    # crosstalk of the clock's own shape at 1/38 of its size, from the clock's low state
+    step, low = delayed_pole(0.38), -0.19
+    rise, fall = 0.9e-9, 1.8716e-9
+    _, grid, crosstalk = budget.clock_at_receiver(step, delayed_pole(0.01), low, {"rise": rise, "fall": fall})
+    times, wave = superposed_clock(step, low, rise, fall, grid=1e-12)
+    expected = np.interp(grid, times % PERIOD, (wave - low) / 38, period=PERIOD)
+    assert crosstalk == pytest.approx(expected, abs=2e-6)
+
+
+def test_clock_that_never_crosses_fails():
+    with pytest.raises(ValueError, match="never crosses"):
+        budget.clock_at_receiver(delayed_pole(0.38), delayed_pole(0.01), -0.5, {"rise": 0.2e-9, "fall": 1.2e-9})
 
 
 # CLOCK DELAY PICK
