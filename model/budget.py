@@ -8,9 +8,9 @@ from model import bathtub, burst, measure, rails
 from model.burst import launch, payload_bits
 from model.responses import PERIOD, UI, Step, fall_delay, read_path, read_rails, read_settings, read_step
 
-HISTORY = 2000  # bits of history summed cursor by cursor; older ones are lumped
+HISTORY = 2000  # bits, and clock periods, of history summed; older ones are lumped
 PRECURSORS = 3
-OFFSETS = np.arange(-0.5 * UI, 0.5 * UI + 1e-13, 2e-12)
+OFFSETS = np.arange(-UI, UI + 1e-13, 2e-12)
 
 
 # LAUNCH TIMES
@@ -68,38 +68,63 @@ def crosstalk_at(grid, crosstalk, times):
 
 # PEAK DISTORTION
 
-def cursors(step, data_phases, sample, slot):
-    """Cursor of every bit on the bit in slot, sampled at bench time sample.
+def worst_levels(step, data_phases, times, slot):
+    """Lowest 1 and highest 0 of the bit in slot at the given bench times, over
+    every pattern of the bits around it.
 
-    A bit is a symbol of +-1 about the mid level, so bit j adds
-    (s(t - t_j) - s(t - t_j+1)) / 2, and every bit older than the history adds
-    at most half of the step still to come.
+    Each bit boundary launches the step of its own direction, so a bit's cursor
+    depends on its neighbours. The search goes bit by bit and keeps the worst
+    level so far of the patterns that end on a 1 and of those that end on a 0.
+    Every bit older than the history adds at most half of the step still to come.
     """
-    sample = np.atleast_1d(np.asarray(sample, dtype=float))
-    offsets = np.arange(-HISTORY, PRECURSORS + 1)
-    starts = symmetric_launch(slot + offsets, data_phases)
-    ends = symmetric_launch(slot + offsets + 1, data_phases)
-    values = (step(sample[:, None] - starts[None, :]) - step(sample[:, None] - ends[None, :])) / 2
-    main = values[:, offsets == 0][:, 0]
-    others = np.abs(values[:, offsets != 0]).sum(axis=1)
-    rest = np.abs(step.final - step(sample - starts[0])) / 2
-    return main, others + rest
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    boundaries = slot + np.arange(-HISTORY, PRECURSORS + 2)
+    before, after = np.zeros(boundaries.size), np.ones(boundaries.size)
+    rises = step(times[None, :] - launch(boundaries, before, after, data_phases)[:, None])
+    falls = step(times[None, :] - launch(boundaries, after, before, data_phases)[:, None])
+    rest = np.abs(step.final - np.minimum(rises[0], falls[0])) / 2
+
+    levels = {}
+    for bit, worst, barred in ((1, np.minimum, np.inf), (0, np.maximum, -np.inf)):
+        one = np.full(times.size, step.final / 2)
+        zero = -one
+        for boundary, rise, fall in zip(boundaries, rises, falls):
+            one, zero = worst(one, zero + rise), worst(zero, one - fall)
+            if boundary == slot:
+                # the sampled bit itself
+                if bit:
+                    zero = np.full(times.size, barred)
+                else:
+                    one = np.full(times.size, barred)
+        levels[bit] = worst(one, zero)
+    return levels[1] - rest, levels[0] + rest
+
+
+def combine(levels, crosstalk, closure):
+    """Top and bottom of the sampled slots together, each with its crosstalk.
+
+    One slicer decides every slot, so the top is the lowest slot's and the bottom
+    the highest slot's. Each gives up half of closure, the rail ripple's share.
+    """
+    tops = [levels[slot][0] + crosstalk[slot] for slot in levels]
+    bottoms = [levels[slot][1] + crosstalk[slot] for slot in levels]
+    return np.min(tops, axis=0) - closure / 2, np.max(bottoms, axis=0) + closure / 2
 
 
 def worst_eye(step, data_phases, samples, crosstalk, closure):
-    """Worst-case eye of each sampled slot and both together.
+    """Worst-case eye height of the sampled slots together, less closure.
 
     samples maps a slot (0 even, 1 odd) to its sampling times; crosstalk maps it to
-    the crosstalk at those times. closure is the rail ripple's share, taken off
-    the height.
+    the crosstalk at those times.
     """
-    tops, bottoms = [], []
-    for slot, times in samples.items():
-        main, distortion = cursors(step, data_phases, times, slot)
-        tops.append(main - distortion + crosstalk[slot])
-        bottoms.append(-main + distortion + crosstalk[slot])
-    top, bottom = np.min(tops, axis=0), np.max(bottoms, axis=0)
-    return top - bottom - closure
+    levels = {slot: worst_levels(step, data_phases, times, slot) for slot, times in samples.items()}
+    top, bottom = combine(levels, crosstalk, closure)
+    return top - bottom
+
+
+def clearance(top, bottom):
+    """How far the eye clears the receiver's 0 V slicing level, open where positive."""
+    return np.minimum(top, -bottom)
 
 
 def opening(offsets, heights):
@@ -160,14 +185,19 @@ class Model:
     def closure(self, height_without):
         return height_without * (self.ripple["vddhs"] / 2) / self.vddhs
 
-    def heights(self, code=None, offsets=OFFSETS):
+    def levels(self, code=None, offsets=OFFSETS):
+        """Worst-case top and bottom at each sampling offset from the clock crossings."""
         base, shift = self.samples(code)
-        samples = {slot: base[slot] + offsets for slot in base}
+        levels = {slot: worst_levels(self.step, self.data_phases, base[slot] + offsets, slot) for slot in base}
         crosstalk = {slot: crosstalk_at(self.crosstalk_grid, self.crosstalk,
                                         base[slot] - shift["rise" if slot == 0 else "fall"] + offsets)
                      for slot in base}
-        clean = worst_eye(self.step, self.data_phases, samples, {0: 0, 1: 0}, 0.0)
-        return worst_eye(self.step, self.data_phases, samples, crosstalk, self.closure(np.maximum(clean, 0)))
+        top, bottom = combine(levels, {slot: 0.0 for slot in base}, 0.0)
+        return combine(levels, crosstalk, self.closure(np.maximum(top - bottom, 0)))
+
+    def heights(self, code=None, offsets=OFFSETS):
+        top, bottom = self.levels(code, offsets)
+        return top - bottom
 
     def supply_timing(self):
         """Timing error from vdd ripple: each path moves by its sensitivity times half
@@ -180,16 +210,17 @@ class Model:
     def pick_code(self):
         scores = {}
         for code in self.settings["codes"]:
-            early, late = opening(OFFSETS, self.heights(code))
+            early, late = opening(OFFSETS, clearance(*self.levels(code)))
             scores[code] = min(-early, late) if late > early else -np.inf
         best = max(scores.values())
         self.code = min(code for code, score in scores.items() if score == best)
         return scores
 
     def budget(self, jitter=bathtub.JITTER, rate=bathtub.RATE):
-        heights = self.heights()
+        top, bottom = self.levels()
+        heights = top - bottom
         centre = int(np.argmin(np.abs(OFFSETS)))
-        early, late = opening(OFFSETS, heights)
+        early, late = opening(OFFSETS, clearance(top, bottom))
         supply = self.supply_timing()
         early, late = early + supply / 2, late - supply / 2
         width = max(late - early, 0.0)

@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 
@@ -75,6 +76,72 @@ def test_duty_offset_moves_the_odd_launch():
     times = budget.launch([0, 1, 2, 3], [0, 1, 1, 0], [1, 0, 0, 1], phases)
     assert times == pytest.approx([0.10e-9, 1.09e-9, 2.12e-9, 3.05e-9])
     assert budget.symmetric_launch([2, 3], phases) == pytest.approx([2.11e-9, 3.07e-9])
+
+
+# DIRECTION OF EACH EDGE
+
+def ringing_step(amplitude=0.38, delay=0.4e-9, settle=2.6e-9, step=1e-12):
+    """Step that overshoots and rings, and sits at its final value from settle on."""
+    times = np.arange(-1e-9, 12e-9, step)
+    x = np.clip((times - delay) / (settle - delay), 0, 1)
+    shape = x * x * (3 - 2 * x) + 0.25 * np.sin(np.pi * x) * np.sin(3 * np.pi * x)
+    return Step.fit(-1e-9, step, amplitude * shape, final=amplitude)
+
+
+def every_pattern(step, phases, times, slot, history, precursors):
+    """Lowest 1 and highest 0 of the bit in slot over every pattern, by superposition."""
+    slots = slot + np.arange(-history - 1, precursors + 2)
+    responses = {(index, direction): step(times - budget.launch([slots[index]], [1 - direction], [direction],
+                                                                phases)[0])
+                 for index in range(1, slots.size) for direction in (0, 1)}
+    ones, zeros = [], []
+    for bits in itertools.product((0, 1), repeat=slots.size):
+        level = np.full(times.size, (bits[0] - 0.5) * step.final)
+        for index in range(1, slots.size):
+            if bits[index] != bits[index - 1]:
+                level = level + (bits[index] - bits[index - 1]) * responses[(index, bits[index])]
+        (ones if bits[history + 1] else zeros).append(level)
+    return np.min(ones, axis=0), np.max(zeros, axis=0)
+
+
+@pytest.mark.parametrize("slot", [0, 1])
+def test_worst_levels_are_the_worst_of_every_pattern(monkeypatch, slot):
+    monkeypatch.setattr(budget, "HISTORY", 4)
+    monkeypatch.setattr(budget, "PRECURSORS", 1)
+    phases = {"even_rise": 20e-12, "even_fall": -15e-12, "odd_rise": 35e-12, "odd_fall": 0.0}
+    step = ringing_step()
+    times = slot * UI + np.arange(0.2e-9, 1.6e-9, 10e-12)
+    top, bottom = budget.worst_levels(step, phases, times, slot)
+    expected_top, expected_bottom = every_pattern(step, phases, times, slot, 4, 1)
+    assert top == pytest.approx(expected_top, abs=1e-12)
+    assert bottom == pytest.approx(expected_bottom, abs=1e-12)
+
+
+def skewed(fall):
+    """Falling launches later than rising ones by fall, in both slots."""
+    return {"even_rise": 0.0, "even_fall": fall, "odd_rise": 0.0, "odd_fall": fall}
+
+
+def settled_late(length, tau):
+    """How far past its end an isolated bit of a single pole still clears 0 V."""
+    return tau * math.log(2 * (1 - math.exp(-length / tau)))
+
+
+@pytest.mark.parametrize("fall", [-33e-12, 33e-12])
+def test_single_pole_levels_with_falls_apart_closed_form(fall):
+    # an isolated 1 runs from the rise at 0 to the fall at UI + fall, an isolated 0
+    # from the fall at fall to the rise at UI; each clears 0 V from tau ln 2 after
+    # its own first edge to settled_late after its last
+    amplitude, tau = 0.4, 0.3e-9
+    step = single_pole(amplitude, tau)
+    times = np.arange(-0.3e-9, 1.7e-9, 0.5e-12)
+    top, bottom = budget.worst_levels(step, skewed(fall), times, 0)
+    top_early, top_late = budget.opening(times - 0.5e-9, top)
+    bottom_early, bottom_late = budget.opening(times - 0.5e-9, -bottom)
+    assert 0.5e-9 + top_early == pytest.approx(tau * math.log(2), abs=0.2e-12)
+    assert 0.5e-9 + bottom_early == pytest.approx(fall + tau * math.log(2), abs=0.2e-12)
+    assert 0.5e-9 + top_late == pytest.approx(UI + fall + settled_late(UI + fall, tau), abs=0.2e-12)
+    assert 0.5e-9 + bottom_late == pytest.approx(UI + settled_late(UI - fall, tau), abs=0.2e-12)
 
 
 # STEP TAIL
@@ -271,6 +338,46 @@ def test_clock_pick_centres_the_clock(late_by, expected):
     model = synthetic_model(model.crossing["rise"] + centre + late_by)
     model.pick_code()
     assert model.code == expected
+
+
+# EYE WIDTH AT 0 V
+
+def late_clock_model(crossing, crosstalk=0.0, fall=0.0):
+    model = synthetic_model(crossing)
+    model.data_phases = skewed(fall)
+    model.crosstalk = np.full_like(model.crosstalk_grid, crosstalk)
+    return model
+
+
+@pytest.mark.parametrize("crosstalk", [0.03, -0.03])
+@pytest.mark.parametrize("crossing", [0.6e-9, 0.8e-9])
+def test_eye_width_is_taken_at_0_volt(crosstalk, crossing):
+    # a single pole of 380 mV and tau 250 ps with crosstalk c on every bit clears
+    # 0 V where A/2 - A exp(-t/tau) > |c|, from tau ln(A / (A/2 - |c|)) to
+    # tau ln((exp(UI/tau) - 1) / (1/2 + |c|/A)) after the launch; the clock at
+    # 0.8 ns puts the early edge more than half a UI before it
+    amplitude, tau = 0.38, 0.25e-9
+    model = late_clock_model(crossing, crosstalk)
+    result = model.budget()
+    early = tau * math.log(amplitude / (amplitude / 2 - abs(crosstalk)))
+    late = tau * math.log((math.exp(UI / tau) - 1) / (0.5 + abs(crosstalk) / amplitude))
+    assert crossing + result["early"] == pytest.approx(early, abs=0.1e-12)
+    assert crossing + result["late"] == pytest.approx(late, abs=0.1e-12)
+    assert result["width_ui"] == pytest.approx((late - early) / UI, abs=1e-6)
+    assert result["height"] == pytest.approx(amplitude * (1 - 2 * math.exp(-crossing / tau)), abs=1e-5)
+
+
+@pytest.mark.parametrize("fall", [-33e-12, 33e-12])
+def test_eye_width_takes_the_worse_edge_of_each_side(fall):
+    # the earlier of the two first edges and the later of the two last ones set
+    # nothing; the eye lies between the later start and the earlier end
+    tau = 0.25e-9
+    model = late_clock_model(0.6e-9, fall=fall)
+    result = model.budget()
+    early = max(0.0, fall) + tau * math.log(2)
+    late = min(UI + fall + settled_late(UI + fall, tau), UI + settled_late(UI - fall, tau))
+    assert 0.6e-9 + result["early"] == pytest.approx(early, abs=0.1e-12)
+    assert 0.6e-9 + result["late"] == pytest.approx(late, abs=0.1e-12)
 
 
 # EYE OVER A BURST
