@@ -103,8 +103,11 @@ def measure_lane(waves, records, eye_png=None, model=None):
 
     if eye_png:
         from model.eye_plot import plot_eye
+        clock = {"times": samples[:prbs_checked], "directions": directions[:prbs_checked],
+                 "height": sampled["height"], "top": sampled["top"], "bottom": sampled["bottom"],
+                 "width_ui": window["width_ui"]}
         plot_eye(t, data, start, prbs_stop, opening["centre"], UI, eye_png,
-                 "Far-end data eye, PRBS7", opening)
+                 "Far-end data eye, PRBS7", opening, clock)
 
     # SLOW PATTERN
     if checked < len(expected):
