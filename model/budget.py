@@ -360,6 +360,9 @@ def report(model, prefix="", bathtub_png=None):
     emit(prefix, "eye_early_ps", result["early"] * 1e12)
     emit(prefix, "eye_late_ps", result["late"] * 1e12)
     emit(prefix, "clock_offset_ps", -(result["early"] + result["late"]) / 2 * 1e12)
+    _, shift = model.samples()
+    high = (model.crossing["fall"] + shift["fall"] - model.crossing["rise"] - shift["rise"]) % PERIOD
+    emit(prefix, "clock_duty_error_ps", (high - PERIOD / 2) * 1e12)
     emit(prefix, "supply_timing_ps", result["supply_timing"] * 1e12)
     for lane in ("data", "clock"):
         emit(prefix, f"{lane}_delay_ps_per_mv", model.sensitivity[lane] * 1e9)

@@ -380,6 +380,18 @@ def test_eye_width_takes_the_worse_edge_of_each_side(fall):
     assert 0.6e-9 + result["late"] == pytest.approx(late, abs=0.1e-12)
 
 
+@pytest.mark.parametrize("skew", [-20e-12, 20e-12])
+def test_report_prints_the_clock_duty_error_at_the_code_in_use(capsys, skew):
+    # each code delays the falling clock edge 2 ps a step more than the rising one
+    model = synthetic_model(0.9e-9)
+    model.crossing["fall"] += skew
+    model.delays = {code: {"rise": code * 15e-12, "fall": code * 17e-12} for code in range(8)}
+    budget.report(model)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    code = int(figures["clock_delay_code"])
+    assert float(figures["clock_duty_error_ps"]) == pytest.approx(skew * 1e12 + 2 * (code - 4), abs=1e-6)
+
+
 # EYE OVER A BURST
 
 def centred_model(tau=0.25e-9, crosstalk=0.0):
