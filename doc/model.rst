@@ -84,25 +84,21 @@ The model's calibration and the DC pick agree at every corner, and both lie insi
 Equations
 ---------
 
-A bit is a symbol of plus or minus one about the mid level. With s(t) the far-end step from the low level and t_j the launch of the boundary that starts bit j, bit j adds
+The far-end data are the settled low level plus one step for every boundary at which the data change. With s(t) the far-end step from the low level, a boundary j at which the data rise adds s(t - r_j) and one at which they fall takes off s(t - f_j). r_j and f_j are the path deck's launch times for the boundary's slot parity and direction, and f_j also carries the falling edge's extra delay. Past its 24 ns window the step approaches its final value, twice the settled low level, as a power of time fitted to the second half of the window.
 
-    c_j(t) = (s(t - t_j) - s(t - t_j+1)) / 2
+Because a boundary's launch time depends on its direction, what a bit adds depends on its neighbours, and the worst case cannot be summed bit by bit. For the bit sampled at t, the worst one (top) is the lowest level over every pattern of the 2000 bits before it and the 3 after it with that bit a one, and the worst zero (bottom) is the highest level with it a zero. Both are found exactly by taking the boundaries in time order and keeping the worst level so far of the patterns whose latest bit is a one and of those whose latest bit is a zero. Every boundary more than 2000 UI old is lumped into half of the step still to come.
 
-at time t. Past its 24 ns window the step approaches its final value, twice the settled low level, as a power of time fitted to the second half of the window. Every bit more than 2000 UI old is lumped into half of the step still to come.
+The clock's crosstalk on the data pair at that instant is added to both. Even bits are sampled at rising clock crossings and odd bits at falling ones. One slicer decides at both, so the eye height is the lowest top less the highest bottom over both edges, less the ripple's share, of which the top and the bottom each give up half. Crosstalk of opposite sign at the two edges therefore closes the eye by twice its size. Crosstalk of one sign moves the eye off the 0 V slicing level, which narrows it without lowering it.
 
-For the bit sampled at t, the worst one and worst zero are
+The clock at the receiver is the settled low level of the clock step deck plus one pulse a period: the clock step at each rising launch less the same step at the falling launch that follows, summed over the 2000 periods before. Its crossings of 0 V, where the receiver slices, are the sampling instants. With duty error the mean of that wave lies off 0 V, so it is never recentred on its mean. The crosstalk is built the same way from the crosstalk step and counts from the clock lane's low state, in which the data step deck holds it. A falling edge is the rising step inverted and moved by the extra delay measured on the falling edge of its deck, which carries the pre-driver's duty error to the receiver.
 
-    top = c_0 - sum |c_j| + x,    bottom = -c_0 + sum |c_j| + x
-
-with x the clock's crosstalk on the data pair at that instant. Even bits are sampled at rising clock crossings and odd bits at falling ones. One slicer decides at both, so the eye height is the lowest top less the highest bottom over both edges, less the ripple's share. Crosstalk of opposite sign at the two edges therefore closes the eye by twice its size, and crosstalk of one sign only moves it.
-
-The clock at the receiver is the clock step added at every rising launch and taken off at every falling one, summed over a clock that has run for 2000 periods. Its crossings are the sampling instants. The crosstalk is built the same way from the crosstalk step. A falling edge is the rising step inverted and moved by the extra delay measured on the falling edge of its deck, which carries the pre-driver's duty error to the receiver.
+The step's tail approaches its final value slowly, so the clock's duty error at the receiver depends on how long the clock has run. On the block runs of the model bench at tt at commit 64d2602, at code 4, it is -5.3 ps with the sum taken over 50 periods (``HISTORY`` in ``model/budget.py``), +2.9 ps over 200 and +7.5 ps over the 2000 that the model uses. In the lane bench the clock lane runs from about 3 ns and the PRBS bits begin about 326 ns in, some 160 periods later (CI's run of commit 201c3c6 at tt).
 
 The rail ripple is the rails' step responses driven by the die current over the model's own burst (100 UI of HS-zero, the sync byte, 18 PRBS7 bytes from the all-ones seed, 16 ones and 16 zeros). The die current is each lane's clocking current from the path deck, plus the supply current of every data and clock edge from the step decks. An edge's current is kept for its first 2 to 3 ns, which hold the pre-driver's switching charge and the line's charging. After them the driver current settles with the line, which depends on the state of the line and not on the edge, and summed over a running clock that settling would build up without bound. vddhs ripple is taken peak to peak over the PRBS bits, vdd ripple peak to peak below 700 MHz over the same bits.
 
 The far-end swing follows vddhs, so the ripple takes (ripple / 2) / vddhs of the eye height without crosstalk off the height. vdd ripple moves each path's delay by its measured sensitivity times half the ripple either way. The data and clock edges see the ripple half a UI apart, so the two moves are added, and the sum comes off the width.
 
-The eye width is the span of sampling offsets from the clock crossings over which the height stays above zero, less the supply term. The clock_delay code is the one whose clock crossings lie furthest from the nearer edge of that span (the lowest such code on a tie). The bathtub takes the eye's edges at those offsets and adds random jitter of 15 ps rms:
+At a sampling offset the eye is open where the top lies above 0 V and the bottom below it, because the receiver decides at 0 V. The eye width is the span of offsets from the clock crossings, searched up to one UI either way, over which the eye is open, less the supply term. The clock_delay code is the one whose clock crossings lie furthest from the nearer edge of that span (the lowest such code on a tie). The bathtub takes the eye's edges at those offsets and adds random jitter of 15 ps rms:
 
     BER(d) = Q((d - early) / 15 ps) + Q((late - d) / 15 ps)
 
@@ -207,6 +203,94 @@ The margin grows up to code 7 at every corner, so the clock would sit later stil
 
 The bathtub at tt is ``bathtub_tt.png``.
 
+Clock from its low level and width at 0 V
+-----------------------------------------
+
+The Results table above predates three changes: the clock built from its settled low level and sliced at 0 V, the worst pattern with each boundary at its own direction's launch, and the width taken at 0 V over offsets of one UI either way. The table below gives the budget of commit d7f9de0, before them, and of commit 64d2602, after them, on the same block runs (model figures, extracted driver). At tt the block runs are the model bench's in ``signoff sim signoff/sirdo.toml model --corner tt`` at commit 64d2602, which printed the figures after, and ``python3 -m model.budget`` of commit d7f9de0 on its folder gave those before. At ss and ff they are the model bench's runs in CI's run of commit 201c3c6, which printed the figures before, and ``python3 -m model.budget`` of commit 64d2602 on their folders gave those after. The budget of commit d7f9de0 does not print the clock's duty error, so that row's figures before are from the crossings it finds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - clock_delay code picked
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
+   * - eye height at the clock crossings, worst case (mV)
+     - 105.4
+     - 102.3
+     - 101.3
+     - 98.0
+     - 110.1
+     - 107.7
+   * - eye height without the clock's crosstalk (mV)
+     - 133.4
+     - 133.0
+     - 129.6
+     - 127.2
+     - 142.1
+     - 139.8
+   * - eye width (UI)
+     - 0.787
+     - 0.776
+     - 0.784
+     - 0.760
+     - 0.794
+     - 0.780
+   * - timing margin at 1e-12, 15 ps rms (UI)
+     - 0.576
+     - 0.565
+     - 0.573
+     - 0.549
+     - 0.583
+     - 0.569
+   * - eye edges from the clock crossings, early and late (ps)
+     - -385.6, 401.3
+     - -386.4, 389.2
+     - -399.0, 384.8
+     - -386.1, 373.8
+     - -392.3, 402.1
+     - -384.6, 394.9
+   * - clock from the model's eye centre (ps)
+     - -7.8
+     - -1.4
+     - +7.1
+     - +6.1
+     - -4.9
+     - -5.2
+   * - clock duty error at the receiver, high time less one UI (ps)
+     - -15.5
+     - +7.2
+     - +2.3
+     - +5.7
+     - +8.5
+     - +12.9
+   * - crosstalk at the rising and falling crossings (mV)
+     - 13.6, -16.8
+     - 15.4, -15.3
+     - 14.4, -14.8
+     - 14.7, -14.6
+     - 15.8, -16.3
+     - 16.2, -16.0
+   * - eye over the model's own burst (mV)
+     - 152.9
+     - 152.6
+     - 146.0
+     - 146.0
+     - 161.4
+     - 161.4
+
+The clock's duty error moved most at tt, from -15.5 to +7.2 ps. The earlier budget recentred the clock on its mean over two periods of a sum that left out the launches after the first period, and at tt the next falling edge arrives inside those two periods. The lane bench at tt put the duty error at -1.2 to +6.7 ps (CI's run of commit 201c3c6). Against the budget of commit 8ec72a7, which has the new clock only, the worst pattern with each boundary at its own launch and the width at 0 V took 2.4 to 3.3 mV off the height and 0.012 to 0.024 UI off the width. They took the most at ss, where the data's falling launches lie 18 ps after the rising ones in even slots and 24 ps before them in odd slots, and the least at ff (9 and 6 ps). The margin still grows up to code 7 at every corner, so the pick is unchanged. At ss the late edge now limits it, with the clock 6.1 ps after the model's eye centre. The lane has not been run with this budget.
+
 Against the transistors
 -----------------------
 
@@ -255,5 +339,7 @@ The lane bench in CI's run of commit dca91b4, with the stepped handover, the new
      - -6.9 / 10.2 to 21.5
 
 The eye heights agree within 1.5%, but the transistors put the clock 20 to 35 ps later than the model does. At commit 707a440 the two agreed within a few ps on average, so a change since then, in the clock path (the mux, the pre-driver's phase splitter and clock_retime on the mux's even input) or in the stepped drivers, moved the lane's clock without moving the model's. We have not found which. Until then the model's pick sits at the last code of the range while the transistors would centre the clock about two codes lower (``model_clock_timing`` in the pending list).
+
+The lane's eye plot (``model.lane_report --eye-png``) folds the PRBS bits at the data's own centre, which no receiver sees. It marks the clock's rising and falling crossings of those bits as bands with ticks at the foot, draws the eye at the crossings beside the centred one and labels both with their heights and widths. From the waves of CI's run of commit 201c3c6 at tt it labels the centred eye 143.0 mV and 0.850 UI and the eye at the clock's crossings 151.3 mV and 0.849 UI, with the rising crossings 17 to 25 ps and the falling ones 20 to 28 ps after the centre. ``eye_tt.png`` in the repository was drawn before the marks were added.
 
 The landed lane deck, with the default solver, a 10 ps step cap and ``xtrtol=7``, did not pass 5 ns within 300 CPU seconds with clock_delay at code 6, where it passes 5 ns in 65 s at code 4 and also at code 7. A full lane run at code 6 with those settings stopped at 3.1 ns with a time step too small at node ``vdly2#branch``. The same deck with KLU and ``rshunt=1e12`` ran through at code 6 in 36 CPU minutes.
