@@ -41,11 +41,13 @@ puts stderr "retime: nibble delay $flop_delay ps"
 
 # Timeline in ns. Reset ends between ck125 edges, so byte 1 leaves at 16 ns and
 # byte n at 16 + 8 (n - 1). Bytes 1 to 11 are 0xB8, 0x01 ... 0x80, 0xB8, 0x00.
+# The masters take a byte's first pair 5 ns after its launch, and the slack
+# window opens at the first rise-launched pair.
 set reset_end 12
 set first_launch 16
 set bytes {0xB8 0x01 0x02 0x04 0x08 0x10 0x20 0x40 0x80 0xB8 0x00}
-set stop [expr {$first_launch + 8 * [llength $bytes] + 6}]
-set window_start [expr {$first_launch + 2}]
+set stop [expr {$first_launch + 8 * [llength $bytes] + 8}]
+set window_start [expr {$first_launch + 4}]
 
 # LOGIC
 set vvp [file join $dir retime_logic.vvp]
@@ -231,7 +233,7 @@ foreach {name node setup_edges hold_edges} $checks {
 }
 
 # BIT ORDER
-# Bit k of the byte sent at t0 is on the pins from t0 + 4 + k ns plus the path delay,
+# Bit k of the byte sent at t0 is on the pins from t0 + 6 + k ns plus the path delay,
 # the median delay from a ck500i crossing to the next data crossing. Each bit is
 # read at the centre of its UI.
 set clock_edges $both(ck500i)
@@ -252,7 +254,7 @@ set samples {}
 set launch $first_launch
 foreach byte $bytes {
     for {set bit 0} {$bit < 8} {incr bit} {
-        lappend samples [expr {($launch + 4 + $bit + 0.5 + $latency) * 1e-9}] [expr {($byte >> $bit) & 1}]
+        lappend samples [expr {($launch + 6 + $bit + 0.5 + $latency) * 1e-9}] [expr {($byte >> $bit) & 1}]
     }
     incr launch 8
 }

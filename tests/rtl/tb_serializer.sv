@@ -3,7 +3,7 @@ module tb_serializer;
 
   localparam int BYTE_PS = 8000;
   localparam int SOURCE_BYTES = 14;
-  localparam int MAX_NIBBLES = 64;
+  localparam int MAX_PAIRS = 128;
 
   logic ck125 = 1'b1;  // rising edges of both at 0, 8, 16 ns
   logic ck250 = 1'b1;
@@ -43,28 +43,42 @@ module tb_serializer;
   end
 
   // MONITORS
+  // ser4to2 passes nibble[3:2] while ck250 is high and nibble[1:0] while it is
+  // low, and its masters close 1 ns after each ck250 edge. The monitor takes
+  // the selected pair there, even bit first, with the edge that launched it.
   int  failures = 0;
-  int  edge_errors, unknown_samples, nibble_count;
-  time last_fall;
-  logic [3:0] nibbles [MAX_NIBBLES];
-  time nibble_time [MAX_NIBBLES];
+  int  edge_errors, unknown_samples, pair_count;
+  time last_rise, last_fall;
+  logic [1:0] pairs [MAX_PAIRS];
+  time capture_time [MAX_PAIRS];
+  time pair_launch [MAX_PAIRS];
+  time high_change, low_change;
 
+  always @(posedge ck250) last_rise = $time;
   always @(negedge ck250) last_fall = $time;
 
-  always @(nibble) begin
+  always @(nibble[3:2]) begin
+    high_change = $time;
     if (rst_n === 1'b1 && $time != last_fall)
       edge_errors++;
   end
 
-  always @(negedge ck250) begin
+  always @(nibble[1:0]) begin
+    low_change = $time;
+    if (rst_n === 1'b1 && $time != last_rise)
+      edge_errors++;
+  end
+
+  always @(ck250) begin
     if (rst_n === 1'b1) begin
       #1000;
       if ($isunknown(nibble))
         unknown_samples++;
-      if (nibble_count < MAX_NIBBLES) begin
-        nibbles[nibble_count]     = nibble;
-        nibble_time[nibble_count] = $time - 1000;
-        nibble_count++;
+      if (pair_count < MAX_PAIRS) begin
+        pairs[pair_count]        = ck250 ? nibble[3:2] : nibble[1:0];
+        pair_launch[pair_count]  = ck250 ? high_change : low_change;
+        capture_time[pair_count] = $time;
+        pair_count++;
       end
     end
   end
@@ -77,38 +91,51 @@ module tb_serializer;
 
   // CHECKS
   task automatic check_case(input string label);
-    logic stream [4 * MAX_NIBBLES];
-    int   sync_at, ones, ones_ok, timing_errors;
+    logic stream [2 * MAX_PAIRS];
+    int   sync_at, ones, ones_ok, timing_errors, port_errors, first;
     bit   found;
-    logic [7:0] got;
+    logic [1:0] expected;
 
-    for (int n = 0; n < nibble_count; n++)
-      for (int b = 0; b < 4; b++)
-        stream[4 * n + b] = nibbles[n][b];
+    for (int n = 0; n < pair_count; n++)
+      for (int b = 0; b < 2; b++)
+        stream[2 * n + b] = pairs[n][b];
 
-    // Each byte's low nibble 2 ns after its launch, the high one 4 ns later.
-    timing_errors = 0;
+    // Byte bits 1:0 are taken 5 ns after the byte launch, 3:2 at 7 ns, 5:4 at
+    // 9 ns and 7:6 at 11 ns, each from the port selected there.
+    port_errors = 0;
     for (int k = 0; k < SOURCE_BYTES; k++) begin
-      found = 0;
-      for (int n = 0; n + 1 < nibble_count; n++) begin
-        if (nibble_time[n] == launch_time[k] + 2000) begin
-          found = 1;
-          got = {nibbles[n + 1], nibbles[n]};
-          if (got !== source[k] || nibble_time[n + 1] != launch_time[k] + 6000)
-            timing_errors++;
+      first = -1;
+      for (int n = 0; n < pair_count; n++)
+        if (capture_time[n] == launch_time[k] + 5000)
+          first = n;
+      if (first < 0 || first + 3 >= pair_count) begin
+        port_errors++;
+      end else begin
+        for (int p = 0; p < 4; p++) begin
+          expected = source[k][2 * p +: 2];
+          if (pairs[first + p] !== expected)
+            port_errors++;
         end
       end
-      if (!found)
-        timing_errors++;
     end
-    report($sformatf("%s: every byte low nibble at +2 ns, high nibble at +6 ns", label), timing_errors == 0);
+    report($sformatf("%s: bits 1:0 and 5:4 on nibble[3:2], 3:2 and 7:6 on nibble[1:0], from 5 ns after the launch", label),
+           port_errors == 0);
 
-    // Sync bits in time order 0 0 0 1 1 1 0 1 from the nibble 2 ns after
+    // A pair that changed since its launch edge 3 ns before the capture would
+    // have had less time to ser4to2 and less hold after the previous capture.
+    timing_errors = 0;
+    for (int n = 0; n < pair_count; n++)
+      if (pair_launch[n] > capture_time[n] - 3000)
+        timing_errors++;
+    report($sformatf("%s: every pair still from its launch edge 3 ns before capture", label),
+           timing_errors == 0);
+
+    // Sync bits in time order 0 0 0 1 1 1 0 1 from the capture 5 ns after
     // its launch, and no 1 before them.
     sync_at = -1;
-    for (int n = 0; n < nibble_count; n++)
-      if (nibble_time[n] == launch_time[2] + 2000)
-        sync_at = 4 * n;
+    for (int n = 0; n < pair_count; n++)
+      if (capture_time[n] == launch_time[2] + 5000)
+        sync_at = 2 * n;
     found = (sync_at >= 0) &&
             {stream[sync_at], stream[sync_at + 1], stream[sync_at + 2], stream[sync_at + 3],
              stream[sync_at + 4], stream[sync_at + 5], stream[sync_at + 6], stream[sync_at + 7]} === 8'b0001_1101;
@@ -130,8 +157,9 @@ module tb_serializer;
     end
     report($sformatf("%s: walking one leaves LSB first", label), ones_ok);
 
-    report($sformatf("%s: nibble changes only on ck250 falling edges", label), edge_errors == 0);
-    report($sformatf("%s: no unknown nibble after reset", label), unknown_samples == 0 && nibble_count > 0);
+    report($sformatf("%s: nibble[3:2] changes only on ck250 falls, nibble[1:0] only on rises", label),
+           edge_errors == 0);
+    report($sformatf("%s: no unknown nibble after reset", label), unknown_samples == 0 && pair_count > 0);
   endtask
 
   // RESET CASES
@@ -144,7 +172,7 @@ module tb_serializer;
     release_at = ($time / BYTE_PS + 2) * BYTE_PS + phase_ps + offset_ps;
     edge_errors     = 0;
     unknown_samples = 0;
-    nibble_count    = 0;
+    pair_count      = 0;
     foreach (launch_time[k])
       launch_time[k] = 0;
     #(release_at - $time);
