@@ -253,6 +253,32 @@ class Model:
         return {"height": float(top - bottom - self.closure(max(clean, 0.0))),
                 "top": float(top), "bottom": float(bottom)}
 
+    def centred_clock(self, bits, kinds, step=1e-12):
+        """Clock crossings of the PRBS bits from the centre of the model's data
+        folded over them, positive when the clock is after it.
+
+        The data is folded as the lane bench folds its own, from half a UI before
+        the first PRBS bit's clock crossing to half a UI after the last one's.
+        """
+        chosen = np.flatnonzero(kinds == "prbs")
+        if chosen.size == 0:
+            raise ValueError("the burst holds no PRBS bits")
+        base, _ = self.samples()
+        parity = chosen % 2
+        times = np.where(parity == 0, base[0], base[1]) + (chosen - parity) * UI
+        if not np.all(np.isfinite(times)):
+            raise ValueError("the model's clock crossings are not finite")
+        start, stop = times[0] - UI / 2, times[-1] + UI / 2
+
+        # The clock's crosstalk is left out: it moves rising and falling data
+        # crossings the opposite ways, so the centre hardly moves.
+        grid = np.arange(start - UI, stop + UI, step)
+        wave = burst.received(self.step, bits, self.data_phases, grid)
+        folded = measure.eye(grid, wave, start, stop, UI, (times, bits[chosen]))
+        offsets = measure.clock_offsets(times, np.where(parity == 0, 1, -1), folded["centre"], UI)
+        return {"rising": offsets["rising"][0], "falling": offsets["falling"][0],
+                "centre": folded["centre"]}
+
 
 # BUILD AND STORE
 
@@ -336,6 +362,30 @@ def load_model(path):
 def prbs_eye(model, records):
     """Model eye over the PRBS bits of a lane run's own burst."""
     return model.prbs_eye(*payload_bits(records))
+
+
+def centred_clock(model, records):
+    """Model clock from its own centred eye over the PRBS bits of a lane run's burst."""
+    return model.centred_clock(*payload_bits(records))
+
+
+def clock_offset_error(model_offsets, lane_offsets):
+    """The model's clock offset less the middle of the lane's range, for each
+    direction, and the larger of the two by magnitude.
+
+    lane_offsets maps each direction to its earliest and latest offset.
+    """
+    errors = {}
+    for edge in ("rising", "falling"):
+        if edge not in model_offsets or edge not in lane_offsets:
+            raise ValueError(f"no {edge} clock offset to compare")
+        early, late = lane_offsets[edge]
+        error = model_offsets[edge] - (early + late) / 2
+        if not np.isfinite(error):
+            raise ValueError(f"the {edge} clock offsets are not finite")
+        errors[edge] = float(error)
+    worst = max(errors.values(), key=abs)
+    return errors, worst
 
 
 # REPORT

@@ -43,3 +43,12 @@ def edges(bits, data_phases):
     change = history != previous
     times = launch(slots[change], previous[change], history[change], data_phases)
     return times, np.where(history[change] > previous[change], 1.0, -1.0)
+
+
+def received(step, bits, data_phases, times):
+    """Far-end data of the same burst at the given bench times, without crosstalk."""
+    times = np.asarray(times, dtype=float)
+    wave = np.full(times.shape, -step.final / 2)
+    for launched, sign in zip(*edges(bits, data_phases)):
+        wave += sign * step(times - launched)
+    return wave

@@ -96,10 +96,18 @@ def measure_lane(waves, records, eye_png=None, model=None):
     emit("clock_duty_error_ps", float(duty.max()) * 1e12)
 
     if model is not None:
-        from model.budget import prbs_eye
+        from model.budget import centred_clock, clock_offset_error, prbs_eye
         estimate = prbs_eye(model, records)
         emit("model_prbs_eye_height_mv", estimate["height"] * 1e3)
         emit("model_eye_error_pct", 100 * (estimate["height"] - sampled["height"]) / sampled["height"])
+
+        # The budget's own clock_offset_ps, which the lane bench prints as
+        # model_clock_offset_ps, is from its worst-case eye and not from this fold.
+        model_offsets = centred_clock(model, records)
+        for edge in ("rising", "falling"):
+            emit("model_centre_clock_offset_ps", model_offsets[edge] * 1e12)
+        _, worst = clock_offset_error(model_offsets, offsets)
+        emit("model_clock_offset_error_ps", worst * 1e12)
 
     if eye_png:
         from model.eye_plot import plot_eye
@@ -177,7 +185,7 @@ def main(argv=None):
     parser.add_argument("sent", help="sent_bytes.txt of the same run")
     parser.add_argument("--eye-png", help="write the folded PRBS eye here")
     parser.add_argument("--model", help="model.npz of the model bench at this corner, "
-                        "to compare its eye over the same bits")
+                        "to compare its eye and clock over the same bits")
     arguments = parser.parse_args(argv)
     try:
         waves = measure.read_waves(arguments.waves, COLUMNS)
