@@ -333,12 +333,32 @@ The lane bench in CI's run of commit dca91b4, with the stepped handover, the new
      - 153.0 / 150.7
      - 145.4 / 144.6
      - 160.7 / 158.9
-   * - clock from the centred eye, model / transistors (ps)
+   * - clock from the eye centre, model's worst-case eye / transistors' centred eye (ps)
      - -8.9 / 18.6 to 26.6
      - 2.4 / 27.3 to 36.5
      - -6.9 / 10.2 to 21.5
 
-The eye heights agree within 1.5%, but the transistors put the clock 20 to 35 ps later than the model does. At commit 707a440 the two agreed within a few ps on average, so a change since then, in the clock path (the mux, the pre-driver's phase splitter and clock_retime on the mux's even input) or in the stepped drivers, moved the lane's clock without moving the model's. We have not found which. Until then the model's pick sits at the last code of the range while the transistors would centre the clock about two codes lower (``model_clock_timing`` in the pending list).
+The eye heights agree within 1.5%. The clock offsets in that table are taken from two different centres. The model's is its clock against the centre of its worst-case eye, and the lane's is the clock against the centre of its data folded over its PRBS bits. ``lane_report --model`` therefore also folds the model's own data over the lane's PRBS bits. That data is the sum of the model's data steps over the lane's burst, each bit boundary at its own direction's launch, without the clock's crosstalk. Its clock crossings are those at the code in use. The model's data is folded at its own centre exactly as the lane's is, and the report prints the model's rising and falling clock against that centre (``model_centre_clock_offset_ps``, positive when the clock is after the centre). The name differs from the lane's ``clock_offset_ps`` because the lane bench already prints the budget's worst-case offset as ``model_clock_offset_ps``. For each direction the offset error is the model's offset less the middle of the lane's range of the same direction, and ``model_clock_offset_error_ps`` is the larger of the two by magnitude. A lane clock that is later than the model's reads negative.
+
+We ran it on the lane waves of CI's run of commit 201c3c6 at tt (code 7, extracted driver) with the model that the budget of commit 2c05fd3 builds from the block decks of the same run. The model figures are from the model and the transistor figures are from the lane with the extracted driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock from the centred eye at tt, code 7 (ps)
+     - model
+     - transistors
+     - model less the middle of the transistors' range
+   * - rising crossings
+     - +18.9
+     - +17.4 to +25.2
+     - -2.5
+   * - falling crossings
+     - +26.4
+     - +19.7 to +27.7
+     - +2.7
+
+The report printed ``model_clock_offset_error_ps = 2.71869``. Taken from the same kind of centre, the model's clock lies within 2.7 ps of the middle of the transistors' range in each direction, where the budget's worst-case offset of the same model is -0.9 ps. The lane waves of the same CI run at ss and ff, each with the model that the budget of commit 2c05fd3 builds from its own block decks, gave ``model_clock_offset_error_ps`` of +4.8 ps (ss, falling crossings) and -3.7 ps (ff, rising crossings). Most of the gap that ``model_clock_timing`` in the pending list reads between the model and the lane therefore comes from the two centres. The centre of the model's worst-case eye lies 20 to 27 ps after the centre of its own data folded over the PRBS bits, and we have not looked into why. Against the fold, the model and the transistors both put the clock 17 to 28 ps after the centre at code 7, so at about 15 ps a code both would centre it between codes 5 and 6. The model that the budget of commit 201c3c6 saved in the same run gives +30.8 ps rising and +15.5 ps falling (``model_clock_offset_error_ps = 9.42066``), because its clock has a duty error of -15.3 ps where the lane's is -1.2 to +6.7 ps. The clock's crosstalk is left out of the model's data because it moves rising and falling data crossings in opposite directions. In a check outside lane_report, adding it at the mean of the two edges' code shifts moved the model's offsets at tt 0.2 ps earlier.
 
 The lane's eye plot (``model.lane_report --eye-png``) folds the PRBS bits at the data's own centre, which no receiver sees. It marks the clock's rising and falling crossings of those bits as bands with ticks at the foot, draws the eye at the crossings beside the centred one and labels both with their heights and widths. From the waves of CI's run of commit 201c3c6 at tt it labels the centred eye 143.0 mV and 0.850 UI and the eye at the clock's crossings 151.3 mV and 0.849 UI, with the rising crossings 17 to 25 ps and the falling ones 20 to 28 ps after the centre. ``eye_tt.png`` in the repository was drawn before the marks were added.
 

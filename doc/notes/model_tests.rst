@@ -3,7 +3,7 @@ Model figure tests
 
 The peak-distortion model turns the waves of its block decks into a budget, and lane_report compares its eye with the transistor lane's. We test each step of that chain on synthetic inputs whose answer is known in closed form, tight enough that a factor of 2 or a turned sign in the figure fails. Where a worst case is picked, the unequal values are fed in both orders. Every reader is also given missing and garbled inputs, which must raise.
 
-The tests are in ``tests/test_model_figures.py``, ``tests/test_lane_report.py`` and ``tests/test_model_step_polarity.py``. They write their inputs into pytest's temporary folder and run no simulation. The clock at the receiver, the eye width and opening and the launch times are used by these tests but not tested by them.
+The tests are in ``tests/test_model_figures.py``, ``tests/test_lane_report.py``, ``tests/test_clock_compare.py`` and ``tests/test_model_step_polarity.py``. They write their inputs into pytest's temporary folder and run no simulation. The clock at the receiver, the eye width and opening and the launch times are used by these tests but not tested by them.
 
 Synthetic inputs
 ----------------
@@ -71,6 +71,15 @@ Known answers
    * - lane_report with a model
      - the synthetic lane of ``tests/test_measure.py`` (180 mV) against a model of 198 and 162 mV
      - ``model_eye_error_pct`` of +10.0 and -10.0, positive when the model's eye is larger, and +8.9 with 8 mV of ripple in the model
+   * - received data of a burst
+     - even and odd, rising and falling launches at 0, 20, 5 and 30 ps, a step that rises linearly over 100 ps
+     - every crossing 50 ps after its own boundary's launch
+   * - model clock from its centred eye
+     - the same step with the clock 12 ps after and 7 ps before the data's centre, in both orders, the data 15 ps later, and code 6 at 30 and 42 ps from code 4
+     - the offsets as set, -15 ps on both edges, and +30 and +42 ps
+   * - lane_report, model clock against the lane's
+     - the synthetic lane's clock 10 ps after the model's and the model's 10 ps after the lane's, the falling crossings 12 ps after the rising ones in both, and errors of 4 and -9 ps and of 9 and -4 ps in both orders
+     - ``model_clock_offset_error_ps`` of -10.0 and +10.0, 0 edge by edge, and -9.0 and +9.0
 
 Missing and garbled inputs
 --------------------------
@@ -80,7 +89,7 @@ Each reader is given a missing file, a missing column and a garbled line (non-nu
 - read_step fails on a header without data lines, on a mux that crosses vdd/2 twice or never falls, on one that falls 4 ns after it rises, and on waves that start less than 0.5 ns before the launch (no low level) or less than 1 ns before it (after the response's own start).
 - read_path fails on a data mux sending another pattern and on a clock or code that never switches.
 - read_rails fails on a run that ends before the second load step and on one that starts after the first.
-- build fails on each of its six files missing, and lane_report on a missing, incomplete, text or truncated model file.
+- build fails on each of its six files missing, and lane_report on a missing, incomplete, text or truncated model file, on a model without its falling clock crossing or with a rising one of NaN, and on a model whose data never crosses 0 V.
 - build fails on a step deck whose stepping pair is swapped. Before fall_delay checked for it, the falling step was past its middle from the first sample, fall_delay interpolated between that sample and the window's last one and returned 2000 ps, and the budget went on to a closed eye and exited 0. Both cases of ``tests/test_model_step_polarity.py`` failed for that reason at commit 8d7e8a0. fall_delay now raises when the first sample already lies past the middle, and the slip ``fall_delay_swapped_pair`` takes that check out again.
 
 Planted slips
@@ -133,6 +142,8 @@ Each slip is a patch in ``tests/slips``. We applied each to a copy of the tree a
    * - payload_ripple_clock_rises_only
      - no current at falling clock edges
      - ``tests/test_model_figures.py``
+
+The slips ``clock_compare_swapped_edges`` (the model's rising offset against the lane's falling ones and the other way round) and ``clock_compare_error_sign`` (the lane's middle less the model's offset) were applied to the tree at commit 2c05fd3, and ``tests/test_clock_compare.py`` failed with each.
 
 Each command is ``build/venv/bin/python -m pytest -q`` on the file named, run from the repository root, as the patch's own header gives it.
 
