@@ -92,7 +92,7 @@ The clock's crosstalk on the data pair at that instant is added to both. Even bi
 
 The clock at the receiver is the settled low level of the clock step deck plus one pulse a period: the clock step at each rising launch less the same step at the falling launch that follows, summed over the 2000 periods before. Its crossings of 0 V, where the receiver slices, are the sampling instants. With duty error the mean of that wave lies off 0 V, so it is never recentred on its mean. The crosstalk is built the same way from the crosstalk step and counts from the clock lane's low state, in which the data step deck holds it. A falling edge is the rising step inverted and moved by the extra delay measured on the falling edge of its deck, which carries the pre-driver's duty error to the receiver.
 
-The step's tail approaches its final value slowly, so the clock's duty error at the receiver depends on how long the clock has run. On the block runs of the model bench at tt at commit 64d2602, at code 4, it is -5.3 ps with the sum taken over 50 periods (``HISTORY`` in ``model/budget.py``), +2.9 ps over 200 and +7.5 ps over the 2000 that the model uses. In the lane bench the clock lane runs from about 3 ns and the PRBS bits begin about 326 ns in, some 160 periods later (CI's run of commit 201c3c6 at tt).
+The step's tail approaches its final value slowly, so the clock's duty error at the receiver depends on how long the clock has run. On the block runs of the model bench at tt at commit 9f71854, at code 4, it is -5.3 ps with the sum taken over 50 periods (``HISTORY`` in ``model/budget.py``), +2.9 ps over 200 and +7.5 ps over the 2000 that the model uses. In the lane bench the clock lane runs from about 3 ns and the PRBS bits begin about 326 ns in, some 160 periods later (CI's run of commit 201c3c6 at tt).
 
 The rail ripple is the rails' step responses driven by the die current over the model's own burst (100 UI of HS-zero, the sync byte, 18 PRBS7 bytes from the all-ones seed, 16 ones and 16 zeros). The die current is each lane's clocking current from the path deck, plus the supply current of every data and clock edge from the step decks. An edge's current is kept for its first 2 to 3 ns, which hold the pre-driver's switching charge and the line's charging. After them the driver current settles with the line, which depends on the state of the line and not on the edge, and summed over a running clock that settling would build up without bound. vddhs ripple is taken peak to peak over the PRBS bits, vdd ripple peak to peak below 700 MHz over the same bits.
 
@@ -206,7 +206,7 @@ The bathtub at tt is ``bathtub_tt.png``.
 Clock from its low level and width at 0 V
 -----------------------------------------
 
-The Results table above predates three changes: the clock built from its settled low level and sliced at 0 V, the worst pattern with each boundary at its own direction's launch, and the width taken at 0 V over offsets of one UI either way. The table below gives the budget of commit d7f9de0, before them, and of commit 64d2602, after them, on the same block runs (model figures, extracted driver). At tt the block runs are the model bench's in ``signoff sim signoff/sirdo.toml model --corner tt`` at commit 64d2602, which printed the figures after, and ``python3 -m model.budget`` of commit d7f9de0 on its folder gave those before. At ss and ff they are the model bench's runs in CI's run of commit 201c3c6, which printed the figures before, and ``python3 -m model.budget`` of commit 64d2602 on their folders gave those after. The budget of commit d7f9de0 does not print the clock's duty error, so that row's figures before are from the crossings it finds.
+The Results table above predates three changes: the clock built from its settled low level and sliced at 0 V, the worst pattern with each boundary at its own direction's launch, and the width taken at 0 V over offsets of one UI either way. The table below gives the budget of commit d7f9de0, before them, and of commit 9f71854, after them, on the same block runs (model figures, extracted driver). At tt the block runs are the model bench's in ``signoff sim signoff/sirdo.toml model --corner tt`` at commit 9f71854, which printed the figures after, and ``python3 -m model.budget`` of commit d7f9de0 on its folder gave those before. At ss and ff they are the model bench's runs in CI's run of commit 201c3c6, which printed the figures before, and ``python3 -m model.budget`` of commit 9f71854 on their folders gave those after. The budget of commit d7f9de0 does not print the clock's duty error, so that row's figures before are from the crossings it finds.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,7 @@ The Results table above predates three changes: the clock built from its settled
      - 161.4
      - 161.4
 
-The clock's duty error moved most at tt, from -15.5 to +7.2 ps. The earlier budget recentred the clock on its mean over two periods of a sum that left out the launches after the first period, and at tt the next falling edge arrives inside those two periods. The lane bench at tt put the duty error at -1.2 to +6.7 ps (CI's run of commit 201c3c6). Against the budget of commit 8ec72a7, which has the new clock only, the worst pattern with each boundary at its own launch and the width at 0 V took 2.4 to 3.3 mV off the height and 0.012 to 0.024 UI off the width. They took the most at ss, where the data's falling launches lie 18 ps after the rising ones in even slots and 24 ps before them in odd slots, and the least at ff (9 and 6 ps). The margin still grows up to code 7 at every corner, so the pick is unchanged. At ss the late edge now limits it, with the clock 6.1 ps after the model's eye centre. The lane has not been run with this budget.
+The clock's duty error moved most at tt, from -15.5 to +7.2 ps. The earlier budget recentred the clock on its mean over two periods of a sum that left out the launches after the first period, and at tt the next falling edge arrives inside those two periods. The lane bench at tt put the duty error at -1.2 to +6.7 ps (CI's run of commit 201c3c6). Against the budget of commit 7e27006, which has the new clock only, the worst pattern with each boundary at its own launch and the width at 0 V took 2.4 to 3.3 mV off the height and 0.012 to 0.024 UI off the width. They took the most at ss, where the data's falling launches lie 18 ps after the rising ones in even slots and 24 ps before them in odd slots, and the least at ff (9 and 6 ps). The margin still grows up to code 7 at every corner, so the pick is unchanged. At ss the late edge now limits it, with the clock 6.1 ps after the model's eye centre. The lane has not been run with this budget.
 
 Against the transistors
 -----------------------
@@ -340,7 +340,7 @@ The lane bench in CI's run of commit dca91b4, with the stepped handover, the new
 
 The eye heights agree within 1.5%. The clock offsets in that table are taken from two different centres. The model's is its clock against the centre of its worst-case eye, and the lane's is the clock against the centre of its data folded over its PRBS bits. ``lane_report --model`` therefore also folds the model's own data over the lane's PRBS bits. That data is the sum of the model's data steps over the lane's burst, each bit boundary at its own direction's launch, without the clock's crosstalk. Its clock crossings are those at the code in use. The model's data is folded at its own centre exactly as the lane's is, and the report prints the model's rising and falling clock against that centre (``model_centre_clock_offset_ps``, positive when the clock is after the centre). The name differs from the lane's ``clock_offset_ps`` because the lane bench already prints the budget's worst-case offset as ``model_clock_offset_ps``. For each direction the offset error is the model's offset less the middle of the lane's range of the same direction, and ``model_clock_offset_error_ps`` is the larger of the two by magnitude. A lane clock that is later than the model's reads negative.
 
-We ran it on the lane waves of CI's run of commit 201c3c6 at tt (code 7, extracted driver) with the model that the budget of commit 2c05fd3 builds from the block decks of the same run. The model figures are from the model and the transistor figures are from the lane with the extracted driver.
+We ran it on the lane waves of CI's run of commit 201c3c6 at tt (code 7, extracted driver) with the model that the budget of commit dbcc1d7 builds from the block decks of the same run. The model figures are from the model and the transistor figures are from the lane with the extracted driver.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +358,7 @@ We ran it on the lane waves of CI's run of commit 201c3c6 at tt (code 7, extract
      - +19.7 to +27.7
      - +2.7
 
-The report printed ``model_clock_offset_error_ps = 2.71869``. Taken from the same kind of centre, the model's clock lies within 2.7 ps of the middle of the transistors' range in each direction, where the budget's worst-case offset of the same model is -0.9 ps. The lane waves of the same CI run at ss and ff, each with the model that the budget of commit 2c05fd3 builds from its own block decks, gave ``model_clock_offset_error_ps`` of +4.8 ps (ss, falling crossings) and -3.7 ps (ff, rising crossings). Most of the gap that ``model_clock_timing`` in the pending list reads between the model and the lane therefore comes from the two centres. The centre of the model's worst-case eye lies 20 to 27 ps after the centre of its own data folded over the PRBS bits, and we have not looked into why. Against the fold, the model and the transistors both put the clock 17 to 28 ps after the centre at code 7, so at about 15 ps a code both would centre it between codes 5 and 6. The model that the budget of commit 201c3c6 saved in the same run gives +30.8 ps rising and +15.5 ps falling (``model_clock_offset_error_ps = 9.42066``), because its clock has a duty error of -15.3 ps where the lane's is -1.2 to +6.7 ps. The clock's crosstalk is left out of the model's data because it moves rising and falling data crossings in opposite directions. In a check outside lane_report, adding it at the mean of the two edges' code shifts moved the model's offsets at tt 0.2 ps earlier.
+The report printed ``model_clock_offset_error_ps = 2.71869``. Taken from the same kind of centre, the model's clock lies within 2.7 ps of the middle of the transistors' range in each direction, where the budget's worst-case offset of the same model is -0.9 ps. The lane waves of the same CI run at ss and ff, each with the model that the budget of commit dbcc1d7 builds from its own block decks, gave ``model_clock_offset_error_ps`` of +4.8 ps (ss, falling crossings) and -3.7 ps (ff, rising crossings). Most of the gap that ``model_clock_timing`` in the pending list reads between the model and the lane therefore comes from the two centres. The centre of the model's worst-case eye lies 20 to 27 ps after the centre of its own data folded over the PRBS bits, and we have not looked into why. Against the fold, the model and the transistors both put the clock 17 to 28 ps after the centre at code 7, so at about 15 ps a code both would centre it between codes 5 and 6. The model that the budget of commit 201c3c6 saved in the same run gives +30.8 ps rising and +15.5 ps falling (``model_clock_offset_error_ps = 9.42066``), because its clock has a duty error of -15.3 ps where the lane's is -1.2 to +6.7 ps. The clock's crosstalk is left out of the model's data because it moves rising and falling data crossings in opposite directions. In a check outside lane_report, adding it at the mean of the two edges' code shifts moved the model's offsets at tt 0.2 ps earlier.
 
 The lane's eye plot (``model.lane_report --eye-png``) folds the PRBS bits at the data's own centre, which no receiver sees. It marks the clock's rising and falling crossings of those bits as bands with ticks at the foot, draws the eye at the crossings beside the centred one and labels both with their heights and widths. From the waves of CI's run of commit 201c3c6 at tt it labels the centred eye 143.0 mV and 0.850 UI and the eye at the clock's crossings 151.3 mV and 0.849 UI, with the rising crossings 17 to 25 ps and the falling ones 20 to 28 ps after the centre. ``eye_tt.png`` in the repository was drawn before the marks were added.
 

@@ -41,7 +41,7 @@ The specification's slow end is 1.71 V at 85 C and at -40 C, and the kit has no 
 Results
 -------
 
-Both columns come from ``flow/logic_timing.sh`` and ``flow/sirdo_logic.sdc`` of commit 68b8f17, run on the RTL of commit f44acf5 (before) and of commit 68b8f17 (after). Slack is in ns.
+Both columns come from ``flow/logic_timing.sh`` and ``flow/sirdo_logic.sdc`` of commit 923ecb7, run on the RTL of commit 14b3e11 (before) and of commit 923ecb7 (after). Slack is in ns.
 
 ============== ============ =========== ============ ===========
 library        setup before setup after hold before  hold after
@@ -85,7 +85,7 @@ nibble[1:0]  7:6        ck250 rise, +8   fall, +10   +11 ns
 
 Times are from the ck125 rise that launches the byte. The byte is taken on the ck250 fall 2 ns after that rise, with the ck125 level at that fall as the select, as before. The rise-launched pair comes from a register loaded on the fall, so nothing on the rise reads the byte. Byte bit k still leaves the pins at UI k, LSB first, 6 ns after the byte's launch where it was 4 ns, so the data lane's bits are 2 UI later against the sequencer's LP and HS controls.
 
-We changed to this because the previous serializer_8to4 launched the whole nibble on the ck250 fall, which left (d0, d1) 1 ns from launch to capture. At ss the retime bench kept every bit in order with 0.70 ns of nibble delay and lost 14 of 88 at 0.84 ns, while the synthesised nibble flop (dfrtn_1 into 5 fF) alone took 0.862 ns at ss_n40C_1v60 and 0.799 ns at ss_100C_1v60 with the late derate, before any clock tree, port buffer or route. With the budget of 0.70 ns the nibble ports had -0.262 and -0.199 ns of setup slack at the two ss libraries (commit 68b8f17, table above).
+We changed to this because the previous serializer_8to4 launched the whole nibble on the ck250 fall, which left (d0, d1) 1 ns from launch to capture. At ss the retime bench kept every bit in order with 0.70 ns of nibble delay and lost 14 of 88 at 0.84 ns, while the synthesised nibble flop (dfrtn_1 into 5 fF) alone took 0.862 ns at ss_n40C_1v60 and 0.799 ns at ss_100C_1v60 with the late derate, before any clock tree, port buffer or route. With the budget of 0.70 ns the nibble ports had -0.262 and -0.199 ns of setup slack at the two ss libraries (commit 923ecb7, table above).
 
 The retime bench delays the clocks of the co-simulated serializer by the nibble delay. With the pairs launched early the masters' data node settles at the select edge until the delay passes 2 ns, and beyond that their setup slack falls one for one:
 
@@ -102,11 +102,11 @@ nibble delay corner masters' setup (ps) worst setup (ps) worst hold (ps) bits ou
 2.90 ns      ss     106.2               106.2            317.8           24 of 88
 ============ ====== =================== ================ =============== =================
 
-The 0.35 and 2.00 ns rows are ``signoff sim signoff/sirdo.toml retime --corner tt`` and ``--corner ss`` on commit 4709db2. The other ss rows are the same bench and RTL with only the budget line of ``flow/sirdo_logic.sdc`` changed. Before the change the bench gave 646.3 ps of setup and 263.2 ps of hold at tt (our run of commit cbc4389), and 307.4 and 366.9 ps at ss with 0.70 ns (CI's run of commit 44d6e84), both with the masters' setup as the worst. At 2.80 ns the masters still read 206.5 ps because the slack leaves out the latch's own setup time, and the odd slave falls to 3.9 ps of setup and 18.6 ps of hold. ser4to2 is shown to take the pairs at ss with 2.70 ns and fails at 2.80 ns, so the limit lies between the two, 2 ns later than before.
+The 0.35 and 2.00 ns rows are ``signoff sim signoff/sirdo.toml retime --corner tt`` and ``--corner ss`` on commit f1458f8. The other ss rows are the same bench and RTL with only the budget line of ``flow/sirdo_logic.sdc`` changed. Before the change the bench gave 646.3 ps of setup and 263.2 ps of hold at tt (our run of commit c5eda1b), and 307.4 and 366.9 ps at ss with 0.70 ns (CI's run of commit 44d6e84), both with the masters' setup as the worst. At 2.80 ns the masters still read 206.5 ps because the slack leaves out the latch's own setup time, and the odd slave falls to 3.9 ps of setup and 18.6 ps of hold. ser4to2 is shown to take the pairs at ss with 2.70 ns and fails at 2.80 ns, so the limit lies between the two, 2 ns later than before.
 
 ``flow/sirdo_logic.sdc`` sets ``nibble_budget_ns`` to 2.00, which leaves 0.70 ns of the 2.70 ns to the logic's ck250 tree, and a pair that meets it is on its port by its select edge. nibble[3:2] has a maximum output delay of 2.0 ns less the budget against the ck250 rise, and nibble[1:0] the same against the fall. Both have a minimum output delay of -1.0 ns, so the hold check asks only that a pair does not arrive before the masters take the port's previous pair, 1 ns after the earlier edge. ``benches/retime.tcl`` reads the same line, delays the nibble by it at the slow process and fails without it. At tt and ff it keeps the dfrtp_1 figures of 350 and 200 ps.
 
-``make logic-timing`` on commit 4709db2 (``flow/logic_timing.sh`` and ``flow/sirdo_logic.sdc`` of that commit), against commit 68b8f17 with its own script and SDC. Slack is in ns:
+``make logic-timing`` on commit f1458f8 (``flow/logic_timing.sh`` and ``flow/sirdo_logic.sdc`` of that commit), against commit 923ecb7 with its own script and SDC. Slack is in ns:
 
 ============== ============ =========== ============ =========== =================== ==================
 library        setup before setup after hold before  hold after  nibble setup after  nibble hold after

@@ -90,12 +90,12 @@ Each reader is given a missing file, a missing column and a garbled line (non-nu
 - read_path fails on a data mux sending another pattern and on a clock or code that never switches.
 - read_rails fails on a run that ends before the second load step and on one that starts after the first.
 - build fails on each of its six files missing, and lane_report on a missing, incomplete, text or truncated model file, on a model without its falling clock crossing or with a rising one of NaN, and on a model whose data never crosses 0 V.
-- build fails on a step deck whose stepping pair is swapped. Before fall_delay checked for it, the falling step was past its middle from the first sample, fall_delay interpolated between that sample and the window's last one and returned 2000 ps, and the budget went on to a closed eye and exited 0. Both cases of ``tests/test_model_step_polarity.py`` failed for that reason at commit 8d7e8a0. fall_delay now raises when the first sample already lies past the middle, and the slip ``fall_delay_swapped_pair`` takes that check out again.
+- build fails on a step deck whose stepping pair is swapped. Before fall_delay checked for it, the falling step was past its middle from the first sample, fall_delay interpolated between that sample and the window's last one and returned 2000 ps, and the budget went on to a closed eye and exited 0. Both cases of ``tests/test_model_step_polarity.py`` failed for that reason at commit 4ae5056. fall_delay now raises when the first sample already lies past the middle, and the slip ``fall_delay_swapped_pair`` takes that check out again.
 
 Planted slips
 -------------
 
-Each slip is a patch in ``tests/slips``. We applied each to a copy of the tree at commit 8d7e8a0 and ran its command, which failed every time. The same commands pass on the unpatched copy. None of the slips is caught by ``tests/test_model_budget.py`` and ``tests/test_measure.py`` (123 tests passed with each).
+Each slip is a patch in ``tests/slips``. We applied each to a copy of the tree at commit 4ae5056 and ran its command, which failed every time. The same commands pass on the unpatched copy. None of the slips is caught by ``tests/test_model_budget.py`` and ``tests/test_measure.py`` (123 tests passed with each).
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ Each slip is a patch in ``tests/slips``. We applied each to a copy of the tree a
      - no current at falling clock edges
      - ``tests/test_model_figures.py``
 
-The slips ``clock_compare_swapped_edges`` (the model's rising offset against the lane's falling ones and the other way round) and ``clock_compare_error_sign`` (the lane's middle less the model's offset) were applied to the tree at commit 2c05fd3, and ``tests/test_clock_compare.py`` failed with each.
+The slips ``clock_compare_swapped_edges`` (the model's rising offset against the lane's falling ones and the other way round) and ``clock_compare_error_sign`` (the lane's middle less the model's offset) were applied to the tree at commit dbcc1d7, and ``tests/test_clock_compare.py`` failed with each.
 
 Each command is ``build/venv/bin/python -m pytest -q`` on the file named, run from the repository root, as the patch's own header gives it.
 
