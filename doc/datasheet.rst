@@ -604,6 +604,31 @@ The register block sits on a simple bus at the byte clock. Timing registers coun
      - read only
      - Committed pull-down code
 
+Logic timing
+------------
+
+The logic's top, sirdo_logic, holds both sequencers and drive steppers, impedance_calibration, prbs7 and its checker, register_block and serializer_8to4. ``make logic-timing`` synthesises it with Yosys as the kit's OpenROAD flow does and times the netlist with OpenSTA and ``flow/sirdo_logic.sdc``: ideal clocks (ck125 at 8 ns, ck250 at 4 ns), 0.1 ns of uncertainty, ports 1.6 ns from ck125, the nibble budget of 2.00 ns against the ck250 edge after each pair's launch, and a derate of 0.95 early and 1.05 late. There is no placement, clock tree or route yet, so these are synthesis figures. The kit has no Liberty at the specification's slow end of 1.71 V, and both 1.60 V ss libraries are slower than it.
+
+Figures from ``make logic-timing`` on commit f1458f8: 2,207 cells, 435 flip-flops, no latch, 22,600 um2 of cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - worst setup slack (ns)
+     - worst hold slack (ns)
+   * - ss_n40C_1v60
+     - 0.374
+     - 0.669
+   * - ss_100C_1v60
+     - 0.497
+     - 0.643
+   * - ff_n40C_1v95
+     - 0.493
+     - 0.134
+
+The worst setup path at ss_n40C_1v60 is the PRBS7 checker's 16-bit count, and at ss_100C_1v60 the byte's path into serializer_8to4, which has 2 ns from the ck125 rise to the ck250 fall. The design note Logic timing at the slow corner describes the structure that closes these paths.
+
 Retiming
 --------
 

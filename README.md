@@ -64,11 +64,13 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | `make model` | runs the peak-distortion model at tt and writes `doc/bathtub_tt.png` |
 | `make layout` | draws the sst_driver in Magic and writes its GDS and extracted netlist to `build/layout/`; every target that simulates sst_driver makes it first |
 | `make layout-png` | plots that GDS as `doc/sst_driver_layout.png` with KLayout's Python module (`$PYTHON_EXE`) |
+| `make logic-timing` | synthesises the logic's top (sirdo_logic) with Yosys as the kit's OpenROAD flow does and times it with OpenSTA, ideal clocks and a 5% derate, at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 (outside CI, until the flow bench is built) |
+| `make slips` | applies each planted slip in `tests/slips/` to a copy of the tree and fails unless the test named in it fails (part of `make check`) |
 | `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/` with `-j` set by `JOBS` (the number of cores unless given), prints the CPU minutes and `signoff/pending` |
 
 CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and, whatever the verdicts, prints the CPU minutes of each bench at each corner, of each planted fault and of all benches and faults together. CI on a clean clone of commit 91fdd6a on an 8-core machine, with an empty HOME, took 79 minutes and 285 CPU minutes in all and ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn driver. Most of it is the three transistor lanes side by side, with the body network off: their benches took 57, 69 and 63 CPU minutes at tt, ss and ff, and the ss lane ended 71 minutes after CI's start. That is far from the lane's own target of 15 CPU minutes a corner and above the 40 aimed for inside CI (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
 
-Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, Magic with the kit's technology files, KLayout's Python module for the layout plot, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command, which runs Magic, Netgen and KLayout for the drawn block's DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, Magic with the kit's technology files, KLayout's Python module for the layout plot, Yosys and OpenSTA of the OpenROAD flow install under `$FLOW_HOME` for `make logic-timing`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command, which runs Magic, Netgen and KLayout for the drawn block's DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -76,9 +78,10 @@ Tools the project needs, all on the machine image except the Python packages of 
 |---|---|
 | `circuits/` | one leaf block a file, plus the hierarchy `data_lane`, `clock_lane` and `sirdo_tx` |
 | `layout/` | the Magic script of the drawn sst_driver and the script of its plot |
-| `rtl/` | sequencers, PRBS7, serializer_8to4 and the impedance calibration |
+| `rtl/` | sequencers, PRBS7, serializer_8to4, the impedance calibration and the logic's synthesisable top sirdo_logic |
+| `flow/` | the logic's SDC and the synthesis and timing scripts of `make logic-timing` |
 | `benches/` | the lane bench `lane.tcl`, the retiming bench, the driver and comparator benches, the driver code pick and edge benches, co-simulation wrappers, the channel, package and receiver parts, and behavioural stand-ins used only while closing the lane bench |
 | `model/` | channel model and ladder generator, lane and driver-edge measurements, the A/B comparison of two lane runs, PRBS7 reference, eye plot |
-| `tests/` | pytest tests of the model and measurements, Icarus benches in `tests/rtl/` |
+| `tests/` | pytest tests of the model and measurements, Icarus benches in `tests/rtl/`, planted slips in `tests/slips/` |
 | `signoff/` | the sign-off configurations (`sirdo.toml` for the slice, `sst_driver.toml` for the drawn block), the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes and plots |
