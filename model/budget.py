@@ -42,8 +42,8 @@ def periodic(step, rise, fall, times):
 def clock_at_receiver(clock_step, crosstalk_step, low, clock_phases):
     """Far-end clock crossings and the crosstalk it puts on the data pair.
 
-    Returns crossing phases (bench time modulo one period) and the crosstalk as a
-    function of phase.
+    Returns crossing phases (bench time modulo one period), or None for a clock
+    that never crosses 0 V both ways, and the crosstalk as a function of phase.
     """
     # The wave stands on the settled low level of the clock step deck and is sliced
     # at 0 V, as the receiver does. With duty error its mean is off 0 V, so it is
@@ -52,9 +52,10 @@ def clock_at_receiver(clock_step, crosstalk_step, low, clock_phases):
     rise, fall = clock_phases["rise"], clock_phases["fall"]
     wave = low + periodic(clock_step, rise, fall, grid)
     times, signs = measure._signed_crossings(grid, wave, 0.0, 0.0)
-    if not ((signs == 1).any() and (signs == -1).any()):
-        raise ValueError("the modelled clock at the receiver never crosses zero both ways")
-    crossing = {"rise": float(times[signs == 1][0] % PERIOD), "fall": float(times[signs == -1][0] % PERIOD)}
+    if (signs == 1).any() and (signs == -1).any():
+        crossing = {"rise": float(times[signs == 1][0] % PERIOD), "fall": float(times[signs == -1][0] % PERIOD)}
+    else:
+        crossing = None
 
     # the data step deck holds the clock lane low, so the crosstalk counts from there
     crosstalk_grid = np.arange(0, PERIOD, 1e-12)
@@ -173,6 +174,9 @@ class Model:
                   for slot in (0, 1)}
         times = {}
         for slot, edge in ((0, "rise"), (1, "fall")):
+            if self.crossing is None:
+                times[slot] = centre[slot] + offset
+                continue
             phase = self.crossing[edge] + shift[edge]
             times[slot] = centre[slot] + measure.wrap(phase - centre[slot], PERIOD) + offset
         return times, shift
@@ -211,7 +215,8 @@ class Model:
         scores = {}
         for code in self.settings["codes"]:
             early, late = opening(OFFSETS, clearance(*self.levels(code)))
-            scores[code] = min(-early, late) if late > early else -np.inf
+            open_eye = late > early and self.crossing is not None
+            scores[code] = min(-early, late) if open_eye else -np.inf
         best = max(scores.values())
         self.code = min(code for code, score in scores.items() if score == best)
         return scores
@@ -222,6 +227,12 @@ class Model:
         centre = int(np.argmin(np.abs(OFFSETS)))
         early, late = opening(OFFSETS, clearance(top, bottom))
         supply = self.supply_timing()
+        if self.crossing is None:
+            # A clock that never crosses 0 V leaves the sampling instant unknown, so
+            # the eye is the worst over every instant of the bit and has no width.
+            return {"height": float(heights.min()), "width_ui": 0.0, "early": 0.0, "late": 0.0,
+                    "margin_ui": float(bathtub.margin(0.0, 0.0, jitter, rate)) / UI,
+                    "supply_timing": supply, "heights": heights}
         early, late = early + supply / 2, late - supply / 2
         width = max(late - early, 0.0)
         margin = bathtub.margin(early, late, jitter, rate)
@@ -321,7 +332,8 @@ def save(model, path):
     arrays = {**model.step.pack("step"), "crosstalk_grid": model.crosstalk_grid,
               "crosstalk": model.crosstalk}
     scalars = {
-        "crossing_rise": model.crossing["rise"], "crossing_fall": model.crossing["fall"],
+        "crossing_rise": np.nan if model.crossing is None else model.crossing["rise"],
+        "crossing_fall": np.nan if model.crossing is None else model.crossing["fall"],
         "vddhs": model.vddhs, "code": model.code, "reference_code": model.settings["delay_code"],
         "ripple_vddhs": model.ripple["vddhs"], "ripple_vdd": model.ripple["vdd"],
         "sensitivity_data": model.sensitivity["data"], "sensitivity_clock": model.sensitivity["clock"],
@@ -348,7 +360,10 @@ def load_model(path):
                     _, code, edge = key.split("_")
                     delays.setdefault(int(code), {})[edge] = float(data[key])
             settings = {"delay_code": int(data["reference_code"]), "codes": sorted(delays)}
-            model = Model(step, phases, {"rise": float(data["crossing_rise"]), "fall": float(data["crossing_fall"])},
+            crossing = {"rise": float(data["crossing_rise"]), "fall": float(data["crossing_fall"])}
+            if not all(np.isfinite(value) for value in crossing.values()):
+                crossing = None
+            model = Model(step, phases, crossing,
                           np.asarray(data["crosstalk_grid"]), np.asarray(data["crosstalk"]), delays,
                           {"data": float(data["sensitivity_data"]), "clock": float(data["sensitivity_clock"])},
                           float(data["vddhs"]), settings)
@@ -409,10 +424,15 @@ def report(model, prefix="", bathtub_png=None):
     emit(prefix, "timing_margin_ui", result["margin_ui"])
     emit(prefix, "eye_early_ps", result["early"] * 1e12)
     emit(prefix, "eye_late_ps", result["late"] * 1e12)
-    emit(prefix, "clock_offset_ps", -(result["early"] + result["late"]) / 2 * 1e12)
-    _, shift = model.samples()
-    high = (model.crossing["fall"] + shift["fall"] - model.crossing["rise"] - shift["rise"]) % PERIOD
-    emit(prefix, "clock_duty_error_ps", (high - PERIOD / 2) * 1e12)
+    if model.crossing is None:
+        print("budget: the modelled clock at the receiver never crosses 0 V both ways, so the eye "
+              "is the worst over every sampling instant", file=sys.stderr, flush=True)
+        emit(prefix, "clock_crossings", 0)
+    else:
+        emit(prefix, "clock_offset_ps", -(result["early"] + result["late"]) / 2 * 1e12)
+        _, shift = model.samples()
+        high = (model.crossing["fall"] + shift["fall"] - model.crossing["rise"] - shift["rise"]) % PERIOD
+        emit(prefix, "clock_duty_error_ps", (high - PERIOD / 2) * 1e12)
     emit(prefix, "supply_timing_ps", result["supply_timing"] * 1e12)
     for lane in ("data", "clock"):
         emit(prefix, f"{lane}_delay_ps_per_mv", model.sensitivity[lane] * 1e9)

@@ -311,9 +311,10 @@ def test_clock_crosstalk_counts_from_the_clock_low():
     assert crosstalk == pytest.approx(expected, abs=2e-6)
 
 
-def test_clock_that_never_crosses_fails():
-    with pytest.raises(ValueError, match="never crosses"):
-        budget.clock_at_receiver(delayed_pole(0.38), delayed_pole(0.01), -0.5, {"rise": 0.2e-9, "fall": 1.2e-9})
+def test_clock_that_never_crosses_has_no_crossing():
+    crossing, _, _ = budget.clock_at_receiver(delayed_pole(0.38), delayed_pole(0.01), -0.5,
+                                             {"rise": 0.2e-9, "fall": 1.2e-9})
+    assert crossing is None
 
 
 # CLOCK DELAY PICK
@@ -390,6 +391,34 @@ def test_report_prints_the_clock_duty_error_at_the_code_in_use(capsys, skew):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     code = int(figures["clock_delay_code"])
     assert float(figures["clock_duty_error_ps"]) == pytest.approx(skew * 1e12 + 2 * (code - 4), abs=1e-6)
+
+
+# CLOCK THAT NEVER CROSSES
+
+def test_eye_without_a_clock_is_the_worst_instant(tmp_path, capsys):
+    # a single pole of 380 mV sampled at t after its launch opens A (1 - 2 exp(-t / tau)),
+    # -A right at the launch, so with no clock crossing the eye is -A and has no width
+    amplitude = 0.38
+    clocked = synthetic_model(0.6e-9)
+    assert clocked.budget()["height"] == pytest.approx(amplitude * (1 - 2 * math.exp(-0.6e-9 / 0.25e-9)), abs=1e-5)
+    model = synthetic_model(0.6e-9)
+    model.crossing = None
+    result = model.budget()
+    assert result["height"] == pytest.approx(-amplitude, abs=3e-3)
+    assert result["width_ui"] == 0.0
+    assert result["margin_ui"] == 0.0
+    assert all(score == -np.inf for score in model.pick_code().values())
+
+    budget.report(model)
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert figures["clock_crossings"] == "0"
+    assert float(figures["eye_height_mv"]) == pytest.approx(-amplitude * 1e3, abs=3)
+    assert "clock_duty_error_ps" not in figures and "clock_offset_ps" not in figures
+    assert "never crosses 0 V" in captured.err
+
+    budget.save(model, tmp_path / "model.npz")
+    assert budget.load_model(tmp_path / "model.npz").crossing is None
 
 
 # EYE OVER A BURST
