@@ -148,3 +148,5 @@ The slips ``clock_compare_swapped_edges`` (the model's rising offset against the
 Each command is ``build/venv/bin/python -m pytest -q`` on the file named, run from the repository root, as the patch's own header gives it.
 
 The slip ``fall_delay_swapped_pair`` (fall_delay without its check on a step already past its middle) is caught by ``tests/test_model_step_polarity.py``. ``make slips`` runs every patch in ``tests/slips`` this way and fails on a patch that does not apply or is not caught.
+
+With a clock that never crosses 0 V both ways, as with the N pin of the pre-driver floating, the model's sampling instant is unknown. The model then takes the eye as the worst over every instant of the bit, with no width, where it used to stop with an error that left the model bench without a figure. ``test_eye_without_a_clock_is_the_worst_instant`` checks this on a single pole of 380 mV, whose worst instant, at the launch, opens -380 mV, and the slip ``clock_missing_best_instant`` (the best instant taken instead) fails it.
