@@ -244,6 +244,8 @@ class Model:
         """Eye over the PRBS bits of a burst, each sampled where the modelled clock
         samples it. The burst starts at an even slot after an HS-zero of zeros.
         """
+        if self.crossing is None:
+            raise ValueError("the model's clock crossings are not finite: its clock never crosses 0 V")
         edges, signs = burst.edges(bits, self.data_phases)
 
         base, shift = self.samples()
@@ -274,6 +276,8 @@ class Model:
         chosen = np.flatnonzero(kinds == "prbs")
         if chosen.size == 0:
             raise ValueError("the burst holds no PRBS bits")
+        if self.crossing is None:
+            raise ValueError("the model's clock crossings are not finite: its clock never crosses 0 V")
         base, _ = self.samples()
         parity = chosen % 2
         times = np.where(parity == 0, base[0], base[1]) + (chosen - parity) * UI
@@ -445,7 +449,8 @@ def report(model, prefix="", bathtub_png=None):
     for slot, edge in ((0, "rise"), (1, "fall")):
         value = crosstalk_at(model.crosstalk_grid, model.crosstalk, base[slot] - shift[edge])
         emit(prefix, "crosstalk_mv", float(value) * 1e3)
-    emit(prefix, "burst_eye_height_mv", model.prbs_eye(*payload_bits())["height"] * 1e3)
+    if model.crossing is not None:
+        emit(prefix, "burst_eye_height_mv", model.prbs_eye(*payload_bits())["height"] * 1e3)
     if bathtub_png:
         bathtub.plot(result["early"], result["late"], bathtub_png,
                      f"Bathtub, corner {model.settings.get('corner', '')} (model estimate)")

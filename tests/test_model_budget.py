@@ -415,6 +415,9 @@ def test_eye_without_a_clock_is_the_worst_instant(tmp_path, capsys):
     assert figures["clock_crossings"] == "0"
     assert float(figures["eye_height_mv"]) == pytest.approx(-amplitude * 1e3, abs=3)
     assert "clock_duty_error_ps" not in figures and "clock_offset_ps" not in figures
+    assert "burst_eye_height_mv" not in figures
+    with pytest.raises(ValueError, match="never crosses"):
+        model.prbs_eye(*budget.payload_bits())
     assert "never crosses 0 V" in captured.err
 
     budget.save(model, tmp_path / "model.npz")
