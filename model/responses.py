@@ -10,6 +10,7 @@ UI = measure.UI
 PERIOD = 2 * UI  # one period of the 500 MHz clocks
 GRID = 5e-12
 LEAD = 1e-9  # a step is kept from this long before its launch
+NO_SWING = 1e-3  # a step's final value below which it has no edge to time
 
 
 @dataclass
@@ -149,6 +150,10 @@ def fall_delay(rising, after_fall, gap, step=GRID):
     after_fall holds the waves from LEAD before the falling launch on, relative to
     the low level, so the rising step still settling underneath is taken out first.
     """
+    # A step with no swing, as from a dead driver, has no edge to time, and any
+    # delay leaves its closed eye as it is.
+    if abs(rising.final) < NO_SWING:
+        return 0.0
     tau = -LEAD + step * np.arange(len(after_fall))
     falling = np.asarray(after_fall) - rising(tau + gap)
     middle = -rising.final / 2

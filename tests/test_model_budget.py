@@ -465,3 +465,19 @@ def test_payload_bits_of_the_lane_burst():
     bits, kinds = budget.payload_bits()
     assert list(bits[:8]) == [0, 0, 0, 1, 1, 1, 0, 1]
     assert (kinds == "prbs").sum() == 144 and bits.size == 8 * 23
+
+
+# STEP WITHOUT SWING
+
+@pytest.mark.parametrize("amplitude", [2e-9, -2e-9])
+def test_fall_delay_of_a_step_without_swing_is_zero(amplitude):
+    # a dead driver's step is noise around 0 V, already past its own middle at the start
+    rising = single_pole(amplitude)
+    after_fall = np.full(4000, -abs(amplitude))
+    assert responses.fall_delay(rising, after_fall, 2e-9, step=1e-12) == 0.0
+
+
+def test_fall_delay_of_a_step_with_swing_still_needs_its_middle():
+    rising = single_pole(0.38)
+    with pytest.raises(ValueError, match="past its middle"):
+        responses.fall_delay(rising, np.full(4000, -0.38), 2e-9, step=1e-12)
