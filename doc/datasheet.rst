@@ -39,7 +39,7 @@ The lane run carries LP-11, LP-01, LP-00, HS-zero, the sync byte, 18 bytes of PR
 
 The lane deck runs on ngspice's default solver with a 1e12 ohm shunt on every node, a 15 ps maximum step, ``xtrtol=10`` and bench clocks with tanh-shaped edges. The kit's body network is off in this deck: each of its 903 transistors gets rbodymod = 0 as an instance parameter, which takes the deck from 6,673 to 3,964 equations at tt, and the bench reads the setting back from ngspice after the run. This is a simulation setting of the lane deck alone. Every block bench and the model's block decks keep the kit's full model. Against the same deck with the body network, run side by side at tt and ff, every bit was decided alike at all 623 clock crossings, the clock offsets and duty errors moved by 0.4 ps at most, the model's eye error by 0.08 points, every other figure of the table below by 0.7% at most, and the receiver's clock crossings through HS by 1.3 ps at most. At ss the deck with the body network did not finish within the bench's 110 minutes beside the other runs. Against CI's run of commit 44d6e84 as this datasheet printed it, every ss figure agreed to its last printed digit except the clock offsets and duty errors, which moved by 0.7 ps at most, and the model's eye error, 0.6 against 0.4% (design note Lane run time).
 
-Figures from the lane bench, ``signoff sim signoff/sirdo.toml lane --corner tt`` (and ss, ff) on commit fbcb5fc (extracted driver, body network off), with the data lane's trail at 9 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
+Figures from the lane bench in CI's run of commit b00e795 (extracted driver, body network off), with the data lane's trail at 9 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
 
 .. list-table::
    :header-rows: 1
@@ -63,52 +63,52 @@ Figures from the lane bench, ``signoff sim signoff/sirdo.toml lane --corner tt``
      - 170 to 230
      - 201.8, 201.7
      - 192.2, 192.1
-     - 212.9, 212.9
+     - 213.0, 212.9
    * - eye height at the clock's crossings, both edges (mV)
      - at least 70
-     - 151.2
+     - 151.3
      - 145.2
-     - 159.4
+     - 159.3
    * - eye height at rising, falling clock edges alone (mV)
      - 
      - 170.7, 176.2
-     - 164.1, 168.5
+     - 164.1, 168.6
      - 179.5, 186.0
    * - eye width against the clock (UI)
      - at least 0.6
-     - 0.849
+     - 0.850
      - 0.841
-     - 0.856
+     - 0.857
    * - eye height and width at the data's own centre (mV, UI)
      - 
      - 143.1, 0.850
-     - 134.8, 0.842
-     - 153.1, 0.856
+     - 134.8, 0.843
+     - 153.0, 0.858
    * - clock edge from eye centre, rising (ps)
      - -100 to 100
-     - 17.4, 25.2
-     - 28.1, 38.6
+     - 17.5, 25.2
+     - 28.2, 38.6
      - 8.6, 15.9
    * - clock edge from eye centre, falling (ps)
      - -100 to 100
-     - 19.7, 27.7
-     - 24.2, 35.3
-     - 16.0, 22.3
+     - 20.0, 27.7
+     - 25.0, 35.5
+     - 16.3, 22.7
    * - clock duty error at the receiver pins, least and most (ps)
      - -15 to 15
-     - -1.2, 6.7
-     - -7.8, 2.1
-     - 3.4, 11.1
+     - -1.2, 6.8
+     - -7.5, 2.3
+     - 3.6, 11.3
    * - vddhs ripple, LP-01 command to 10 ns after LP-11 (mV)
      - at most 40
-     - 10.2
+     - 10.1
      - 11.7
      - 10.5
    * - vddhs ripple over the PRBS bits (mV)
      - 
-     - 10.1
-     - 10.2
      - 9.9
+     - 10.2
+     - 9.8
    * - vdd ripple below 700 MHz, whole burst (mV)
      - at most 15 (own)
      - 10.8
@@ -133,12 +133,17 @@ Figures from the lane bench, ``signoff sim signoff/sirdo.toml lane --corner tt``
      - 
      - 6.52
      - 6.82
-     - 6.13
+     - 6.14
    * - model eye over the same bits, against the transistors (%)
      - -20 to 20
-     - 1.1
-     - 0.4
+     - 0.8
+     - 0.5
      - 1.3
+   * - model clock against the lane's from the same centre, worse edge (ps)
+     - 
+     - -2.5
+     - +4.9
+     - -3.6
    * - driver codes, pull-up / pull-down
      - 
      - 12 / 12
@@ -150,14 +155,14 @@ Figures from the lane bench, ``signoff sim signoff/sirdo.toml lane --corner tt``
      - 7
      - 7
 
-The clock reaches the receiver 9 to 39 ps after the eye's centre, where the model puts it 8 ps before to 8 ps after the centre at the same code. The model and the lane agree on the eye height over the same bits within 1.4%, but not on the clock's timing, so the model's pick of clock_delay, the last code of its range, is not the centre on the transistors. The offsets are within their limit.
+The clock reaches the receiver 9 to 39 ps after the centre of the eye folded at the data's own centre. The model, folded the same way over the same bits at the same code, puts its clock within 4.9 ps of the middle of the lane's range at every corner (the row above, positive when the model's clock is later). Both are late against the folded centre because the model picks the code with the most worst-case margin, and that margin still rises at code 7, the last of the range (``model_clock_timing`` in the pending list). The offsets are within their limit.
 
-The drawn driver came in with commit 44d6e84. In CI's run of that commit, against CI's run of commit c2fd9b3, where the driver was its schematic with estimated wire loads, the eye heights moved by 0.2 to 0.4% and the widths by 0.4% at most. The energy rose from 6.80, 7.06 and 6.66 to 10.00, 10.66 and 9.58 pJ per PRBS bit at tt, ss and ff, the power in LP-11, where the clock lane already runs, from 4.47 to 4.76 mW to 6.14 to 6.82 mW, and vdd ripple from 6.7 to 6.8 mV to 10.8 to 11.1 mV. The drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the estimates, and they switch with the data (design note Drawn sst_driver). The energy row of 20 pJ/bit is met, and its stretch goal of 10 pJ/bit is missed at tt by 0.02%. The eye in ``eye_tt.png`` is from the tt lane of CI's run of commit 44d6e84. ``make lane`` writes it anew from a sign-off simulation at tt.
+The drawn driver came in with commit 44d6e84. In CI's run of that commit, against CI's run of commit c2fd9b3, where the driver was its schematic with estimated wire loads, the eye heights moved by 0.2 to 0.4% and the widths by 0.4% at most. The energy rose from 6.80, 7.06 and 6.66 to 10.00, 10.66 and 9.58 pJ per PRBS bit at tt, ss and ff, the power in LP-11, where the clock lane already runs, from 4.47 to 4.76 mW to 6.14 to 6.82 mW, and vdd ripple from 6.7 to 6.8 mV to 10.8 to 11.1 mV. The drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the estimates, and they switch with the data (design note Drawn sst_driver). The energy row of 20 pJ/bit is met, and its stretch goal of 10 pJ/bit is missed at tt by 0.02%. The eye in ``eye_tt.png`` is from the tt lane of CI's run of commit b00e795. It marks the clock's rising and falling crossings and labels the eye at those crossings beside the eye folded at the data's own centre. ``make lane`` writes it anew from a sign-off simulation at tt.
 
 Model
 -----
 
-The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model part of the lane runs in CI's run of commit 44d6e84 (block decks with the extracted driver). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with the clock's crosstalk and the rail ripple included. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
+The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model bench in CI's run of commit b00e795 (block decks with the extracted driver). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with each bit boundary launched at its own direction's time, the clock's crosstalk and the rail ripple included, and the eye open only where both its top and its bottom clear 0 V. The clock is built from its step responses over 2000 periods and sliced at 0 V. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
 
 .. list-table::
    :header-rows: 1
@@ -169,36 +174,41 @@ The peak-distortion model (``model.rst``) builds the budget at each corner from 
      - ff
    * - eye height (mV)
      - at least 70
-     - 105.3
-     - 101.3
-     - 110.1
+     - 102.2
+     - 98.0
+     - 107.7
    * - eye width (UI)
      - at least 0.6
-     - 0.787
-     - 0.784
-     - 0.794
+     - 0.776
+     - 0.760
+     - 0.779
    * - timing margin at 1e-12 (UI)
      - at least 0.4 (stretch)
-     - 0.576
-     - 0.573
-     - 0.583
+     - 0.565
+     - 0.549
+     - 0.568
    * - clock_delay code picked
      - 
      - 7
      - 7
      - 7
-   * - clock against the eye centre at that code (ps)
+   * - clock against the worst-case eye's centre at that code (ps)
      - 
-     - -7.9
-     - 7.7
-     - -4.6
+     - -1.4
+     - 6.6
+     - -5.0
+   * - clock duty error at the receiver, high time less 1 ns (ps)
+     - 
+     - 7.3
+     - 6.3
+     - 13.2
 
-The margin still rises at code 7 at every corner. The bathtub at tt is ``bathtub_tt.png``.
+The margin still rises at code 7 at every corner. The bathtub at tt is ``bathtub_tt.png``, drawn by the same run. Before the clock was sliced at 0 V and the eye taken at 0 V with direction-dependent launches (CI's run of commit 44d6e84), the model gave 105.3, 101.3 and 110.1 mV, 0.787, 0.784 and 0.794 UI and margins of 0.576, 0.573 and 0.583 UI (design review RV-5 and RV-6).
 
 Pin intervals
 -------------
 
-Measured at the transmitter pins in the lane runs of the section Lane (commit fbcb5fc, body network off), with LP edges taken at their 450 mV crossings and HS-0 at 100 mV. The first group of the stepped driver drives HS-0 below 100 mV, so HS-0 is seen from the second group, two byte clocks later, and T_HS-PREPARE is 16 ns longer than the sequencer's count alone would give. The register block's ceiling on DATA_PREPARE follows that (section Registers).
+Measured at the transmitter pins in the lane runs of the section Lane (CI's run of commit b00e795, body network off), with LP edges taken at their 450 mV crossings and HS-0 at 100 mV. The first group of the stepped driver drives HS-0 below 100 mV, so HS-0 is seen from the second group, two byte clocks later, and T_HS-PREPARE is 16 ns longer than the sequencer's count alone would give. The register block's ceiling on DATA_PREPARE follows that (section Registers). serializer_8to4 launches each nibble pair half a ck250 period ahead of ser4to2 (section Retiming), so the data leaves the pins 2 ns later against the LP and HS controls than in runs before commit f1458f8: T_HS-TRAIL, which ends on HS disable, is 2 ns shorter and prepare plus HS-zero, which ends on the sync's first edge, 2 ns longer.
 
 .. list-table::
    :header-rows: 1
@@ -220,18 +230,18 @@ Measured at the transmitter pins in the lane runs of the section Lane (commit fb
      - 75.2
    * - prepare plus HS-zero (ns)
      - 155
-     - 165.6
-     - 162.2
-     - 167.8
+     - 167.6
+     - 164.2
+     - 169.8
    * - T_HS-TRAIL, 9 trail clocks (ns)
      - 64
-     - 75.3
-     - 68.6
-     - 75.5
+     - 73.3
+     - 66.6
+     - 73.5
 
 The data lane's trail is 9 byte clocks (sequencer reset and register floor). With 8, CI's run of commit dca91b4 read T_HS-TRAIL at 67.3, 60.6 and 67.5 ns: the stepped driver's last trail clock runs without group 2, and at ss its level was read as the end of HS (design note Data lane trail with the stepped driver).
 
-The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (CI's run of commit 44d6e84, extracted driver). The retimed clock_run edge is measured against the clock lane's own ck500.
+The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (CI's run of commit b00e795, extracted driver). The retimed clock_run edge is measured against the clock lane's own ck500.
 
 .. list-table::
    :header-rows: 1
@@ -244,18 +254,18 @@ The clock lane's intervals come from the ``clock_entry`` bench, which runs the c
    * - LP-01 (ns)
      - 50
      - 56.0
-     - 56.1
+     - 56.0
      - 56.0
    * - T_CLK-PREPARE (ns)
      - 38 (95)
      - 64.1
      - 60.2
-     - 66.6
+     - 66.5
    * - prepare plus HS-0 (ns)
      - 300
      - 315.0
      - 311.1
-     - 317.5
+     - 317.4
    * - T_CLK-TRAIL (ns)
      - 60
      - 62.1
@@ -263,9 +273,9 @@ The clock lane's intervals come from the ``clock_entry`` bench, which runs the c
      - 62.2
    * - retimed clock_run, hold / setup to the clock edge (ps)
      - at least 150
-     - 209 / 780
-     - 278 / 724
-     - 159 / 831
+     - 208 / 767
+     - 280 / 714
+     - 160 / 757
 
 Crossed corners
 ---------------
@@ -632,9 +642,9 @@ The worst setup path at ss_n40C_1v60 is the PRBS7 checker's 16-bit count, and at
 Retiming
 --------
 
-The ``retime`` bench runs serializer_8to4 in d_cosim into the transistor ser4to2, mux2to1 and clock buffers, with 0xB8 and a walking one. Slack is the distance from the data's last change to the capturing or closing clock edge at vdd/2. The latches' own setup and hold times are not subtracted.
+The ``retime`` bench runs serializer_8to4 in d_cosim into the transistor ser4to2, mux2to1 and clock buffers, with 0xB8 and a walking one. serializer_8to4 launches each pair of the nibble half a ck250 period before ser4to2 selects it: byte bits 1:0 and 5:4 on nibble[3:2] from the ck250 fall, bits 3:2 and 7:6 on nibble[1:0] from the rise. The bench delays the logic's outputs by 350 ps at tt, by the nibble budget of 2.00 ns in ``flow/sirdo_logic.sdc`` at ss and by 200 ps at ff. Slack is the distance from the data's last change to the capturing or closing clock edge at vdd/2. The latches' own setup and hold times are not subtracted.
 
-Figures from the retime bench in CI's run of commit 44d6e84 (schematic, the bench holds no driver), the worst over the five latches and the two mux inputs. They equal those of commit c2fd9b3.
+Figures from the retime bench in CI's run of commit b00e795 (schematic, the bench holds no driver), the worst over the five latches and the two mux inputs. With the budget at ss the bench kept every bit in order up to 2.70 ns of nibble delay and lost 24 of 88 bits at 2.80 ns (design note Logic timing at the slow corner).
 
 .. list-table::
    :header-rows: 1
@@ -646,8 +656,8 @@ Figures from the retime bench in CI's run of commit 44d6e84 (schematic, the benc
      - ff
    * - setup slack (ps)
      - at least 150
-     - 646.3
-     - 307.4
+     - 661.1
+     - 544.2
      - 739.3
    * - hold slack (ps)
      - at least 150

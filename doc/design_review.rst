@@ -201,3 +201,55 @@ The drawn sst_driver was read for the risks that its layout adds to the schemati
      - degrades the edges and the energy
      - Kept for now. The edges stay far inside the UI and the energy row is met, but the stretch goal of 10 pJ/bit is missed at tt by 0.02% (``energy_stretch`` in the pending list). Shorter tracks that stop at each unit's jumper would take most of the wiring back (not tried).
      - ``benches/driver_edges.tcl`` at tt, schematic with estimated loads against the extraction (design note Drawn sst_driver). CI's lane of commit 44d6e84: eye within 0.4% of the schematic's, energy 10.00, 10.66 and 9.58 pJ/bit at tt, ss and ff against 6.80, 7.06 and 6.66, vdd ripple 10.8 to 11.1 mV against its own 15 mV.
+
+Logic and model review
+----------------------
+
+The trained lane with the drawn driver was read for faults in the logic and the model, with short scratch runs: a synthesis of the logic with OpenSTA, the logic bench and ``tests/rtl`` with single slips planted in a copy, and synthetic signals through the model's own functions. A slip that a test now catches is kept as a patch in ``tests/slips``, and ``make slips`` applies each one to a copy of the tree and fails unless its test fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RV-1
+     - Setup missed at the slow corner by several nanoseconds. The whole logic synthesised as the stock flow does, with ideal clocks, 0.1 ns uncertainty, ports 1.6 ns from ck125 and a 5% derate, gave -9.37 ns at sky130_fd_sc_hd ss_n40C_1v60 and -7.80 ns at ss_100C_1v60. prbs7_check's error count took 16.9 ns (its eight-step bit loop, the 16-bit adders and the compare against 0xFFF7), and both sequencers formed each interval's end with an adder in front of the next state.
+     - blocks the flow's setup_slack row
+     - Both sequencers count elapsed clocks in a register held at 512 and compare it with the settings, with the prepare length registered a clock after the timing shadow and the time-out counted beyond HS-zero. prbs7_check tests lock on the received window, registers the checked and error bits, sums them a clock later and adds them the clock after, saturating on the adder's carry. impedance_calibration's age counter registers its wrap. See the design note Logic timing at the slow corner.
+     - ``make logic-timing`` (Yosys and OpenSTA, not in CI) at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, which now gives worst setup slacks of +0.374, +0.497 and +0.493 ns and hold slacks of +0.669, +0.643 and +0.134 ns (commit f1458f8), where the logic before these changes gave -9.37, -7.80 and +0.35 ns. ``tests/rtl/tb_prbs.sv`` checks the counts' two-clock latency and saturation, with the slips ``prbs_count_wraps`` and ``prbs_counts_one_clock``. The flow bench's setup_slack and hold_slack rows are not built yet (``flow`` in the pending list).
+   * - RV-2
+     - A trail taken from bit 0 of the last byte instead of bit 7 passed the logic bench and ``tests/rtl``, because every payload checked ended on a byte whose bit 0 equals its bit 7.
+     - risks the trail row
+     - None needed in the logic, which takes bit 7. ``tests/rtl/tb_sequencer.sv`` sends bursts ending on 80 01, 01 80, 01 and 80 and compares every trail bit through the flush with the inverse of the last bit it offered.
+     - ``bash tests/rtl/run.sh``, slip ``trail_bit0`` (8 checks fail). See the design note Trail level and timing loads in the logic benches.
+   * - RV-3
+     - With the timing shadow loaded in any state, a legal set (PREPARE 12, ZERO 12) loaded during HS-zero cut LP-00 plus HS-zero from 24 to 23 byte clocks, about 152 ns at ss against 155 ns, and nothing failed. The clock sequencer's shadow had the same hole: a set loaded in the clock's HS-zero ended it after 30 clocks instead of 33.
+     - risks the prepare plus zero rows
+     - None needed in the logic, which loads in LP-11 only. ``tests/rtl/tb_registers.sv`` loads sets through the register bus during the data lane's HS-zero and trail and during the clock lane's HS-zero, T_CLK-PRE, run, T_CLK-POST and trail, and checks in byte clocks that the running burst keeps its old set in every interval and the next burst runs on the new one.
+     - ``bash tests/rtl/run.sh``, slips ``timing_load_any_state`` (3 checks fail) and ``clock_timing_load_any_state`` (12 checks fail).
+   * - RV-4
+     - The nibble left serializer_8to4 on a ck250 fall and ser4to2's masters took (d0, d1) on the ck500i fall 1 ns later. The retime bench assumed 700 ps of flop delay at ss, and a sweep of it lost 14 of 88 bits at 0.84 ns, while the synthesised nibble flop alone takes 0.80 to 0.86 ns at the 1.60 V ss libraries before any clock tree or route. With that budget in the SDC the nibble ports missed setup by 0.26 ns.
+     - blocks the flow's setup_slack row, risks the bit order
+     - Each pair is launched a ck250 half-period before ser4to2 selects it: byte bits 1:0 and 5:4 on nibble[3:2] from the ck250 fall, bits 3:2 and 7:6 on nibble[1:0] from the rise, so every pair has 3 ns to the masters and 1 ns of hold. The data leaves 2 UI later against the LP and HS controls, which takes 2 ns from T_HS-TRAIL and adds 2 ns to prepare plus zero. The SDC times nibble[3:2] against the ck250 rise and nibble[1:0] against the fall from one ``nibble_budget_ns`` line (2.00 ns), which the retime bench reads and applies at the slow process.
+     - ``tests/rtl/tb_serializer.sv`` checks each port's launch edge, the 3 ns before each capture, the bit order and reset on each ck250 edge, with slips ``serializer_rise_pair_on_fall`` and ``serializer_pairs_swapped``. The retime bench at ss kept every bit in order up to 2.70 ns and lost 24 of 88 at 2.80 ns. ``make logic-timing`` gives the nibble ports 1.038 ns of setup slack at ss_n40C_1v60. The lane's trail and prepare plus zero: in CI's run of commit b00e795 the lane read T_HS-TRAIL at 73.3, 66.6 and 73.5 ns at tt, ss and ff against 64 ns, and prepare plus HS-zero at 167.6, 164.2 and 169.8 ns against 155 ns, with no bit error.
+   * - RV-5
+     - The model's clock at the receiver carried about a third of its duty error. It was sliced at its own mean instead of 0 V, and its two-period grid left out the next period's launches. With a -28.4 ps fall skew the model gave -11.8 ps of high-time error against -31.9 ps from a direct superposition, and at tt it read -15.5 ps where the superposition gives +7.2 ps.
+     - moves the clock_delay pick and the model-to-lane comparison
+     - The clock wave is built from the clock step's settled low level, one pulse a period over 2000 periods, and sliced at 0 V. The model prints ``clock_duty_error_ps`` at the code in use. See the model note, section on the clock at the receiver.
+     - ``tests/test_model_budget.py`` against a direct superposition with a ±28.4 ps fall skew, slip ``clock_half_mean``. The model at tt (``signoff sim``, model bench of commit 9f71854) still picks code 7. ``lane_report --model`` now folds the model's own data over the lane's PRBS bits and prints its clock from the same centre as the lane's (``tests/test_clock_compare.py``, slips ``clock_compare_swapped_edges`` and ``clock_compare_error_sign``). In CI's run of commit b00e795 the model's clock lies -2.5, +4.9 and -3.6 ps from the middle of the lane's range at tt, ss and ff, where the earlier comparison, from the model's worst-case eye centre, read a gap of 13 to 36 ps. The planted fault of the pre-driver leaves the modelled clock between 0 and +99 mV, so it never crosses 0 V. The model then takes the eye as the worst over every sampling instant instead of stopping (``test_eye_without_a_clock_is_the_worst_instant``, slip ``clock_missing_best_instant``). The same fault leaves the data step without swing, and since commit 067fb26 fall_delay times no edge of such a step (``test_fall_delay_of_a_step_without_swing_is_zero``). CI's run of commit b00e795 stopped on it at tt and so missed the fault. With the fix the fault's model runs printed -316, -297 and -338 mV at tt, ss and ff (``signoff run --only faults``, stopped before its reference run ended).
+   * - RV-6
+     - The model opened its eye wherever top minus bottom was positive, with no 0 V level, averaged each boundary's rising and falling launch, and cut its sampling offsets at ±0.5 UI, so its width and timing margin read high.
+     - flatters model_eye_width and the timing margin
+     - The eye is open only where min(top, -bottom) > 0, every boundary is launched at its own direction's time with the worst pattern found by a two-state search bit by bit, and the offsets run ±1 UI. Taking the worse cursor bit by bit was tried and is not a bound (95.4 mV against 95.0 mV at tt).
+     - ``tests/test_model_budget.py`` with closed-form single-pole steps whose falls lead or lag by 33 ps, checked against all 256 patterns of a short history. Slips ``eye_no_threshold``, ``eye_symmetric_launch`` and ``eye_half_ui_offsets``. Width at tt 0.787 to 0.776 UI, timing margin 0.576 to 0.565 UI (model bench of commit 9f71854).
+   * - RV-7
+     - No test of the model's own figures caught a factor of 2. Four slips applied together (ripple closure doubled, supply timing doubled, half the clock's mean subtracted, the model's eye error halved) left all 123 tests of ``test_model_budget.py`` and ``test_measure.py`` passing.
+     - lets a wrong model figure land
+     - Known-answer tests of the ripple closure, supply_timing, build, step_responses, read_path, read_rails, payload_ripple and ``lane_report --model`` (8 mV of vddhs ripple on 0.4 V closes the height by exactly 1%, a model 10% above the lane prints +10.0). They found that a step deck with its pair swapped still built a model, and fall_delay now fails on it.
+     - ``tests/test_model_figures.py``, ``tests/test_lane_report.py`` and ``tests/test_model_step_polarity.py``, with 14 slips listed in the design note Model figure tests.
+
+The same review found that model/budget.py and model/rails.py imported each other. The burst's launch times, payload bits and edges moved to model/burst.py, which both import, and ``tests/test_model_imports.py`` fails on an import circle in model/. model/ also holds the readers of bench output beside the link model. We left them there, because the model reads its own block decks through model.measure and model.responses, so a package of readers would still be imported by the model. The lane's eye plot now marks the clock's sampling instants and labels the eye at the clock's crossings beside the data-centred one.

@@ -360,6 +360,6 @@ We ran it on the lane waves of CI's run of commit 201c3c6 at tt (code 7, extract
 
 The report printed ``model_clock_offset_error_ps = 2.71869``. Taken from the same kind of centre, the model's clock lies within 2.7 ps of the middle of the transistors' range in each direction, where the budget's worst-case offset of the same model is -0.9 ps. The lane waves of the same CI run at ss and ff, each with the model that the budget of commit dbcc1d7 builds from its own block decks, gave ``model_clock_offset_error_ps`` of +4.8 ps (ss, falling crossings) and -3.7 ps (ff, rising crossings). Most of the gap that ``model_clock_timing`` in the pending list reads between the model and the lane therefore comes from the two centres. The centre of the model's worst-case eye lies 20 to 27 ps after the centre of its own data folded over the PRBS bits, and we have not looked into why. Against the fold, the model and the transistors both put the clock 17 to 28 ps after the centre at code 7, so at about 15 ps a code both would centre it between codes 5 and 6. The model that the budget of commit 201c3c6 saved in the same run gives +30.8 ps rising and +15.5 ps falling (``model_clock_offset_error_ps = 9.42066``), because its clock has a duty error of -15.3 ps where the lane's is -1.2 to +6.7 ps. The clock's crosstalk is left out of the model's data because it moves rising and falling data crossings in opposite directions. In a check outside lane_report, adding it at the mean of the two edges' code shifts moved the model's offsets at tt 0.2 ps earlier.
 
-The lane's eye plot (``model.lane_report --eye-png``) folds the PRBS bits at the data's own centre, which no receiver sees. It marks the clock's rising and falling crossings of those bits as bands with ticks at the foot, draws the eye at the crossings beside the centred one and labels both with their heights and widths. From the waves of CI's run of commit 201c3c6 at tt it labels the centred eye 143.0 mV and 0.850 UI and the eye at the clock's crossings 151.3 mV and 0.849 UI, with the rising crossings 17 to 25 ps and the falling ones 20 to 28 ps after the centre. ``eye_tt.png`` in the repository was drawn before the marks were added.
+The lane's eye plot (``model.lane_report --eye-png``) folds the PRBS bits at the data's own centre, which no receiver sees. It marks the clock's rising and falling crossings of those bits as bands with ticks at the foot, draws the eye at the crossings beside the centred one and labels both with their heights and widths. From the waves of CI's run of commit 201c3c6 at tt it labels the centred eye 143.0 mV and 0.850 UI and the eye at the clock's crossings 151.3 mV and 0.849 UI, with the rising crossings 17 to 25 ps and the falling ones 20 to 28 ps after the centre. ``eye_tt.png`` in the repository is drawn from the tt lane of CI's run of commit b00e795, which labels the centred eye 143.1 mV and the eye at the clock's crossings 151.3 mV.
 
 The landed lane deck, with the default solver, a 10 ps step cap and ``xtrtol=7``, did not pass 5 ns within 300 CPU seconds with clock_delay at code 6, where it passes 5 ns in 65 s at code 4 and also at code 7. A full lane run at code 6 with those settings stopped at 3.1 ns with a time step too small at node ``vdly2#branch``. The same deck with KLU and ``rshunt=1e12`` ran through at code 6 in 36 CPU minutes.

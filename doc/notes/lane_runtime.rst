@@ -594,6 +594,11 @@ Targets for CI. Each lane deck at most 40 CPU minutes and CI at most 75 minutes:
 
 Makefile. ``.SHELLFLAGS := -eu -o pipefail -c`` stopped the loop over the configurations at the first SIGNOFF FAIL, so a failing slice skipped the drawn driver's configuration and the CPU sum. Each run's status is now caught on its own line, every configuration runs, the CPU minutes are printed, and the target still fails when a configuration ends neither PASS nor OPEN.
 
+CI's run of commit b00e795
+--------------------------
+
+``bash .ci/run`` on a clean clone of commit b00e795 (empty HOME, ``-j 8``, nothing else running) failed on a planted fault after 63 minutes, with every bench run. Its two sign-off runs took 213 CPU minutes. The lane benches took 45.0, 52.8 and 46.0 CPU minutes at tt, ss and ff, with 2,552, 3,028 and 2,600 s of deck transient over 260,268, 319,315 and 270,344 iterations, about 9.8, 9.5 and 9.6 ms an iteration against 12.7 to 12.8 ms in the run of commit 91fdd6a. The iterations moved by less than 4%, so the machine, not the deck, made most of the difference. The lane's own target and the 40 CPU minutes aimed for inside CI stay missed.
+
 Open points
 -----------
 

@@ -1,0 +1,8 @@
+Handover bench stopped on a time step at ss
+===========================================
+
+In CI's run of commit c5e5a7d the handover bench at ss stopped in its deck with the technique on: ngspice reported "Timestep too small" at 195.1 ns, at the node ``load_pd_b0_src`` (the 100 ohm source of the handover load's pull-down bit 0), and the bench exited with the four handover rows unread. The three CI runs before it (commits 44d6e84, 91fdd6a and 201c3c6) ran the same bench, with the same circuits and codes (25 and 24), to its end.
+
+We ran the deck that the failed run wrote, ``handover_on.sp`` with its own header and cell netlist, once more on its own, with ngspice 45 and one thread. It ran to 232 ns and wrote its waves. The same input therefore gave a stop in one run and a full run in the other, and we have not found what differs between them. The extracted driver in that cell netlist differs from earlier runs only in the order of its capacitors, since Magic's extraction order is not fixed.
+
+The bench is unchanged, and a stop still fails the four rows. In CI's next run of the slice (commit b00e795) the bench ran to its end at tt, ss and ff.

@@ -25,30 +25,30 @@ Every figure names the run that made it. One block is drawn: the segmented drive
 | PRBS7 burst, bit errors / bits checked | 0 / at least 127 | 0 / 176 | 0 / 176 | 0 / 176 | lane, extracted driver, body network off |
 | far-end amplitude, slow pattern (mV) | 140 to 270 | 169 to 171 | 161 to 163 | 180 to 181 | lane, extracted driver, body network off |
 | HS common mode (mV) | 170 to 230 | 202 | 192 | 213 | lane, extracted driver, body network off |
-| far-end eye height at the clock's crossings (mV) | at least 70 | 151.2 | 145.2 | 159.4 | lane, extracted driver, body network off |
-| far-end eye width against the clock (UI) | at least 0.6 | 0.849 | 0.841 | 0.856 | lane, extracted driver, body network off |
-| clock edge from eye centre (ps) | -100 to 100 | 17 to 28 | 24 to 39 | 9 to 22 | lane, extracted driver, body network off |
-| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | -1.2 to 6.7 | -7.8 to 2.1 | 3.4 to 11.1 | lane, extracted driver, body network off |
-| vddhs ripple, whole burst (mV) | at most 40 | 10.2 | 11.7 | 10.5 | lane, extracted driver, body network off |
+| far-end eye height at the clock's crossings (mV) | at least 70 | 151.3 | 145.2 | 159.3 | lane, extracted driver, body network off |
+| far-end eye width against the clock (UI) | at least 0.6 | 0.850 | 0.841 | 0.857 | lane, extracted driver, body network off |
+| clock edge from eye centre (ps) | -100 to 100 | 17 to 28 | 25 to 39 | 9 to 23 | lane, extracted driver, body network off |
+| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | -1.2 to 6.8 | -7.5 to 2.3 | 3.6 to 11.3 | lane, extracted driver, body network off |
+| vddhs ripple, whole burst (mV) | at most 40 | 10.1 | 11.7 | 10.5 | lane, extracted driver, body network off |
 | vdd ripple below 700 MHz, whole burst (mV) | at most 15 (own) | 10.8 | 11.1 | 11.0 | lane, extracted driver, body network off |
 | energy over the PRBS bits, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 10.00 | 10.66 | 9.58 | lane, extracted driver, body network off |
 | T_HS-PREPARE at the pins (ns) | 44 to 91 | 72.9 | 69.2 | 75.2 | lane, extracted driver, body network off |
-| T_HS-TRAIL at the pins, 9 trail clocks (ns) | at least 64 | 75.3 | 68.6 | 75.5 | lane, extracted driver, body network off |
-| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 1.1 | 0.4 | 1.3 | lane, model and extracted driver, body network off |
+| T_HS-TRAIL at the pins, 9 trail clocks (ns) | at least 64 | 73.3 | 66.6 | 73.5 | lane, extracted driver, body network off |
+| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 0.8 | 0.5 | 1.3 | lane, model and extracted driver, body network off |
 | driver impedance after calibration, each half (ohm), 10 samples | 43 to 57 | 48.9 to 50.5 | 48.8 to 51.4 | 48.4 to 51.3 | driver, extracted driver |
 | calibration comparator offset, mean +- 3 sigma (mV), 10 samples | -3 to 3 | -1.39 to 2.31 | -1.24 to 2.64 | -1.20 to 2.16 | comparator, schematic |
-| retiming setup / hold slack (ps) | at least 150 | 646 / 263 | 307 / 367 | 739 / 192 | retime, schematic |
+| retiming setup / hold slack (ps) | at least 150 | 661 / 263 | 544 / 367 | 739 / 192 | retime, schematic |
 | vddhs current step with the stepped handover, % of a plain driver's, entry / exit | at most 50 | 27 / 14 | 23 / 20 | 29 / 16 | handover, extracted driver |
 | handover load current against the driver's (%) | -20 to 20 | -2.7 | -12.4 | +3.4 | handover, extracted driver |
 | handover load ramp, 10 to 90%, on / off (ns) | at least 20 | 33 / 35 | 40 / 47 | 22 / 26 | handover, extracted driver |
-| model eye height, worst pattern (mV) | at least 70 | 105.3 | 101.3 | 110.1 | lane bench's model, commit 44d6e84 |
+| model eye height, worst pattern (mV) | at least 70 | 102.2 | 98.0 | 107.7 | model bench, extracted driver |
 | channel SDD21 at 500 MHz (dB) | -6.0 | -6.0 | | | channel model |
 
-The lane figures are from the lane bench at each corner (`signoff sim signoff/sirdo.toml lane --corner tt`, and ss and ff) on commit fbcb5fc. The lane deck runs with the kit's body network off (rbodymod = 0 on each of its 903 transistors), a simulation setting of that deck alone, which cut the lane bench's CPU time by 37 to 38% at tt and ff against the same deck with the body network, run side by side, and moved no clock offset or duty error by more than 0.7 ps, the model's eye error against the transistors by 0.2 points at most and no other lane figure by more than 0.7% (`doc/notes/lane_runtime.rst`). Every block bench and the model's decks keep the kit's full model. The model, driver, retiming and handover figures are from CI's `signoff run` on a clean clone of commit 44d6e84. The lane and the model take the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). The data lane's trail is 9 byte clocks: CI's run of commit dca91b4 read T_HS-TRAIL at ss as 60.6 ns with 8, because the stepped driver's last trail clock runs without group 2 and at ss the receiver read its level as the end of HS (`doc/notes/lane_trail.rst`). The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
+The lane, model and retiming figures are from CI's `signoff run` on a clean clone of commit b00e795. The lane deck runs with the kit's body network off (rbodymod = 0 on each of its 903 transistors), a simulation setting of that deck alone, which cut the lane bench's CPU time by 37 to 38% at tt and ff against the same deck with the body network, run side by side, and moved no clock offset or duty error by more than 0.7 ps, the model's eye error against the transistors by 0.2 points at most and no other lane figure by more than 0.7% (`doc/notes/lane_runtime.rst`). Every block bench and the model's decks keep the kit's full model. The driver and handover figures are from CI's run of commit 44d6e84, whose circuits and benches they still are. serializer_8to4 launches each nibble pair half a ck250 period ahead of ser4to2 since commit f1458f8, so the data leaves the pins 2 ns later against the LP and HS controls, and T_HS-TRAIL is 2 ns shorter than before. The lane and the model take the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). The data lane's trail is 9 byte clocks: CI's run of commit dca91b4 read T_HS-TRAIL at ss as 60.6 ns with 8, because the stepped driver's last trail clock runs without group 2 and at ss the receiver read its level as the end of HS (`doc/notes/lane_trail.rst`). The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
 
 With the extracted driver the eye moved by less than 0.5% against the schematic's, but the energy rose from 6.80 to 10.00 pJ/bit at tt and vdd ripple from 6.7 to 10.8 mV: the drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the schematic's estimates (`doc/notes/sst_driver_layout.rst`). The stretch goal of 10 pJ/bit is missed by 0.02% at tt.
 
-The lane puts the clock 8 to 39 ps after the eye's centre at the model's code 7, where the model puts it 8 ps before to 8 ps after. The two agree on the eye height within 1.4% and disagree on the clock's timing by 13 to 36 ps, so the model's pick, the last code of the range, is not the centre on the transistors (datasheet, section Lane). The crossed corners (datasheet, section Crossed corners) meet every row but the comparator's at 85 C with low supply and at -40 C with low supply.
+The lane puts the clock 9 to 39 ps after the centre of the eye folded at the data's own centre, at the model's code 7. The model, folded the same way over the same bits, puts its clock within 4.9 ps of the middle of the lane's range at every corner, and both agree on the eye height within 1.4%. The pick is late against that centre because the model takes the code with the most worst-case margin, which still rises at code 7, the last of the range (datasheet, section Lane). The crossed corners (datasheet, section Crossed corners) meet every row but the comparator's at 85 C with low supply and at -40 C with low supply.
 
 The full list of rows that are not met and parts not built yet is `signoff/pending`, which CI prints.
 
@@ -68,7 +68,7 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | `make slips` | applies each planted slip in `tests/slips/` to a copy of the tree and fails unless the test named in it fails (part of `make check`) |
 | `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/` with `-j` set by `JOBS` (the number of cores unless given), prints the CPU minutes and `signoff/pending` |
 
-CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and, whatever the verdicts, prints the CPU minutes of each bench at each corner, of each planted fault and of all benches and faults together. CI on a clean clone of commit 91fdd6a on an 8-core machine, with an empty HOME, took 79 minutes and 285 CPU minutes in all and ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn driver. Most of it is the three transistor lanes side by side, with the body network off: their benches took 57, 69 and 63 CPU minutes at tt, ss and ff, and the ss lane ended 71 minutes after CI's start. That is far from the lane's own target of 15 CPU minutes a corner and above the 40 aimed for inside CI (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
+CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and, whatever the verdicts, prints the CPU minutes of each bench at each corner, of each planted fault and of all benches and faults together. CI on a clean clone of commit b00e795 on an 8-core machine, with an empty HOME, ran for 63 minutes and 213 CPU minutes in all and failed: the drawn driver ended SIGNOFF PASS and every row of the slice was met or on the pending list (48 of 51, the three flow rows open), but the planted fault of the pre-driver was not caught, because the model bench stopped at tt on that fault's dead data step instead of printing its closed eye. Commit 067fb26 lets the model time no edge of a step without swing, In `signoff run signoff/sirdo.toml --only faults` on a clean clone of it, the fault's model runs printed eye heights of -316, -297 and -338 mV at tt, ss and ff against at least 70 mV. That run also runs the whole slice as its reference and was stopped before it ended, so signoff's verdict on the fault was not reached, and a whole CI run of commit 067fb26 was not made. The three transistor lanes take most of CI, with the body network off: their benches took 45, 53 and 46 CPU minutes at tt, ss and ff in that run, far from the lane's own target of 15 CPU minutes a corner and above the 40 aimed for inside CI (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
 
 Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, Magic with the kit's technology files, KLayout's Python module for the layout plot, Yosys and OpenSTA of the OpenROAD flow install under `$FLOW_HOME` for `make logic-timing`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command, which runs Magic, Netgen and KLayout for the drawn block's DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
