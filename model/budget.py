@@ -240,20 +240,26 @@ class Model:
                 "late": late, "margin_ui": margin / UI, "supply_timing": supply,
                 "heights": heights}
 
+    def prbs_samples(self, kinds):
+        """Indices, parities and clock sampling instants of a burst's PRBS bits, and
+        the clock's shift at the code in use.
+        """
+        chosen = np.flatnonzero(kinds == "prbs")
+        if chosen.size == 0:
+            raise ValueError("the burst holds no PRBS bits")
+        if self.crossing is None:
+            raise ValueError("the model's clock crossings are not finite: its clock never crosses 0 V")
+        base, shift = self.samples()
+        parity = chosen % 2
+        times = np.where(parity == 0, base[0], base[1]) + (chosen - parity) * UI
+        return chosen, parity, times, shift
+
     def prbs_eye(self, bits, kinds):
         """Eye over the PRBS bits of a burst, each sampled where the modelled clock
         samples it. The burst starts at an even slot after an HS-zero of zeros.
         """
-        if self.crossing is None:
-            raise ValueError("the model's clock crossings are not finite: its clock never crosses 0 V")
+        chosen, parity, times, shift = self.prbs_samples(kinds)
         edges, signs = burst.edges(bits, self.data_phases)
-
-        base, shift = self.samples()
-        chosen = np.flatnonzero(kinds == "prbs")
-        if chosen.size == 0:
-            raise ValueError("the burst holds no PRBS bits")
-        parity = chosen % 2
-        times = np.where(parity == 0, base[0], base[1]) + (chosen - parity) * UI
         clock_shift = np.where(parity == 0, shift["rise"], shift["fall"])
         waves = -self.step.final / 2 + np.sum(
             signs[None, :] * self.step(times[:, None] - edges[None, :]), axis=1)
@@ -273,14 +279,7 @@ class Model:
         The data is folded as the lane bench folds its own, from half a UI before
         the first PRBS bit's clock crossing to half a UI after the last one's.
         """
-        chosen = np.flatnonzero(kinds == "prbs")
-        if chosen.size == 0:
-            raise ValueError("the burst holds no PRBS bits")
-        if self.crossing is None:
-            raise ValueError("the model's clock crossings are not finite: its clock never crosses 0 V")
-        base, _ = self.samples()
-        parity = chosen % 2
-        times = np.where(parity == 0, base[0], base[1]) + (chosen - parity) * UI
+        chosen, parity, times, _ = self.prbs_samples(kinds)
         if not np.all(np.isfinite(times)):
             raise ValueError("the model's clock crossings are not finite")
         start, stop = times[0] - UI / 2, times[-1] + UI / 2
