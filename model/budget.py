@@ -252,6 +252,8 @@ class Model:
         base, shift = self.samples()
         parity = chosen % 2
         times = np.where(parity == 0, base[0], base[1]) + (chosen - parity) * UI
+        if not np.all(np.isfinite(times)):
+            raise ValueError("the model's clock crossings are not finite")
         return chosen, parity, times, shift
 
     def prbs_eye(self, bits, kinds):
@@ -280,8 +282,6 @@ class Model:
         the first PRBS bit's clock crossing to half a UI after the last one's.
         """
         chosen, parity, times, _ = self.prbs_samples(kinds)
-        if not np.all(np.isfinite(times)):
-            raise ValueError("the model's clock crossings are not finite")
         start, stop = times[0] - UI / 2, times[-1] + UI / 2
 
         # The clock's crosstalk is left out: it moves rising and falling data
