@@ -240,7 +240,7 @@ The trained lane with the drawn driver was read for faults in the logic and the 
      - The model's clock at the receiver carried about a third of its duty error. It was sliced at its own mean instead of 0 V, and its two-period grid left out the next period's launches. With a -28.4 ps fall skew the model gave -11.8 ps of high-time error against -31.9 ps from a direct superposition, and at tt it read -15.5 ps where the superposition gives +7.2 ps.
      - moves the clock_delay pick and the model-to-lane comparison
      - The clock wave is built from the clock step's settled low level, one pulse a period over 2000 periods, and sliced at 0 V. The model prints ``clock_duty_error_ps`` at the code in use. See the model note, section on the clock at the receiver.
-     - ``tests/test_model_budget.py`` against a direct superposition with a ±28.4 ps fall skew, slip ``clock_half_mean``. The model at tt (``signoff sim``, model bench of commit 9f71854) still picks code 7. ``lane_report --model`` now folds the model's own data over the lane's PRBS bits and prints its clock from the same centre as the lane's (``tests/test_clock_compare.py``, slips ``clock_compare_swapped_edges`` and ``clock_compare_error_sign``). In CI's run of commit b00e795 the model's clock lies -2.5, +4.9 and -3.6 ps from the middle of the lane's range at tt, ss and ff, where the earlier comparison, from the model's worst-case eye centre, read a gap of 13 to 36 ps. The planted fault of the pre-driver leaves the modelled clock between 0 and +99 mV, so it never crosses 0 V. The model then takes the eye as the worst over every sampling instant instead of stopping (``test_eye_without_a_clock_is_the_worst_instant``, slip ``clock_missing_best_instant``). The same fault leaves the data step without swing, and since commit 067fb26 fall_delay times no edge of such a step (``test_fall_delay_of_a_step_without_swing_is_zero``). CI's run of commit b00e795 stopped on it at tt and so missed the fault. With the fix the fault's model runs printed -316, -297 and -338 mV at tt, ss and ff (``signoff run --only faults``, stopped before its reference run ended).
+     - ``tests/test_model_budget.py`` against a direct superposition with a ±28.4 ps fall skew, slip ``clock_half_mean``. The model at tt (``signoff sim``, model bench of commit 9f71854) still picks code 7. ``lane_report --model`` now folds the model's own data over the lane's PRBS bits and prints its clock from the same centre as the lane's (``tests/test_clock_compare.py``, slips ``clock_compare_swapped_edges`` and ``clock_compare_error_sign``). In CI's run of commit b00e795 the model's clock lies -2.5, +4.9 and -3.6 ps from the middle of the lane's range at tt, ss and ff, where the earlier comparison, from the model's worst-case eye centre, read a gap of 13 to 36 ps. The planted fault of the pre-driver leaves the modelled clock between 0 and +99 mV, so it never crosses 0 V. The model then takes the eye as the worst over every sampling instant instead of stopping (``test_eye_without_a_clock_is_the_worst_instant``, slip ``clock_missing_best_instant``). The same fault leaves the data step without swing, and since commit 067fb26 fall_delay times no edge of such a step (``test_fall_delay_of_a_step_without_swing_is_zero``). CI's run of commit b00e795 stopped on it at tt and so missed the fault. With the fix the fault's model runs printed -316, -297 and -338 mV at tt, ss and ff (``signoff run --only faults``, stopped before its reference run ended), and CI's run of commit e597899 caught the fault, with -315.4, -296.8 and -337.5 mV.
    * - RV-6
      - The model opened its eye wherever top minus bottom was positive, with no 0 V level, averaged each boundary's rising and falling launch, and cut its sampling offsets at ±0.5 UI, so its width and timing margin read high.
      - flatters model_eye_width and the timing margin

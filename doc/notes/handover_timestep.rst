@@ -5,4 +5,4 @@ In CI's run of commit c5e5a7d the handover bench at ss stopped in its deck with 
 
 We ran the deck that the failed run wrote, ``handover_on.sp`` with its own header and cell netlist, once more on its own, with ngspice 45 and one thread. It ran to 232 ns and wrote its waves. The same input therefore gave a stop in one run and a full run in the other, and we have not found what differs between them. The extracted driver in that cell netlist differs from earlier runs only in the order of its capacitors, since Magic's extraction order is not fixed.
 
-The bench is unchanged, and a stop still fails the four rows. In CI's next run of the slice (commit b00e795) the bench ran to its end at tt, ss and ff.
+The bench is unchanged, and a stop still fails the four rows. In CI's next two runs of the slice (commits b00e795 and e597899) the bench ran to its end at tt, ss and ff.

@@ -599,6 +599,11 @@ CI's run of commit b00e795
 
 ``bash .ci/run`` on a clean clone of commit b00e795 (empty HOME, ``-j 8``, nothing else running) failed on a planted fault after 63 minutes, with every bench run. Its two sign-off runs took 213 CPU minutes. The lane benches took 45.0, 52.8 and 46.0 CPU minutes at tt, ss and ff, with 2,552, 3,028 and 2,600 s of deck transient over 260,268, 319,315 and 270,344 iterations, about 9.8, 9.5 and 9.6 ms an iteration against 12.7 to 12.8 ms in the run of commit 91fdd6a. The iterations moved by less than 4%, so the machine, not the deck, made most of the difference. The lane's own target and the 40 CPU minutes aimed for inside CI stay missed.
 
+CI's run of commit e597899
+--------------------------
+
+``bash .ci/run`` on a clean clone of commit e597899 (empty HOME, ``-j 8``, nothing else running) passed in 63 minutes (3,754 s), with 212.8 CPU minutes for its two sign-off runs. The lane benches took 43.7, 51.1 and 46.0 CPU minutes at tt, ss and ff, with 2,520, 2,949 and 2,632 s of deck transient over 256,705, 317,671 and 277,098 iterations, about 9.8, 9.3 and 9.5 ms an iteration. The lane deck is the one of commit b00e795, and its figures moved by less than 4%. The lane's own target and the 40 CPU minutes aimed for inside CI stay missed.
+
 Open points
 -----------
 

@@ -13,4 +13,4 @@ The fixes are these:
 - A clock that never crosses 0 V leaves the sampling instant unknown. The eye is then the worst over every instant of the bit, with no width, and no clock figure, burst eye or clock comparison is given (commits fa09fec and f54851f).
 - fall_delay returns 0 for a step whose final value is below 1 mV, because such a step has no edge to time and no delay changes its closed eye. A step with a real swing that starts past its middle still fails (commit 067fb26).
 
-The fault's model runs under ``signoff run signoff/sirdo.toml --only faults`` on a clean clone of commit 067fb26 printed -316, -297 and -338 mV at tt, ss and ff against at least 70 mV. That run was stopped before its reference run of the slice ended, so signoff's verdict on the fault is not on record. ``tests/test_model_budget.py`` covers both cases, with the slip ``clock_missing_best_instant``.
+The fault's model runs under ``signoff run signoff/sirdo.toml --only faults`` on a clean clone of commit 067fb26 printed -316, -297 and -338 mV at tt, ss and ff against at least 70 mV. That run was stopped before its reference run of the slice ended, so it gave no verdict. CI's run of commit e597899 on a clean clone caught all three planted faults; its model runs of this fault printed -315.4, -296.8 and -337.5 mV. ``tests/test_model_budget.py`` covers both cases, with the slip ``clock_missing_best_instant``.

@@ -68,7 +68,7 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | `make slips` | applies each planted slip in `tests/slips/` to a copy of the tree and fails unless the test named in it fails (part of `make check`) |
 | `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/` with `-j` set by `JOBS` (the number of cores unless given), prints the CPU minutes and `signoff/pending` |
 
-CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and, whatever the verdicts, prints the CPU minutes of each bench at each corner, of each planted fault and of all benches and faults together. CI on a clean clone of commit b00e795 on an 8-core machine, with an empty HOME, ran for 63 minutes and 213 CPU minutes in all and failed: the drawn driver ended SIGNOFF PASS and every row of the slice was met or on the pending list (48 of 51, the three flow rows open), but the planted fault of the pre-driver was not caught, because the model bench stopped at tt on that fault's dead data step instead of printing its closed eye. Commit 067fb26 lets the model time no edge of a step without swing, In `signoff run signoff/sirdo.toml --only faults` on a clean clone of it, the fault's model runs printed eye heights of -316, -297 and -338 mV at tt, ss and ff against at least 70 mV. That run also runs the whole slice as its reference and was stopped before it ended, so signoff's verdict on the fault was not reached, and a whole CI run of commit 067fb26 was not made. The three transistor lanes take most of CI, with the body network off: their benches took 45, 53 and 46 CPU minutes at tt, ss and ff in that run, far from the lane's own target of 15 CPU minutes a corner and above the 40 aimed for inside CI (`doc/notes/lane_runtime.rst`), so CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
+CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and, whatever the verdicts, prints the CPU minutes of each bench at each corner, of each planted fault and of all benches and faults together. CI on a clean clone of commit e597899 on an 8-core machine, with an empty HOME, passed in 63 minutes (3,754 s) with 212.8 CPU minutes in all: the slice ended SIGNOFF OPEN with 48 of 51 rows met and the three flow rows open, and 3 of 3 planted faults caught, and the drawn driver ended SIGNOFF PASS. CI's run of commit b00e795 before it had missed the planted fault of the pre-driver, because the model bench stopped at tt on that fault's dead data step instead of printing its closed eye (design note Model bench on a dead driver); in the run of commit e597899 the fault's model runs printed -315.4, -296.8 and -337.5 mV at tt, ss and ff against at least 70 mV. The three transistor lanes take most of CI, with the body network off: their benches took 43.7, 51.1 and 46.0 CPU minutes at tt, ss and ff in that run, the ss lane the slowest bench, far from the lane's own target of 15 CPU minutes a corner and above the 40 aimed for inside CI (`doc/notes/lane_runtime.rst`), so CI's 63 minutes are twice the 30 aimed for, and CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
 
 Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, Magic with the kit's technology files, KLayout's Python module for the layout plot, Yosys and OpenSTA of the OpenROAD flow install under `$FLOW_HOME` for `make logic-timing`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command, which runs Magic, Netgen and KLayout for the drawn block's DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
