@@ -34,15 +34,16 @@ set off_stop [expr {$release + 24}]
 set stop [expr {$release + 88}]
 
 # DRIVER CODES
-# From the DC pick at this corner, as in the lane, until calibration exists.
-source [file join $root benches driver_codes.tcl]
-if {[catch {driver_codes::pick $header $netlist [file join $dir codes]} codes]} {
+# impedance_calibration finds both codes in Icarus against the transistor replica's
+# table at this corner, through the lane's own calibration step.
+source [file join $root benches model_decks.tcl]
+if {[catch {model_decks::calibrate $root [file join $dir calibration] $header $netlist $corner \
+        $vdd $vddhs} codes]} {
     fail $codes
 }
 lassign $codes pu_code pd_code
 puts "pu_code_used = $pu_code"
 puts "pd_code_used = $pd_code"
-
 
 # Logic output from a list of {time_ns level} changes, through 100 ohm with 100 ps edges. The
 # logic sits on the die, so its levels stand on the die's vss, which moves with the package
