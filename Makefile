@@ -14,7 +14,7 @@ LANE_RUN = build/signoff/sirdo.sim.lane/spec/lane/tt
 DRIVER_RUN = build/signoff/sirdo.sim.driver/spec/driver/tt_sample_1
 MODEL_RUN = build/signoff/sirdo.sim.model/spec/model/tt
 
-.PHONY: all layout layout-png lane model calibration driver-drift crossed lane-late-reset logic-timing check test pytest rtl-test slips channel signoff pending clean
+.PHONY: all layout layout-png lane model calibration driver-drift crossed crossed-supplies lane-late-reset logic-timing check test pytest rtl-test slips channel signoff pending clean
 
 all: check
 
@@ -87,6 +87,18 @@ crossed: $(VENV)/installed $(LAYOUT)
 	-$(SIGNOFF) sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 		--samples 2 -j $(CORES) --out build/crossed 2>&1 | tee build/crossed.txt
 	grep -c '^row ' build/crossed.txt
+
+# CROSSED SUPPLIES
+# vdd and vddhs at opposite ends of their ranges, which no locked corner pairs. The driver
+# bench takes 10 mismatch samples at all four corners, because vdd high against vddhs low
+# sets the rail check's smallest margin and a run costs seconds. Outside CI, and every
+# result is recorded as in the crossed target.
+SUPPLY_CORNERS = ss_vdd_high_hs_low,ff_vdd_high_hs_low,ss_vdd_low_hs_high,ff_vdd_low_hs_high
+
+crossed-supplies: $(VENV)/installed $(LAYOUT)
+	-$(SIGNOFF) sim benches/crossed_corners.toml driver handover --corner $(SUPPLY_CORNERS) \
+		--samples 10 -j $(CORES) --out build/crossed_supplies 2>&1 | tee build/crossed_supplies.txt
+	grep -c '^row ' build/crossed_supplies.txt
 
 # LANE WITH THE LATE RESET
 # Reset released at 14 ns, before the ck250 edge where ck125 rises, where the lane bench

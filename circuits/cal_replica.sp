@@ -121,9 +121,36 @@ xcdiv_2 tap2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
 xcdiv_1 tap1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
 
 * RAIL CHECK TAP
-* vdd/21.2, so vddhs/4 crosses it with vddhs at 0.34 V (0.32 to 0.36 V over vdd)
-xrail_top vdd tap_rail sky130_fd_pr__res_generic_po w=1 l=807
-xrail_bot tap_rail vss sky130_fd_pr__res_generic_po w=1 l=40
+* The reference divider's own unit, so the ratio tracks tap1 and the mismatch stays near the
+* divider's. About vdd/22, so vddhs/4 crosses it with vddhs at 0.31 to 0.34 V over vdd, and the
+* lowest good rail (0.38 V at vdd 1.89 V) clears it by about 10 mV at the comparator.
+* The string takes about 170 uA from vdd, so it is switched on in the rail check step only.
+xrail_sw rail_top sel_rail_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ about 150 ohm, 1.5% of the string above the tap
+xrail_top_0 rail_top rail_1 sky130_fd_pr__res_generic_po w=8 l=160 $ 10.5 units above the tap
+xrail_top_1 rail_1 rail_2 sky130_fd_pr__res_generic_po w=8 l=160
+xrail_top_2 rail_2 rail_3 sky130_fd_pr__res_generic_po w=8 l=160
+xrail_top_3 rail_3 rail_4 sky130_fd_pr__res_generic_po w=8 l=160
+xrail_top_4 rail_4 rail_5 sky130_fd_pr__res_generic_po w=8 l=160
+xrail_top_5 rail_5 rail_6 sky130_fd_pr__res_generic_po w=8 l=160
+xrail_top_6 rail_6 rail_7 sky130_fd_pr__res_generic_po w=8 l=160
+xrail_top_7 rail_7 rail_8 sky130_fd_pr__res_generic_po w=8 l=160
+xrail_top_8 rail_8 rail_9 sky130_fd_pr__res_generic_po w=8 l=160
+xrail_top_9 rail_9 rail_10 sky130_fd_pr__res_generic_po w=8 l=160
+xrail_top_half rail_10 tap_rail sky130_fd_pr__res_generic_po w=8 l=160 m=2 mult=2 $ the last half unit, two in parallel
+xrail_bot tap_rail vss sky130_fd_pr__res_generic_po w=8 l=160 m=2 mult=2 $ half a unit, 0.24% at 1 sigma
+* one unit's share of poly to substrate at each node
+xcrail_top rail_top vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160 m=0.5
+xcrail_1 rail_1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
+xcrail_2 rail_2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
+xcrail_3 rail_3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
+xcrail_4 rail_4 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
+xcrail_5 rail_5 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
+xcrail_6 rail_6 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
+xcrail_7 rail_7 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
+xcrail_8 rail_8 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
+xcrail_9 rail_9 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160
+xcrail_10 rail_10 vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160 m=1.5
+xcrail_tap tap_rail vss sky130_fd_pr__model__parasitic__cap_p2ps w=8 l=160 m=2
 
 * MUX
 xsw_sense_rail tap1 sel_rail sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,6 +167,7 @@ cw_sense sense vss 15f
 cw_vref vref vss 15f
 cw_tap1 tap1 vss 10f
 cw_tap3 tap3 vss 10f
+cw_tap_rail tap_rail vss 10f
 cw_sel_pd sel_pd vss 10f
 cw_sel_pu sel_pu vss 10f
 cw_sel_rail sel_rail vss 5f
