@@ -43,4 +43,6 @@ The rail check step lasts about 7 byte clocks of a calibration that repeats abou
 
 In the driver bench at ss_vdd_high_hs_low the difference between sense and vref was within 0.15 mV of its final value 25 ns after the rail check step began, about 20 ns before the strobe.
 
-Runs: DC Monte Carlo decks of cal_replica before and after, 20 seeds of 10 copies at tt, ss and ff (not kept). ``signoff sim benches/crossed_corners.toml driver --corner ss_vdd_high_hs_low,ff_vdd_high_hs_low --samples 2`` before the change, and after it (commit 1c745d8) the same with 10 samples, the two vdd-low corners with 10 samples and ``signoff sim signoff/sirdo.toml driver --corner tt`` (10 samples), all with the extracted driver. The margins at the strobe were read from the bench's calibration waveforms with a probe script (not kept). Results are in the design note Crossed corners.
+The driver bench at tt, ss and ff (10 samples each) was run with the earlier tap and with the new one. Every calibration passed in both. 5, 7 and 5 of the 10 samples at tt, ss and ff took a code one step away in one half or both, and each half stayed within 48.99 to 50.55, 48.82 to 51.52 and 48.52 to 52.04 ohm, against 48.91 to 50.52, 48.82 to 51.36 and 48.36 to 51.33 ohm before. The replica's nodes at the strobes of the pull-down and pull-up steps were the same in both runs within 0.02 mV. Every changed code came from a decision taken within 1.02 mV of balance, decided one way before and the other way after, which is within the comparator's offset. The comparator's decision near balance therefore depends on what it saw earlier, and the rail check step is part of that history.
+
+Runs: DC Monte Carlo decks of cal_replica before and after, 20 seeds of 10 copies at tt, ss and ff (not kept). ``signoff sim benches/crossed_corners.toml driver --corner ss_vdd_high_hs_low,ff_vdd_high_hs_low --samples 2`` before the change, and after it (commit 1c745d8) the same with 10 samples, the two vdd-low corners with 10 samples and ``signoff sim signoff/sirdo.toml driver --corner tt,ss,ff`` (10 samples) before and after, all with the extracted driver. The model bench at tt, whose calibration runs in Icarus on the replica's DC table, still took codes 12 and 12 and gave an eye of 102.2 mV. The margins at the strobe were read from the bench's calibration waveforms with a probe script (not kept). Results are in the design note Crossed corners.
