@@ -4,7 +4,7 @@ Rail check tap mismatch
 What failed
 -----------
 
-The rail check compares vddhs/4 (tap1 of the reference divider) with a tap of vdd. That tap was one 1 by 807 um poly over one 1 by 40 um, about vdd/21.2. At vdd 1.89 V with vddhs 0.38 V, both inside the specification, the nominal margin at the comparator was 5.8 mV. A DC Monte Carlo of cal_replica (200 copies, step 0, tt) put its spread at 1.67 mV at 1 sigma, and the driver bench at ss_vdd_high_hs_low (2 samples) read 3.9 and 6.2 mV at the strobe. Against the comparator's 3 mV at 3 sigma and its mean of up to 1.5 mV at 85 C, about 1.3% of parts would reject a good rail there. A failed calibration keeps code 12, about 66 ohm on slow silicon.
+The rail check compares vddhs/4 (tap1 of the reference divider) with a tap of vdd. That tap was one 1 by 807 um poly over one 1 by 40 um, about vdd/21.2. At vdd 1.89 V with vddhs 0.38 V, both inside the specification, the nominal margin at the comparator was 5.8 mV. A DC Monte Carlo of cal_replica (200 copies, step 0, tt) put its spread at 1.67 mV at 1 sigma, and the driver bench at ss_vdd_high_hs_low (2 samples) read 3.9 and 6.2 mV at the strobe. Against the comparator's 3 mV at 3 sigma and its mean of up to 1.5 mV at 85 C, about 1.3% of parts would reject a good rail there. A failed calibration keeps code 12, which at ss puts 40 units in each half where 52 to 53 give 50 ohm, so about 66 ohm.
 
 Cause
 -----
