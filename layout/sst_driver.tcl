@@ -58,6 +58,19 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# A contact area of any size, which Magic fills with as many cuts as the rules allow,
+# with each metal around it by its own margin.
+proc stack {x1 y1 x2 y2 layers} {
+    set margins {metal1 0.06 metal2 0.06 metal3 0.11 metal4 0.19 metal5 0.31}
+    foreach {lower cut upper} $layers {
+        foreach layer [list $lower $upper] {
+            set margin [dict get $margins $layer]
+            rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+        }
+        rect $cut $x1 $y1 $x2 $y2
+    }
+}
+
 proc track {y x1 x2} {
     rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
 }
@@ -94,16 +107,18 @@ device leg_poly sky130_fd_pr__res_generic_po {w 1.09 l 30 guard 0 res_to_endcont
 
 # TRACK HEIGHTS (unit coordinates, from the pad strap upwards)
 array set y {
-    d_low 31.4  d_high 31.95
+    d_low 31.4
     c_g 35.9  c_vss 36.45  c_ns 37.0  c_nx 37.55
     b_nx 39.45  b_code 40.0  b_in 40.55
-    a_g 43.0  a_vdd 43.55  a_nx 44.1
+    a_g 42.8  a_vdd 43.55  a_nx 44.35
     top 46.0
 }
 
 # UNIT
-# Pull-up: the leg's drain on vddhs (d_high) and its source to the poly (d_low).
-# Pull-down: the leg's source on vss (d_high) and its drain to the poly (d_low).
+# Pull-up: the leg's drain on vddhs and its source to the poly (d_low).
+# Pull-down: the leg's source on vss and its drain to the poly (d_low).
+# The leg's supply side goes straight up to its metal4 strap through a stack of
+# several cuts a level.
 proc unit {cell leg leg_y gate_y} {
     global pitch y
     load $cell -silent
@@ -120,9 +135,15 @@ proc unit {cell leg leg_y gate_y} {
     # pad strap and the poly's foot
     rect metal1 0 0 $pitch 0.645
 
+    # leg supply side up to the strap, clear of the riser column at x 0.95 to 1.25
+    set low 32.45
+    set high [expr {$gate_y - 0.4}]
+    rect metal1 0.5 [expr {$low - 0.06}] 1.45 [expr {$high + 0.06}]
+    stack 0.56 $low 1.39 $high {metal1 via1 metal2}
+    rect metal2 0.5 [expr {$low - 0.06}] 3.0 [expr {$high + 0.06}]
+    stack 1.66 $low 2.89 $high {metal2 via2 metal3 metal3 via3 metal4}
+
     # leg and poly to band D
-    wire1 1.38 $y(d_high) 32.45
-    via1 1.38 $y(d_high)
     wire1 1.82 $y(d_low) 32.45
     via1 1.82 $y(d_low)
     wire1 2.6 30.9 $y(d_low)
@@ -163,14 +184,11 @@ proc unit {cell leg leg_y gate_y} {
     rect locali 0 44.59 $pitch 44.92
     rect locali 0.295 42.15 0.465 44.7
 
-    # supplies and pad up to their metal4 straps, on the unit's edge
-    foreach net {a_vdd c_vss d_high} {
-        via2 0 $y($net)
-        via3 0 $y($net)
+    # vdd and the logic's vss up to their metal4 straps
+    foreach net {a_vdd c_vss} {
+        via2 0.4 $y($net)
+        via3 0.4 $y($net)
     }
-    via1 0 0.25
-    via2 0 0.25
-    via3 0 0.25
 
     save $cell
 }
@@ -192,6 +210,7 @@ save dummy
 load sst_driver -silent
 set right [expr {($units + 1) * $pitch}]
 set left -9.4
+set middle [expr {($units / 2) * $pitch + 1.1}]
 
 for {set index -1} {$index <= $units} {incr index} {
     set x [expr {$index * $pitch}]
@@ -207,12 +226,14 @@ for {set index -1} {$index <= $units} {incr index} {
 # side +1 is the pull-up half, -1 the pull-down half
 foreach side {1 -1} {
     set end [expr {$units * $pitch - 0.1}]
-    foreach net {a_vdd c_vss d_high} {
+    foreach net {a_vdd c_vss} {
         track [expr {$side * $y($net)}] -0.3 $end
     }
-    track [expr {$side * $y(b_in)}] -4.85 $end
-    via2 -4.6 [expr {$side * $y(b_in)}]
-    wire3 -4.6 [expr {$side * $y(b_in)}] [expr {$side * $y(top)}]
+
+    # up and down enter in the middle of the row, in a unit that has no riser of its own
+    track [expr {$side * $y(b_in)}] 0.2 $end
+    via2 $middle [expr {$side * $y(b_in)}]
+    wire3 $middle [expr {$side * $y(b_in)}] [expr {$side * $y(top)}]
 
     # group tracks, with the risers and jumpers in the group's first units
     set first 0
@@ -265,7 +286,15 @@ foreach side {1 -1} {
     rect nwell -0.5 [expr {$side * 40.75}] [expr {$units * $pitch + 0.5}] [expr {$side * 45.35}]
 }
 
-# METAL4 STRAPS
+# pad strip up to the pad strap, once a unit, on both halves' strips at once
+for {set index 0} {$index < $units} {incr index} {
+    set x [expr {$index * $pitch}]
+    stack [expr {$x + 1.66}] -0.45 [expr {$x + 2.89}] 0.45 {metal1 via1 metal2 metal2 via2 metal3 metal3 via3 metal4}
+}
+
+# STRAPS
+# The legs' currents run along metal4 and metal5 together, and each of pad, vddhs
+# and the pull-down legs' vss has a port at both ends of the row.
 rect metal4 $left -2.0 $right 2.0
 rect metal4 $left 31.3 $right 34.9
 rect metal4 $left 35.3 $right 37.6
@@ -273,6 +302,12 @@ rect metal4 $left 43.0 $right 45.4
 rect metal4 $left -34.9 $right -31.3
 rect metal4 $left -37.6 $right -35.3
 rect metal4 $left -45.4 $right -43.0
+foreach {y1 y2} {-3.0 3.0  30.3 35.3  -35.3 -30.3} {
+    rect metal5 $left $y1 $right $y2
+}
+foreach {y1 y2} {-1.8 1.8  31.5 34.7  -34.7 -31.5} {
+    rect via4 -4.5 $y1 [expr {$right - 0.5}] $y2
+}
 
 # vss and vdd straps of both halves joined in metal3 at the left edge
 rect metal3 -7.0 -37.6 -5.4 37.6
@@ -287,8 +322,8 @@ foreach {x1 x2 y1 y2} {
 # PINS
 # Schematic port order, so that the extracted subcircuit lists them the same way.
 set top $y(top)
-pin up 1 metal3 -4.6 [expr {$top - 0.2}]
-pin down 2 metal3 -4.6 [expr {-$top + 0.2}]
+pin up 1 metal3 $middle [expr {$top - 0.2}]
+pin down 2 metal3 $middle [expr {-$top + 0.2}]
 set first 0
 foreach {group count} $groups {
     set xc [expr {$first * $pitch + 1.1}]
@@ -301,10 +336,15 @@ foreach {group count} $groups {
     }
     set first [expr {$first + $count}]
 }
-pin pad 16 metal4 [expr {$left + 0.3}] 0
-pin vddhs 17 metal4 [expr {$left + 0.3}] 33.0
+foreach x [list [expr {$left + 0.3}] [expr {$right - 0.3}]] {
+    pin pad 16 metal5 $x 0
+    pin vddhs 17 metal5 $x 33.0
+}
 pin vdd 18 metal4 [expr {$left + 0.3}] 44.5
 pin vss 19 metal4 [expr {$left + 0.3}] 36.4
+foreach x [list [expr {$left + 0.3}] [expr {$right - 0.3}]] {
+    pin vss 19 metal5 $x -33.0
+}
 
 save sst_driver
 gds write sst_driver.gds
