@@ -77,13 +77,13 @@ pull-down impedance, code 12 (ohm)      50.37                 50.37            5
 pad capacitance, every leg off (fF)     712                   841              863
 pad rise, 20 to 80% (ps)                38.7                  51.5             51.9
 pad fall, 80 to 20% (ps)                26.7                  37.8             38.1
-lane eye height at the clock (mV)       150.9                 151.2            not run
-lane eye width against the clock (UI)   0.850                 0.847            not run
-lane energy, PRBS bits (pJ/bit)         6.80                  10.00            not run
-lane power in LP-11 (mW)                4.69                  6.52             not run
+lane eye height at the clock (mV)       150.9                 151.2            151.3
+lane eye width against the clock (UI)   0.850                 0.847            0.849
+lane energy, PRBS bits (pJ/bit)         6.80                  10.00            9.97
+lane power in LP-11 (mW)                4.69                  6.52             6.48
 ======================================= ===================== ================ ================
 
-The schematic's lane figures are CI's run of commit c2fd9b3, the first drawing's CI's run of commit 44d6e84 (energy and LP-11 power from commit b00e795). The lane has not been run on the redrawn straps yet. Impedance, pad capacitance and edges of the first drawing and of the redrawn straps are ``signoff sim signoff/sst_driver.toml`` runs of ``driver_codes`` and ``driver_edges`` at tt on each layout. The impedance is a DC figure and the devices are the same, so it does not move. The other moves over 5% have one cause, wiring that the estimates put too low:
+The schematic's lane figures are CI's run of commit c2fd9b3, the first drawing's CI's run of commit 44d6e84 (energy and LP-11 power from commit b00e795), and the last column's ``signoff sim signoff/sirdo.toml lane --corner tt`` on commit c5b7eb2, which met every lane row at tt. Impedance, pad capacitance and edges of the first drawing and of the redrawn straps are ``signoff sim signoff/sst_driver.toml`` runs of ``driver_codes`` and ``driver_edges`` at tt on each layout. The impedance is a DC figure and the devices are the same, so it does not move. The other moves over 5% have one cause, wiring that the estimates put too low:
 
 - Magic gives the pad 78 fF of wiring (the metal1 strip under the legs' feet, the 4 um metal4 strap and a via stack a unit) against 20 fF estimated, and the nodes between each leg's NMOS and its poly 84 to 93 fF a half against 59 fF. Seen through the poly, those add about 130 fF at the pad, and the pad's time constant (25 ohm with the 200 fF load) grows by 14%, about 4.5 ps of each edge.
 - The leg gates carry 171 to 172 fF of wiring a half against 30 fF estimated, and the NAND outputs 242 fF against 18 fF, because each group's inner nets run as tracks over all its units in two or three bands and are joined by a jumper. The last stage's inverters are small, so the legs turn on more slowly and the pad edges slow by another 7 to 8 ps.
@@ -104,6 +104,6 @@ leg gates                       170.7 / 172.0          166.7 / 167.6
 NAND series nodes               85.8 / 85.8            85.9 / 85.9
 =============================== ====================== ======================
 
-Long tracks are a small part of it. With the NAND output's band A and band C tracks taken out of the first drawing (a scratch copy whose split nets were summed, not kept), the NAND outputs of both halves lost 62 fF of 484, so two of the three tracks carry about 31 fF a half. The rest is inside the units, about 3.5 fF a unit, most of it to vdd (101 fF a half): the p-drains' metal1 runs beside the vdd source stripes and over the well. Joining the NAND output inside every unit, with one track a group, made it worse (design note Gate-drive joins in every unit), so the group tracks stay. Band A's leg-gate track moved 0.2 um down and its NAND-output track 0.25 um up, away from the vdd track between them, which took 4 fF a half off the leg gates and 1.4 fF off the NAND outputs. The middle feed of up and down halves the longest run from the pin and leaves their wiring within 1%. A tighter unit pitch was not tried, because the 3.2 um pitch holds the unit's metal3 columns (supply stacks, the code and enable risers and the group jumpers) at their spacing, and it would only shorten the tracks.
+Long tracks are a small part of it. With the NAND output's band A and band C tracks taken out of the first drawing (a scratch copy whose split nets were summed, not kept), the NAND outputs of both halves lost 62 fF of 484, so two of the three tracks carry about 31 fF a half. The rest is inside the units, about 3.5 fF a unit, most of it to vdd (101 fF a half): the p-drains' metal1 runs beside the vdd source stripes and over the well. Joining the NAND output inside every unit, with one track a group, made it worse (design note Gate-drive joins in every unit), so the group tracks stay. Band A's leg-gate track moved 0.2 um down and its NAND-output track 0.25 um up, away from the vdd track between them, which took 4 fF a half off the leg gates and 1.4 fF off the NAND outputs. The middle feed of up and down halves the longest run from the pin and leaves their wiring within 1%. In the lane at tt the energy fell from 10.00 to 9.97 pJ per PRBS bit (first drawing 10.0015) and the LP-11 power from 6.52 to 6.48 mW, so the stretch goal of 10 pJ per bit is met by 0.3%, with most of the gate-drive wiring still in place. A tighter unit pitch was not tried, because the 3.2 um pitch holds the unit's metal3 columns (supply stacks, the code and enable risers and the group jumpers) at their spacing, and it would only shorten the tracks.
 
 The bare schematic, with neither estimates nor poly capacitance, gives 25.4 and 15.6 ps and 159 fF. With the straps redrawn the extracted rises are 41.7 to 61.8 ps and the falls 31.2 to 45.7 ps over the corners (``driver_edges`` at tt, ss and ff), a twentieth of the unit interval or less.
