@@ -179,8 +179,8 @@ The drawn sst_driver was read for the risks that its layout adds to the schemati
    * - LY-1
      - The pad and vddhs straps carry the whole HS current of the pin to its edge. At 0.4 V into 100 ohm differential with 50 ohm a half, a pin carries 2 mA while it drives. The kit's technology LEF allows 2.8 mA/um average on metal1 and metal2, 6.8 mA/um on metal4, 0.29 mA a via1 and 0.48 mA a via2 or via3 at 90 C.
      - risks the pin's life
-     - The pad runs on a 4 um metal4 strap over a 1.3 um metal1 strip, vddhs on a 3.6 um metal4 strap, each fed by a via stack at every unit. A unit's leg carries about 50 uA.
-     - Hand count from the drawn widths: 0.5 mA/um in the pad strap and 0.6 mA/um in the vddhs strap at the pin edge, one via a unit at about 50 uA. No simulation of current density was run.
+     - The pad runs on a 4 um metal4 strap with a 6 um metal5 strap over it, above a 1.3 um metal1 strip, and vddhs and the pull-down legs' vss on 3.6 um metal4 straps with 5 um metal5 over them. Each strap has a pin at both ends, and every leg and every unit's pad strip reach it through stacks of several cuts a level (RV-8). A unit's leg carries about 50 uA.
+     - Hand count from the drawn widths of the first drawing: 0.5 mA/um in the pad strap and 0.6 mA/um in the vddhs strap at the pin edge, one via a unit at about 50 uA. The redrawn straps are wider and fed from both ends, so these are upper bounds. No simulation of current density was run.
    * - LY-2
      - The trim groups are contiguous blocks along a 190 um row. A gradient of sheet resistance across the row moves a group's weight against the others and breaks the binary steps, which mismatch runs do not model.
      - risks driver_impedance and the code step
@@ -199,13 +199,13 @@ The drawn sst_driver was read for the risks that its layout adds to the schemati
    * - LY-5
      - The group tracks that join the NAND outputs and the leg gates of a group run in two or three bands over all its units, about 0.8 pF of wiring a pin against 0.15 pF estimated. The last stage's inverters see more load than the 3 fF a leg that they were sized for, and the wiring switches with the data.
      - degrades the edges and the energy
-     - Kept for now. The edges stay far inside the UI and the energy row is met, but the stretch goal of 10 pJ/bit is missed at tt by 0.02% (``energy_stretch`` in the pending list). Shorter tracks that stop at each unit's jumper would take most of the wiring back (not tried).
-     - ``benches/driver_edges.tcl`` at tt, schematic with estimated loads against the extraction (design note Drawn sst_driver). CI's lane of commit 44d6e84: eye within 0.4% of the schematic's, energy 10.00, 10.66 and 9.58 pJ/bit at tt, ss and ff against 6.80, 7.06 and 6.66, vdd ripple 10.8 to 11.1 mV against its own 15 mV.
+     - Kept, with up and down fed from the middle of the row and band A's tracks moved away from the vdd track (RV-11). The edges stay far inside the UI. Two of the three NAND-output tracks of a group carry only about 31 fF a half, and the rest of the wiring lies inside the units, so tracks that stop at each unit's own joins made it worse (design note Gate-drive joins in every unit).
+     - ``benches/driver_edges.tcl`` at tt, schematic with estimated loads against the extraction (design note Drawn sst_driver). CI's lane of commit 44d6e84: eye within 0.4% of the schematic's, energy 10.00, 10.66 and 9.58 pJ/bit at tt, ss and ff against 6.80, 7.06 and 6.66, vdd ripple 10.8 to 11.1 mV against its own 15 mV. The lane at tt on the redrawn layout (commit c5b7eb2): 9.97 pJ/bit.
 
-Logic and model review
-----------------------
+Review of the trained lane
+--------------------------
 
-The trained lane with the drawn driver was read for faults in the logic and the model, with short scratch runs: a synthesis of the logic with OpenSTA, the logic bench and ``tests/rtl`` with single slips planted in a copy, and synthetic signals through the model's own functions. A slip that a test now catches is kept as a patch in ``tests/slips``, and ``make slips`` applies each one to a copy of the tree and fails unless its test fails.
+The trained lane with the drawn driver was read for faults in the logic and the model (RV-1 to RV-7), with short scratch runs: a synthesis of the logic with OpenSTA, the logic bench and ``tests/rtl`` with single slips planted in a copy, and synthetic signals through the model's own functions. A slip that a test now catches is kept as a patch in ``tests/slips``, and ``make slips`` applies each one to a copy of the tree and fails unless its test fails. The same lane was then read for faults in its circuits and layout (RV-8 to RV-13), by hand counts from the drawn widths and the kit's files, DC runs and short transients of single blocks.
 
 .. list-table::
    :header-rows: 1
@@ -251,5 +251,35 @@ The trained lane with the drawn driver was read for faults in the logic and the 
      - lets a wrong model figure land
      - Known-answer tests of the ripple closure, supply_timing, build, step_responses, read_path, read_rails, payload_ripple and ``lane_report --model`` (8 mV of vddhs ripple on 0.4 V closes the height by exactly 1%, a model 10% above the lane prints +10.0). They found that a step deck with its pair swapped still built a model, and fall_delay now fails on it.
      - ``tests/test_model_figures.py``, ``tests/test_lane_report.py`` and ``tests/test_model_step_polarity.py``, with 14 slips listed in the design note Model figure tests.
+   * - RV-8
+     - The drawn driver's straps were metal4 alone, fed from the left edge only, with one cut a level at each leg, and the pull-down legs' vss reached its port through a 1.6 um metal3 strip about 70 um long. No simulation and no replica saw that resistance. Measured on the GDS with the legs of code 12 and the enables drawing equal shares, it was 1.75 ohm in series with the pull-up half and 4.15 ohm with the pull-down half, so the simulated 50.28 and 50.37 ohm at tt were about 52.0 and 54.5 ohm in silicon.
+     - risks driver_impedance in silicon
+     - Pad, vddhs and the pull-down legs' vss run on metal4 with metal5 over it along the whole row, each with a pin at both ends, and every leg and every unit's pad strip reach the straps through stacks of several cuts a level. The figure holds with both ends of each strap joined by the wiring above the cell, which the lane's floorplan must provide (from the left end alone 0.52 and 0.53 ohm). See the design note Drawn sst_driver, section Straps.
+     - ``driver_straps`` in ``signoff/sst_driver.toml``: KLayout's resistance extractor on the GDS with the kit's sheet and cut resistances, rows ``pull_up_straps`` and ``pull_down_straps`` at most 0.5 ohm at tt. 0.208 and 0.224 ohm on commit c5b7eb2, against 1.752 and 4.151 ohm on the first drawing. ``tests/test_straps.py`` holds the network solve and the GDS reader to known ladders.
+   * - RV-9
+     - RV9_CASE
+     - RV9_SEVERITY
+     - RV9_FIX
+     - RV9_RUN
+   * - RV-10
+     - At vdd 1.89 V with vddhs 0.38 V, both inside their ranges, the rail check's taps were 95.0 mV (vddhs/4) against 89.2 mV (the vdd tap). The tap's bottom resistor was one 1 by 40 um poly, and a DC Monte Carlo of cal_replica put the margin's spread at 1.67 mV at 1 sigma. With the comparator's offset about 1.3% of parts would reject a good rail, and a failed calibration keeps code 12, about 66 ohm at ss.
+     - risks driver_calibration_fail and driver_impedance
+     - The vdd tap is built from the reference divider's 8 by 160 um unit, 10.5 units over half a unit (about vdd/22), and a PMOS switches the string on in the rail check step only, so vdd no longer carries its 42 uA outside it. A good rail now has 10.4 mV at the comparator with a spread of 0.36 mV at 1 sigma. The pass point is vddhs 0.306 V at vdd 1.71 V to 0.339 V at 1.89 V, below the 0.35 V of the plan, because a tap of vdd moves by 10% over the vdd range and no ratio gives both 0.35 V at vdd 1.71 V and the margin at 1.89 V. See the design note Rail check tap mismatch.
+     - ``make crossed-supplies`` (outside CI): the driver bench at ss_vdd_high_hs_low and ff_vdd_high_hs_low with 10 mismatch samples on commit 1c745d8 passed every rail check with 10.05 to 11.13 mV of margin, raised the fail flag on every low-rail calibration and put every half within 48.39 to 52.02 ohm (design note Crossed corners, section Supplies moved apart).
+   * - RV-11
+     - With the extracted driver the lane's energy rose from 6.80 to 10.00 pJ per PRBS bit at tt (stretch goal 10) and its LP-11 power from 4.69 to 6.52 mW, because the drawn gate-drive nets carry about 0.8 pF a pin more than the estimates and the clock lane switches them at 1 Gb/s.
+     - misses energy_stretch
+     - up and down enter from the middle of the row and band A's tracks sit further from the vdd track. The finding's cause was only partly right: the long group tracks carry about 31 fF of the 242 fF of NAND-output wiring a half, and most of the rest lies inside each unit, about 3.5 fF a unit, mostly to vdd. Joining the NAND output in every unit raised it to 263 fF and was taken out again (design note Gate-drive joins in every unit). The rail check's tap, which drew 42 uA from vdd all the time, is now switched (RV-10). The lane bench prints the energy by rail and by lane.
+     - ``signoff sim signoff/sirdo.toml lane --corner tt`` on commit c5b7eb2: 9.97 pJ per PRBS bit and 6.48 mW in LP-11, every lane row met. RV11_RUN
+   * - RV-12
+     - The handover bench took its driver codes from the DC pick while the lane takes impedance_calibration's, and its steps rose from 22 to 26% at entry and 9 to 15% at exit with the schematic driver to 23 to 29% and 14 to 20% with the extracted one, with no cause found.
+     - risks the handover rows
+     - The bench takes its codes from the lane's own calibration step (impedance_calibration in Icarus on the transistor replica's table). They equal the DC pick's at every corner run. The rise comes from the numerators: the drawn gate-drive wiring makes the driver's legs switch 68 to 115 ps later at HS-0 and 63 to 109 ps later at the release, while the handover load, a schematic, moves by 7 ps at most. The load therefore lets go further ahead of the driver at HS-0 and overlaps it longer at the release. No circuit was changed, because one delay of the load's enables cannot serve both edges (design note Handover steps with the extracted driver).
+     - ``signoff sim signoff/sirdo.toml handover`` at tt, ss and ff on commit b4ee438 (layout of commit f1773e8): codes 12/12, 25/24 and 3/3, steps 26.6/14.0, 23.4/20.1 and 29.1/16.1%, with the schematic driver 24.2/9.0, 21.7/13.1 and 26.0/14.5%, the plain driver's steps within 2.2% of each other. With the gate-drive capacitors taken out of the extracted netlist the steps fall to 23.0/8.1, 21.0/12.9 and 25.0/13.9% (scratch runs, not kept).
+   * - RV-13
+     - Every locked corner moves vdd and vddhs the same way, so vdd high against vddhs low, which sets the rail check's least margin, and vdd low against vddhs high were never run.
+     - leaves the rail check and the handover unseen at allowed supplies
+     - Four crossed corners move them apart: ss at 85 C and ff at -40 C, each with vdd 1.89 V and vddhs 0.38 V and with vdd 1.71 V and vddhs 0.42 V (vddlp 1.2 V). ``make crossed-supplies`` runs the driver bench (10 samples) and the handover bench at them, outside CI.
+     - Driver bench on commit 1c745d8, 10 samples at each corner: every calibration passed, 48.39 to 52.02 ohm, rail margin 10.05 to 29.38 mV. Handover bench on commit b4ee438: every row met, entry 23.0 to 30.2%, exit 13.6 to 20.1%, load -13.6 to +2.6%, ramps at least 20.9 ns (datasheet, section Crossed corners).
 
 The same review found that model/budget.py and model/rails.py imported each other. The burst's launch times, payload bits and edges moved to model/burst.py, which both import, and ``tests/test_model_imports.py`` fails on an import circle in model/. model/ also holds the readers of bench output beside the link model. We left them there, because the model reads its own block decks through model.measure and model.responses, so a package of readers would still be imported by the model. The lane's eye plot now marks the clock's sampling instants and labels the eye at the clock's crossings beside the data-centred one.
