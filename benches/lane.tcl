@@ -142,9 +142,97 @@ for {set bit 2} {$bit >= 0} {incr bit -1} {
     lappend delay_lines "vdly${bit} dly_src${bit} 0 dc $level" "rdly${bit} dly_src${bit} dly_code${bit} 100"
 }
 
+# SUPPLY PROBES
+# Both lanes, the LP bias and the decoupling share sirdo_tx's die rails. To split the energy by
+# part, the bench reads sirdo_tx from its own file and puts a 0 V source between each die rail and
+# each instance's supply pin, with every other word of the cell unchanged. The copy keeps the
+# cell's name, so the instance paths are those of the product's deck. An instance that belongs to
+# no part, or a device of sirdo_tx outside its instances, stops the bench.
+set supply_nets {vdd vddlp vddhs vss}
+set supply_parts {xdata data_lane xclock clock_lane xbias lp_bias xdec_* decap}
+
+proc probe_supplies {source target nets parts} {
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set probes {}
+    set inside 0
+    set found 0
+    foreach line [bench::spice_lines $text] {
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt" && [lindex $words 1] eq "sirdo_tx"} {
+            set inside 1
+            incr found
+        } elseif {$first eq ".ends" && $inside} {
+            foreach probe $probes {
+                lassign $probe instance part net
+                lappend lines "vsupply_${instance}_$net $net ${net}_$instance 0"
+            }
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "x"} {
+            lassign [bench::instance_of $line] instance cell
+            set part {}
+            foreach {pattern name} $parts {
+                if {[string match $pattern $instance]} { set part $name; break }
+            }
+            if {$part eq {}} { fail "sirdo_tx's instance $instance belongs to no supply part" }
+            set last [lsearch -exact $words $cell]
+            set nodes {}
+            foreach node [lrange $words 1 [expr {$last - 1}]] {
+                if {$node in $nets} {
+                    if {[lsearch -exact -index 2 [lsearch -all -inline -index 0 $probes $instance] $node] < 0} {
+                        lappend probes [list $instance $part $node]
+                    }
+                    set node ${node}_$instance
+                }
+                lappend nodes $node
+            }
+            set line [join [list $instance {*}$nodes {*}[lrange $words $last end]]]
+        } elseif {$inside && [string index $first 0] ne "."} {
+            fail "sirdo_tx holds a device outside its instances: $line"
+        }
+        lappend lines $line
+    }
+    if {$found != 1} { fail "$source defines sirdo_tx $found times" }
+    set handle [open $target w]
+    puts $handle "* sirdo_tx of [file tail $source] with a 0 V source in each instance's supply pins"
+    puts $handle [join $lines \n]
+    close $handle
+    return $probes
+}
+
+set probed_top [file join $dir sirdo_tx_probed.sp]
+set probes [probe_supplies [file join $root circuits sirdo_tx.sp] $probed_top $supply_nets $supply_parts]
+
+# Each part's current from each die net, positive into its pins. The bench's 20 uA reference
+# flows from vdd into the LP bias, so it is counted with it on vdd.
+set part_currents {}
+foreach probe $probes {
+    lassign $probe instance part net
+    dict lappend part_currents i_${part}_$net "i(v.xtx.vsupply_${instance}_$net)"
+}
+dict lappend part_currents i_lp_bias_vdd "@iiref\[current\]"
+set probe_saves [lsort -unique [concat {*}[dict values $part_currents]]]
+set part_lets [lmap name [lsort [dict keys $part_currents]] {
+    format "let %s = %s" $name [join [dict get $part_currents $name] " + "]
+}]
+set part_names [lsort [dict keys $part_currents]]
+foreach name {i_data_lane_vdd i_data_lane_vddlp i_data_lane_vddhs i_clock_lane_vdd i_clock_lane_vddlp
+        i_clock_lane_vddhs i_lp_bias_vdd i_lp_bias_vddlp i_decap_vdd i_decap_vddlp i_decap_vddhs} {
+    if {$name ni $part_names} { fail "no supply probe gives $name" }
+}
+
+# Lead currents of the package, positive from the board into the die, for the vss bounce.
+set leads {vss dp dn cp cn}
+set lead_saves [lmap lead $leads {format "l.xpackage.x%s.l#branch" $lead}]
+set lead_lets [lmap lead $leads {format "let i_lead_%s = l.xpackage.x%s.l#branch" $lead $lead}]
+
 # DECK
-set includes [list $netlist {*}[lmap file {circuits/data_lane.sp circuits/clock_lane.sp circuits/sirdo_tx.sp
-    benches/parts/flex20cm.sp benches/parts/package.sp benches/parts/receiver.sp} {file join $root $file}]]
+set includes [list $netlist {*}[lmap file {circuits/data_lane.sp circuits/clock_lane.sp} {file join $root $file}] \
+    $probed_top {*}[lmap file {benches/parts/flex20cm.sp benches/parts/package.sp benches/parts/receiver.sp} \
+    {file join $root $file}]]
 set standin_files [lmap name $standins {file join $root benches standins $name.sp}]
 set body "* SUPPLIES AND PACKAGE
 vvdd vdd_bench 0 dc $vdd
@@ -223,12 +311,18 @@ option xtrtol=10
 option rshunt=1e12
 [join $body_lines \n]
 save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
+save v(lp_cp) v(lp_cn) [join $probe_saves] [join $lead_saves]
 * Against a 5 ps maximum step, 15 ps puts the receiver's clock crossings 5 ps late in HS and 25 ps 13 ps late.
 tran 10p ${stop_ns}n 0 15p
 show m : rbodymod
 rusage all
 let supply_power = -v(vdd_bench) * i(vvdd) - v(vddlp_bench) * i(vvddlp) - v(vddhs_bench) * i(vvddhs)
-wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) supply_power v(tx_dp) v(tx_dn)
+let i_vdd = -i(vvdd)
+let i_vddlp = -i(vvddlp)
+let i_vddhs = -i(vvddhs)
+[join $part_lets \n]
+[join $lead_lets \n]
+wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) supply_power v(tx_dp) v(tx_dn) v(lp_cp) v(lp_cn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i_vdd i_vddlp i_vddhs [join $part_names] [lmap lead $leads {set lead i_lead_$lead}]
 .endc
 .end"
 close $deck

@@ -10,8 +10,14 @@ UI = measure.UI
 MIN_PRBS_BITS = 127
 RAIL_SETTLE = 10e-9
 VDD_RIPPLE_CORNER = 700e6
+RAILS = ("vdd", "vddlp", "vddhs")
+PARTS = {"data_lane": RAILS, "clock_lane": RAILS, "lp_bias": ("vdd", "vddlp"), "decap": RAILS}
+LANES = ("data_lane", "clock_lane")
+BOUNCE_WINDOWS = ("start", "entry", "turn_on", "payload", "exit")
+SPLIT_COLUMNS = (tuple(f"{rail}_bench" for rail in RAILS) + tuple(f"i_{rail}" for rail in RAILS)
+                 + tuple(f"i_{part}_{rail}" for part, rails in PARTS.items() for rail in rails))
 COLUMNS = ("time", "rx_dp", "rx_dn", "rx_cp", "rx_cn", "die_vddhs", "die_vdd", "die_vss",
-           "hs_en_d", "lp_dp", "lp_dn", "supply_power", "tx_dp", "tx_dn")
+           "hs_en_d", "lp_dp", "lp_dn", "supply_power", "tx_dp", "tx_dn", "lp_cp", "lp_cn") + SPLIT_COLUMNS
 
 
 def emit(name, value):
@@ -34,6 +40,13 @@ def hs_start(t, hs_enable):
     if len(edges) == 0:
         raise ValueError("hs_en_d never rises")
     return edges[0]
+
+
+def energy_split(waves, t0, t1):
+    voltages = {rail: waves[f"{rail}_bench"] for rail in RAILS}
+    supplies = {rail: waves[f"i_{rail}"] for rail in RAILS}
+    parts = {part: {rail: waves[f"i_{part}_{rail}"] for rail in rails} for part, rails in PARTS.items()}
+    return measure.energy_split(waves["time"], voltages, supplies, parts, t0, t1)
 
 
 def measure_lane(waves, records, eye_png=None, model=None):
@@ -140,6 +153,19 @@ def measure_lane(waves, records, eye_png=None, model=None):
     energy = measure.energy_per_bit(t, waves["supply_power"], start, prbs_stop, prbs_checked)
     emit("energy_pj_per_bit", energy * 1e12)
 
+    # ENERGY BY RAIL AND BY PART
+    # Each part is charged its own pins' current at its rail's bench voltage, so
+    # its share of the package leads' loss is in its figure.
+    split = energy_split(waves, start, prbs_stop)
+    for rail in RAILS:
+        emit(f"energy_{rail}_pj_per_bit", split["rails"][rail] / prbs_checked * 1e12)
+    for part in PARTS:
+        emit(f"energy_{part}_pj_per_bit", split["parts"][part] / prbs_checked * 1e12)
+    for lane in LANES:
+        for rail in RAILS:
+            emit(f"energy_{lane}_{rail}_pj_per_bit", split["shares"][lane, rail] / prbs_checked * 1e12)
+    emit("energy_split_error_pct", 100 * split["error"])
+
     # NEAR-END LP AND HS TIMING
     near_dp, near_dn = waves["tx_dp"], waves["tx_dn"]
     lp01, lp00 = measure.lp_entry(t, near_dp, near_dn)
@@ -163,6 +189,9 @@ def measure_lane(waves, records, eye_png=None, model=None):
         raise ValueError("the pins are never in LP-11 before the LP-01 command")
     lp11_power = measure.energy(t, waves["supply_power"], t[settled[0]], command) / (command - t[settled[0]])
     emit("lp11_power_mw", lp11_power * 1e3)
+    idle = energy_split(waves, t[settled[0]], command)
+    for part in PARTS:
+        emit(f"lp11_power_{part}_mw", idle["parts"][part] / (command - t[settled[0]]) * 1e3)
 
     # RAILS OVER THE WHOLE BURST
     # The rails are read for 10 ns past the return to LP-11, which holds the
@@ -176,6 +205,15 @@ def measure_lane(waves, records, eye_png=None, model=None):
     # the same over the PRBS bits alone, where the model estimates them
     emit("vddhs_prbs_ripple_mv", measure.ripple_pp(t, vddhs, start, prbs_stop) * 1e3)
     emit("vdd_prbs_ripple_mv", measure.ripple_below_pp(t, vdd, start, prbs_stop, VDD_RIPPLE_CORNER) * 1e3)
+
+    # DIE GROUND BOUNCE
+    # die vss against board ground, at the pins' times, from the clock lane's LP-01
+    # command to the end of the rail windows
+    clock_command = measure.lp01_command(t, waves["lp_cp"], waves["lp_cn"])
+    edges = (clock_command, command, hs_start(t, waves["hs_en_d"]), sync, last_edge, rail_stop)
+    swings = measure.window_swings(t, waves["die_vss"], edges, BOUNCE_WINDOWS)
+    for name in BOUNCE_WINDOWS:
+        emit(f"vss_bounce_{name}_mv", swings[name] * 1e3)
 
 
 def main(argv=None):

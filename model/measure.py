@@ -384,6 +384,70 @@ def energy_per_bit(t, power, t0, t1, bits):
     return energy(t, power, t0, t1) / bits
 
 
+def energy_split(t, voltages, supplies, parts, t0, t1, tolerance=1e-3):
+    """Energy of each rail and of each part between t0 and t1.
+
+    voltages and supplies give each rail's source voltage and the current that
+    the source delivers. parts give each part's currents drawn from the rails,
+    as {part: {rail: current}}. A part is charged the source's voltage times its
+    own current, so the parts of one rail add up to that rail's energy. The split
+    raises where a rail's parts, or all parts together, miss the sources' energy
+    by more than tolerance of the whole.
+    """
+    t = np.asarray(t, dtype=float)
+    if set(voltages) != set(supplies):
+        raise ValueError(f"rails with a voltage ({', '.join(sorted(voltages))}) and with a "
+                         f"supply current ({', '.join(sorted(supplies))}) differ")
+    if not parts:
+        raise ValueError("no part to split the energy over")
+
+    def power(rail, current, name):
+        values = [np.asarray(voltages[rail], dtype=float), np.asarray(current, dtype=float)]
+        for value in values:
+            if value.shape != t.shape:
+                raise ValueError(f"{name} on {rail} has {value.size} samples, the time has {t.size}")
+            if not np.isfinite(value).all():
+                raise ValueError(f"{name} on {rail} holds a non-finite value")
+        return values[0] * values[1]
+
+    rails = {rail: energy(t, power(rail, supplies[rail], "the supply"), t0, t1) for rail in supplies}
+    total = sum(rails.values())
+    if not total > 0:
+        raise ValueError(f"the supplies deliver {total:.4g} J between {t0:.4g} and {t1:.4g} s")
+
+    shares = {}
+    for part, currents in parts.items():
+        if not currents:
+            raise ValueError(f"part {part} draws from no rail")
+        for rail, current in currents.items():
+            if rail not in rails:
+                raise ValueError(f"part {part} draws from {rail}, which has no supply")
+            shares[part, rail] = energy(t, power(rail, current, f"part {part}"), t0, t1)
+
+    for rail, delivered in rails.items():
+        drawn = sum(value for (_, name), value in shares.items() if name == rail)
+        if abs(drawn - delivered) > tolerance * total:
+            raise ValueError(f"the parts draw {drawn:.6g} J from {rail}, whose supply delivers "
+                             f"{delivered:.6g} J")
+    lanes = {part: sum(value for (name, _), value in shares.items() if name == part) for part in parts}
+    error = (sum(lanes.values()) - total) / total
+    if abs(error) > tolerance:
+        raise ValueError(f"the parts draw {100 * error:+.3g}% of the supplies' energy")
+    return {"rails": rails, "parts": lanes, "shares": shares, "total": total, "error": error}
+
+
+def window_swings(t, v, edges, names):
+    """Peak to peak of v in each named window, each running from one edge to the next."""
+    edges = np.asarray(edges, dtype=float)
+    if len(names) != edges.size - 1:
+        raise ValueError(f"{len(names)} window names for {edges.size} edges")
+    if not np.isfinite(edges).all() or np.any(np.diff(edges) <= 0):
+        text = ", ".join(f"{edge * 1e9:.3f}" for edge in edges)
+        raise ValueError(f"window edges {text} ns are not in time order")
+    return {name: ripple_pp(t, v, start, stop)
+            for name, start, stop in zip(names, edges[:-1], edges[1:])}
+
+
 def lp01_command(t, lp_dp, lp_dn):
     """First fall of the dp LP control through half its high level after LP-11."""
     t = np.asarray(t, dtype=float)

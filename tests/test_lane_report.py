@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import budget
-from test_measure import report, synthetic_lane
+from test_measure import PART_CURRENTS, RAIL_VOLTAGES, VSS_BUMPS, report, synthetic_lane
 from test_model_figures import flat_model
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -91,3 +91,91 @@ def test_truncated_model_file_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
     assert "model_eye_error_pct" not in result.stdout
+
+
+# ENERGY BY RAIL AND PART
+# The synthetic lane's parts draw 6 mW in the burst, so over the PRBS bits each
+# figure in pJ a bit is its power in mW, and in LP-11 two thirds of it.
+
+def part_power(part, rail=None):
+    rails = [rail] if rail else list(PART_CURRENTS[part])
+    return sum(RAIL_VOLTAGES[name] * PART_CURRENTS[part][name] for name in rails)
+
+
+def test_energy_by_rail_and_part(tmp_path, capsys):
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path))
+    assert status == 0, err
+    expected = {"vdd": 3.24, "vddlp": 0.9, "vddhs": 1.86}
+    for rail, value in expected.items():
+        assert figures[f"energy_{rail}_pj_per_bit"] == pytest.approx([value], abs=1e-6)
+    expected = {"data_lane": 2.92, "clock_lane": 1.94, "lp_bias": 0.93, "decap": 0.21}
+    for part, value in expected.items():
+        assert part_power(part) == pytest.approx(value)
+        assert figures[f"energy_{part}_pj_per_bit"] == pytest.approx([value], abs=1e-6)
+        assert figures[f"lp11_power_{part}_mw"] == pytest.approx([value * 2 / 3], rel=1e-3)
+    for lane in ("data_lane", "clock_lane"):
+        for rail in RAIL_VOLTAGES:
+            assert figures[f"energy_{lane}_{rail}_pj_per_bit"] == pytest.approx([part_power(lane, rail)], abs=1e-6)
+    assert figures["energy_pj_per_bit"] == pytest.approx([6], abs=1e-4)
+    assert figures["energy_split_error_pct"] == pytest.approx([0], abs=1e-9)
+
+
+@pytest.mark.parametrize("rail", ["vdd", "vddhs"])
+def test_energy_split_that_misses_a_rail_fails(tmp_path, capsys, rail):
+    # the source delivers 0.1 mA that no part draws
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path, supply_errors={rail: 0.1}))
+    assert status != 0
+    assert f"from {rail}, whose supply delivers" in err
+    assert "energy_pj_per_bit" in figures
+    assert not any(name.startswith(("energy_v", "energy_data", "energy_split")) for name in figures)
+
+
+@pytest.mark.parametrize("column, name", [("i_clock_lane_vddhs", "i_clock_lane_vddhs"),
+                                          ("v(vddlp_bench)", "vddlp_bench"), ("i_vdd", "i_vdd")])
+def test_energy_split_missing_column_fails(tmp_path, capsys, column, name):
+    waves, sent = synthetic_lane(tmp_path)
+    lines = open(waves).read().splitlines()
+    names = lines[0].split()
+    lines[0] = " ".join("missing" if name == column else name for name in names)
+    open(waves, "w").write("\n".join(lines) + "\n")
+    status, figures, err = report(capsys, waves, sent)
+    assert status != 0 and f"missing column(s) {name}" in err and not figures
+
+
+def test_energy_split_garbled_column_fails(tmp_path, capsys):
+    waves, sent = synthetic_lane(tmp_path)
+    lines = open(waves).read().splitlines()
+    index = lines[0].split().index("i_data_lane_vdd")
+    fields = lines[400].split()
+    fields[index] = "nan"
+    lines[400] = " ".join(fields)
+    open(waves, "w").write("\n".join(lines) + "\n")
+    status, figures, err = report(capsys, waves, sent)
+    assert status != 0 and ":401: non-finite" in err and not figures
+
+
+# DIE GROUND BOUNCE
+
+def test_vss_bounce_by_window(tmp_path, capsys):
+    status, figures, err = report(capsys, *synthetic_lane(tmp_path))
+    assert status == 0, err
+    for name in ("start", "entry", "turn_on", "payload", "exit"):
+        assert figures[f"vss_bounce_{name}_mv"] == pytest.approx([abs(VSS_BUMPS[name][1])], abs=0.05)
+
+    # the bounce is common to every die rail, so the rails against die vss do not see it
+    assert figures["vddhs_ripple_mv"] == pytest.approx([10], abs=0.01)
+
+
+def test_vss_bounce_without_a_clock_command_fails(tmp_path, capsys):
+    waves, sent = synthetic_lane(tmp_path)
+    lines = open(waves).read().splitlines()
+    index = lines[0].split().index("v(lp_cp)")
+    for number in range(1, len(lines)):
+        fields = lines[number].split()
+        fields[index] = "1.8"
+        lines[number] = " ".join(fields)
+    open(waves, "w").write("\n".join(lines) + "\n")
+    status, figures, err = report(capsys, waves, sent)
+    assert status != 0 and "no LP-01 command" in err
+    assert "vdd_prbs_ripple_mv" in figures
+    assert not any(name.startswith("vss_bounce") for name in figures)

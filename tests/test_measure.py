@@ -380,6 +380,113 @@ def test_energy_of_a_ramp_on_a_coarse_grid(rising):
     assert measure.energy_per_bit(t, power, 0.0, 100e-9, 100) * 1e12 == pytest.approx(10.0, rel=1e-9)
 
 
+# ENERGY BY RAIL AND PART
+
+def split_inputs(t, lane_vddhs=2.5e-3, delivered_vddhs=None):
+    """1.8 V and 0.4 V rails with two parts: a lane on both and a decap that gives
+    back 0.5 mA on vdd."""
+    voltages = {"vdd": np.full_like(t, 1.8), "vddhs": np.full_like(t, 0.4)}
+    lane = {"vdd": np.full_like(t, 2e-3), "vddhs": np.full_like(t, lane_vddhs)}
+    decap = {"vdd": np.full_like(t, -0.5e-3)}
+    supplies = {"vdd": np.full_like(t, 1.5e-3),
+                "vddhs": np.full_like(t, lane_vddhs if delivered_vddhs is None else delivered_vddhs)}
+    return voltages, supplies, {"lane": lane, "decap": decap}
+
+
+@pytest.mark.parametrize("order", ["lane first", "decap first"])
+def test_energy_split_known_answer(order):
+    t = np.sort(np.random.default_rng(7).uniform(0, 100e-9, 3000))
+    voltages, supplies, parts = split_inputs(t)
+    if order == "decap first":
+        parts = dict(reversed(parts.items()))
+
+    # over 50 ns: vdd 1.8 V x 1.5 mA, vddhs 0.4 V x 2.5 mA, in pJ
+    split = measure.energy_split(t, voltages, supplies, parts, 20e-9, 70e-9)
+    assert split["rails"]["vdd"] * 1e12 == pytest.approx(135.0, rel=1e-9)
+    assert split["rails"]["vddhs"] * 1e12 == pytest.approx(50.0, rel=1e-9)
+    assert split["parts"]["lane"] * 1e12 == pytest.approx(180.0 + 50.0, rel=1e-9)
+    assert split["parts"]["decap"] * 1e12 == pytest.approx(-45.0, rel=1e-9)
+    assert split["shares"]["lane", "vddhs"] * 1e12 == pytest.approx(50.0, rel=1e-9)
+    assert split["total"] * 1e12 == pytest.approx(185.0, rel=1e-9)
+    assert abs(split["error"]) < 1e-12
+
+
+def test_energy_split_of_a_current_ramp():
+    # a part drawing 0 to 4 mA over 100 ns from 1.2 V takes 240 pJ
+    t = np.concatenate(([0.0], np.sort(np.random.default_rng(8).uniform(0, 100e-9, 40)), [100e-9]))
+    ramp = 4e-3 * t / 100e-9
+    volts = {"vddlp": np.full_like(t, 1.2)}
+    split = measure.energy_split(t, volts, {"vddlp": ramp}, {"lp": {"vddlp": ramp}}, 0.0, 100e-9)
+    assert split["parts"]["lp"] * 1e12 == pytest.approx(240.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("delivered, lane, message", [
+    (2.6e-3, 2.5e-3, "the parts draw .* from vddhs"),   # a part's current missing
+    (5.0e-3, 2.5e-3, "the parts draw .* from vddhs"),   # a source counted twice
+    (2.5e-3, -2.5e-3, "the parts draw .* from vddhs"),  # a part's sign turned
+])
+def test_energy_split_that_does_not_add_up_fails(delivered, lane, message):
+    t = np.linspace(0, 100e-9, 1001)
+    voltages, supplies, parts = split_inputs(t, lane_vddhs=lane, delivered_vddhs=delivered)
+    with pytest.raises(ValueError, match=message):
+        measure.energy_split(t, voltages, supplies, parts, 20e-9, 70e-9)
+
+
+def test_energy_split_bad_inputs_fail():
+    t = np.linspace(0, 100e-9, 1001)
+    voltages, supplies, parts = split_inputs(t)
+    with pytest.raises(ValueError, match="differ"):
+        measure.energy_split(t, voltages, {"vdd": supplies["vdd"]}, parts, 20e-9, 70e-9)
+    with pytest.raises(ValueError, match="no supply"):
+        measure.energy_split(t, voltages, supplies, {**parts, "bias": {"vddlp": t}}, 20e-9, 70e-9)
+    with pytest.raises(ValueError, match="no part"):
+        measure.energy_split(t, voltages, supplies, {}, 20e-9, 70e-9)
+    with pytest.raises(ValueError, match="draws from no rail"):
+        measure.energy_split(t, voltages, supplies, {**parts, "bias": {}}, 20e-9, 70e-9)
+    with pytest.raises(ValueError, match="has 1000 samples"):
+        measure.energy_split(t, voltages, supplies, {**parts, "decap": {"vdd": t[1:]}}, 20e-9, 70e-9)
+    garbled = supplies["vdd"].copy()
+    garbled[500] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.energy_split(t, voltages, {**supplies, "vdd": garbled}, parts, 20e-9, 70e-9)
+    with pytest.raises(ValueError, match="outside"):
+        measure.energy_split(t, voltages, supplies, parts, 20e-9, 170e-9)
+    idle = {rail: 0 * value for rail, value in supplies.items()}
+    with pytest.raises(ValueError, match="deliver 0 J"):
+        measure.energy_split(t, voltages, idle, {"lane": idle}, 20e-9, 70e-9)
+
+
+# SWINGS IN NAMED WINDOWS
+
+@pytest.mark.parametrize("rise_first", [True, False])
+def test_window_swings_known_answer(rise_first):
+    t = np.linspace(0, 100e-9, 20001)
+
+    def bump(time, height):
+        return height * np.exp(-((t - time) / 0.2e-9) ** 2)
+
+    # +5 and -3 mV in the first window, in both orders, -9 mV in the second, and 40 mV outside both
+    first, second = (20e-9, 30e-9) if rise_first else (30e-9, 20e-9)
+    v = 0.002 + bump(first, 0.005) + bump(second, -0.003) + bump(60e-9, -0.009) + bump(90e-9, 0.04)
+    swings = measure.window_swings(t, v, [10e-9, 40e-9, 80e-9], ("a", "b"))
+    assert list(swings) == ["a", "b"]
+    assert swings["a"] == pytest.approx(0.008, abs=1e-6)
+    assert swings["b"] == pytest.approx(0.009, abs=1e-6)
+
+
+def test_window_swings_bad_windows_fail():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.zeros_like(t)
+    with pytest.raises(ValueError, match="not in time order"):
+        measure.window_swings(t, v, [10e-9, 50e-9, 40e-9], ("a", "b"))
+    with pytest.raises(ValueError, match="not in time order"):
+        measure.window_swings(t, v, [10e-9, np.nan, 40e-9], ("a", "b"))
+    with pytest.raises(ValueError, match="3 window names for 3 edges"):
+        measure.window_swings(t, v, [10e-9, 20e-9, 40e-9], ("a", "b", "c"))
+    with pytest.raises(ValueError, match="outside"):
+        measure.window_swings(t, v, [10e-9, 20e-9, 140e-9], ("a", "b"))
+
+
 @pytest.mark.parametrize("first_low", ["dp", "dn"])
 def test_lp00_start_is_the_later_fall(first_low):
     t = np.linspace(0, 200e-9, 2001)
@@ -635,10 +742,24 @@ def test_read_sent_rejects(tmp_path, text, message):
 
 LP11_RETURN = 366 * UI + 0.68 * RISE - RISE / 2  # 880 mV on the last 0.2 to 1.2 V edge
 
+# Burst currents of each part in mA, 6 mW in all, and two thirds of each outside the burst
+RAIL_VOLTAGES = {"vdd": 1.8, "vddlp": 1.2, "vddhs": 0.4}
+PART_CURRENTS = {
+    "data_lane": {"vdd": 1.0, "vddlp": 0.1, "vddhs": 2.5},
+    "clock_lane": {"vdd": 0.5, "vddlp": 0.2, "vddhs": 2.0},
+    "lp_bias": {"vdd": 0.25, "vddlp": 0.4},
+    "decap": {"vdd": 0.05, "vddlp": 0.05, "vddhs": 0.15},
+}
+
+# die vss bumps against board ground (time in ns, height in mV), common to every die rail:
+# one in each bounce window, and two outside them
+VSS_BUMPS = {"start": (15, 6), "entry": (70, -9), "turn_on": (140, 12), "payload": (250, 4),
+             "exit": (360, -15), "before": (5, 30), "after": (385, 30)}
+
 
 def synthetic_lane(tmp_path, clock_shift=0.0, flip=None, sync=0xB8, end=None, prbs_count=18,
                    swap_pairs=False, swap_tx=False, tx_returns=True, data_rise=RISE,
-                   rail_spikes=(), clock_duty=0.0):
+                   rail_spikes=(), clock_duty=0.0, supply_errors=None):
     """Receiver-side lane: LP-11, LP-01, LP-00, HS-zero, sync, payload, trail, LP-11.
 
     One list entry is one UI. HS ones sit at 250/150 mV and zeros at 160/240 mV,
@@ -648,6 +769,9 @@ def synthetic_lane(tmp_path, clock_shift=0.0, flip=None, sync=0xB8, end=None, pr
     at 0.2 V for 2 UI after the trail. The supplies draw 4 mW, and 6 mW from the
     LP-01 command at 20 ns to the return to LP-11 at the pins. vddhs carries 10 mV
     peak to peak at 100 MHz and vdd 8 mV at 200 MHz with 6 mV at 2 GHz on top.
+    The parts draw PART_CURRENTS, and supply_errors adds a current (mA) to a
+    rail's source alone. The clock lane's LP-01 command is at 10 ns, and die vss
+    carries VSS_BUMPS, which the other die rails carry too.
     """
     payload = bytes_to_bits(prbs7_bytes(prbs_count) + [0xFF, 0xFF, 0x00, 0x00])
     hs = [0] * 40 + bytes_to_bits([sync]) + payload + [1] * 20
@@ -675,17 +799,31 @@ def synthetic_lane(tmp_path, clock_shift=0.0, flip=None, sync=0xB8, end=None, pr
         return np.where((t >= high_from) & (t < high_to), 1.8, 0.0)
 
     spikes = sum(height * np.exp(-((t - time) / 0.2e-9) ** 2) for time, height in rail_spikes)
+    bounce = sum(height * 1e-3 * np.exp(-((t - time * 1e-9) / 0.2e-9) ** 2)
+                 for time, height in VSS_BUMPS.values())
+    scale = np.where((t >= 20 * UI) & (t < LP11_RETURN), 1.0, 2 / 3) * 1e-3
+    split = {}
+    for rail, voltage in RAIL_VOLTAGES.items():
+        split[f"v({rail}_bench)"] = voltage + 0 * t
+        delivered = sum(currents.get(rail, 0) for currents in PART_CURRENTS.values())
+        split[f"i_{rail}"] = (delivered + (supply_errors or {}).get(rail, 0)) * scale
+    for part, currents in PART_CURRENTS.items():
+        for rail, current in currents.items():
+            split[f"i_{part}_{rail}"] = current * scale
 
     columns = {
         "time": t, "v(rx_dp)": dp, "v(rx_dn)": dn, "v(rx_cp)": 0.2 + clock, "v(rx_cn)": 0.2 - clock,
-        "v(die_vddhs)": 0.4 + 0.005 * np.sin(2 * np.pi * 100e6 * t) + spikes,
-        "v(die_vdd)": 1.8 + 0.004 * np.sin(2 * np.pi * 200e6 * t) + 0.003 * np.sin(2 * np.pi * 2e9 * t),
-        "v(die_vss)": 0.001 + 0 * t,
+        "v(die_vddhs)": 0.4 + 0.005 * np.sin(2 * np.pi * 100e6 * t) + spikes + bounce,
+        "v(die_vdd)": 1.8 + 0.004 * np.sin(2 * np.pi * 200e6 * t) + 0.003 * np.sin(2 * np.pi * 2e9 * t)
+        + bounce,
+        "v(die_vss)": 0.001 + bounce,
         "v(hs_en_d)": control(119 * UI, (120 + len(hs)) * UI),
         "v(lp_dp)": control(2 * UI, 20 * UI) + control((121 + len(hs)) * UI, 1),
         "v(lp_dn)": control(2 * UI, 70 * UI) + control((121 + len(hs)) * UI, 1),
         "supply_power": np.where((t >= 20 * UI) & (t < LP11_RETURN), 6e-3, 4e-3),
         "v(tx_dp)": tx_dp, "v(tx_dn)": tx_dn,
+        "v(lp_cp)": control(2 * UI, 10 * UI), "v(lp_cn)": control(2 * UI, 14 * UI),
+        **split,
     }
     keep = t <= (end if end is not None else t[-1])
     waves = tmp_path / "waves.txt"
