@@ -311,7 +311,7 @@ option xtrtol=10
 option rshunt=1e12
 [join $body_lines \n]
 save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
-save v(lp_cp) v(lp_cn) [join $probe_saves] [join $lead_saves]
+save v(hs_en_c) [join $probe_saves] [join $lead_saves]
 * Against a 5 ps maximum step, 15 ps puts the receiver's clock crossings 5 ps late in HS and 25 ps 13 ps late.
 tran 10p ${stop_ns}n 0 15p
 show m : rbodymod
@@ -322,7 +322,7 @@ let i_vddlp = -i(vvddlp)
 let i_vddhs = -i(vvddhs)
 [join $part_lets \n]
 [join $lead_lets \n]
-wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) supply_power v(tx_dp) v(tx_dn) v(lp_cp) v(lp_cn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i_vdd i_vddlp i_vddhs [join $part_names] [lmap lead $leads {set lead i_lead_$lead}]
+wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) supply_power v(tx_dp) v(tx_dn) v(hs_en_c) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i_vdd i_vddlp i_vddhs [join $part_names] [lmap lead $leads {set lead i_lead_$lead}]
 .endc
 .end"
 close $deck

@@ -17,7 +17,7 @@ BOUNCE_WINDOWS = ("start", "entry", "turn_on", "payload", "exit")
 SPLIT_COLUMNS = (tuple(f"{rail}_bench" for rail in RAILS) + tuple(f"i_{rail}" for rail in RAILS)
                  + tuple(f"i_{part}_{rail}" for part, rails in PARTS.items() for rail in rails))
 COLUMNS = ("time", "rx_dp", "rx_dn", "rx_cp", "rx_cn", "die_vddhs", "die_vdd", "die_vss",
-           "hs_en_d", "lp_dp", "lp_dn", "supply_power", "tx_dp", "tx_dn", "lp_cp", "lp_cn") + SPLIT_COLUMNS
+           "hs_en_d", "lp_dp", "lp_dn", "supply_power", "tx_dp", "tx_dn", "hs_en_c") + SPLIT_COLUMNS
 
 
 def emit(name, value):
@@ -39,6 +39,14 @@ def hs_start(t, hs_enable):
     edges = measure.crossings(t, hs_enable, level, direction=+1) if level > 0 else []
     if len(edges) == 0:
         raise ValueError("hs_en_d never rises")
+    return edges[0]
+
+
+def control_rise(t, control, high, name):
+    """First rise of a logic control through half of high, the level of a control known to switch."""
+    edges = measure.crossings(t, control, high / 2, direction=+1)
+    if len(edges) == 0:
+        raise ValueError(f"{name} never rises through {high / 2:.3g} V")
     return edges[0]
 
 
@@ -207,10 +215,11 @@ def measure_lane(waves, records, eye_png=None, model=None):
     emit("vdd_prbs_ripple_mv", measure.ripple_below_pp(t, vdd, start, prbs_stop, VDD_RIPPLE_CORNER) * 1e3)
 
     # DIE GROUND BOUNCE
-    # die vss against board ground, at the pins' times, from the clock lane's LP-01
-    # command to the end of the rail windows
-    clock_command = measure.lp01_command(t, waves["lp_cp"], waves["lp_cn"])
-    edges = (clock_command, command, hs_start(t, waves["hs_en_d"]), sync, last_edge, rail_stop)
+    # die vss against board ground, from the clock lane's HS enable to the end of the
+    # rail windows. The clock lane goes from reset straight into HS, so it has no LP-01.
+    high = np.max(waves["hs_en_d"])
+    clock_start = control_rise(t, waves["hs_en_c"], high, "hs_en_c")
+    edges = (clock_start, command, control_rise(t, waves["hs_en_d"], high, "hs_en_d"), sync, last_edge, rail_stop)
     swings = measure.window_swings(t, waves["die_vss"], edges, BOUNCE_WINDOWS)
     for name in BOUNCE_WINDOWS:
         emit(f"vss_bounce_{name}_mv", swings[name] * 1e3)

@@ -166,16 +166,18 @@ def test_vss_bounce_by_window(tmp_path, capsys):
     assert figures["vddhs_ripple_mv"] == pytest.approx([10], abs=0.01)
 
 
-def test_vss_bounce_without_a_clock_command_fails(tmp_path, capsys):
+@pytest.mark.parametrize("level", [0.0, 0.001, 0.8])
+def test_vss_bounce_without_a_clock_enable_fails(tmp_path, capsys, level):
+    # a clock enable that stays low, or moves by far less than hs_en_d, starts no window
     waves, sent = synthetic_lane(tmp_path)
     lines = open(waves).read().splitlines()
-    index = lines[0].split().index("v(lp_cp)")
+    index = lines[0].split().index("v(hs_en_c)")
     for number in range(1, len(lines)):
         fields = lines[number].split()
-        fields[index] = "1.8"
+        fields[index] = str(level if number % 500 == 0 else 0.0)
         lines[number] = " ".join(fields)
     open(waves, "w").write("\n".join(lines) + "\n")
     status, figures, err = report(capsys, waves, sent)
-    assert status != 0 and "no LP-01 command" in err
+    assert status != 0 and "hs_en_c never rises through 0.9 V" in err
     assert "vdd_prbs_ripple_mv" in figures
     assert not any(name.startswith("vss_bounce") for name in figures)

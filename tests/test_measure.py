@@ -770,7 +770,7 @@ def synthetic_lane(tmp_path, clock_shift=0.0, flip=None, sync=0xB8, end=None, pr
     LP-01 command at 20 ns to the return to LP-11 at the pins. vddhs carries 10 mV
     peak to peak at 100 MHz and vdd 8 mV at 200 MHz with 6 mV at 2 GHz on top.
     The parts draw PART_CURRENTS, and supply_errors adds a current (mA) to a
-    rail's source alone. The clock lane's LP-01 command is at 10 ns, and die vss
+    rail's source alone. The clock lane's HS enable rises at 10 ns, and die vss
     carries VSS_BUMPS, which the other die rails carry too.
     """
     payload = bytes_to_bits(prbs7_bytes(prbs_count) + [0xFF, 0xFF, 0x00, 0x00])
@@ -822,7 +822,7 @@ def synthetic_lane(tmp_path, clock_shift=0.0, flip=None, sync=0xB8, end=None, pr
         "v(lp_dn)": control(2 * UI, 70 * UI) + control((121 + len(hs)) * UI, 1),
         "supply_power": np.where((t >= 20 * UI) & (t < LP11_RETURN), 6e-3, 4e-3),
         "v(tx_dp)": tx_dp, "v(tx_dn)": tx_dn,
-        "v(lp_cp)": control(2 * UI, 10 * UI), "v(lp_cn)": control(2 * UI, 14 * UI),
+        "v(hs_en_c)": control(10 * UI, 1),
         **split,
     }
     keep = t <= (end if end is not None else t[-1])
