@@ -196,3 +196,62 @@ proc bench::mosfet_paths {files top} {
     }
     return [lsort $paths]
 }
+
+# SUPPLY PROBES
+# Copies sirdo_tx from SOURCE to TARGET with a 0 V source between each net of NETS and each
+# instance's pin on it, every other word of the cell unchanged, and returns the probes as
+# {instance part net}. PARTS pairs instance patterns with part names. The copy keeps the cell's
+# name, so the instance paths are those of the product's deck. ngspice 45 ignores .probe I(inst,pin)
+# below the top level, so the currents are read from a copy. An instance that belongs to no part,
+# or a device of sirdo_tx outside its instances, fails.
+proc bench::probe_supplies {source target nets parts} {
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set probes {}
+    set inside 0
+    set found 0
+    foreach line [bench::spice_lines $text] {
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt" && [lindex $words 1] eq "sirdo_tx"} {
+            set inside 1
+            incr found
+        } elseif {$first eq ".ends" && $inside} {
+            foreach probe $probes {
+                lassign $probe instance part net
+                lappend lines "vsupply_${instance}_$net $net ${net}_$instance 0"
+            }
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "x"} {
+            lassign [bench::instance_of $line] instance cell
+            set part {}
+            foreach {pattern name} $parts {
+                if {[string match $pattern $instance]} { set part $name; break }
+            }
+            if {$part eq {}} { fail "sirdo_tx's instance $instance belongs to no supply part" }
+            set last [lsearch -exact $words $cell]
+            set nodes {}
+            foreach node [lrange $words 1 [expr {$last - 1}]] {
+                if {$node in $nets} {
+                    if {[lsearch -exact -index 2 [lsearch -all -inline -index 0 $probes $instance] $node] < 0} {
+                        lappend probes [list $instance $part $node]
+                    }
+                    set node ${node}_$instance
+                }
+                lappend nodes $node
+            }
+            set line [join [list $instance {*}$nodes {*}[lrange $words $last end]]]
+        } elseif {$inside && [string index $first 0] ne "."} {
+            fail "sirdo_tx holds a device outside its instances: $line"
+        }
+        lappend lines $line
+    }
+    if {$found != 1} { fail "$source defines sirdo_tx $found times" }
+    set handle [open $target w]
+    puts $handle "* sirdo_tx of [file tail $source] with a 0 V source in each instance's supply pins"
+    puts $handle [join $lines \n]
+    close $handle
+    return $probes
+}

@@ -143,68 +143,13 @@ for {set bit 2} {$bit >= 0} {incr bit -1} {
 }
 
 # SUPPLY PROBES
-# Both lanes, the LP bias and the decoupling share sirdo_tx's die rails. To split the energy by
-# part, the bench reads sirdo_tx from its own file and puts a 0 V source between each die rail and
-# each instance's supply pin, with every other word of the cell unchanged. The copy keeps the
-# cell's name, so the instance paths are those of the product's deck. An instance that belongs to
-# no part, or a device of sirdo_tx outside its instances, stops the bench.
+# Both lanes, the LP bias and the decoupling share sirdo_tx's die rails, so the energy is split by
+# part through a probed copy of sirdo_tx (bench::probe_supplies).
 set supply_nets {vdd vddlp vddhs vss}
 set supply_parts {xdata data_lane xclock clock_lane xbias lp_bias xdec_* decap}
 
-proc probe_supplies {source target nets parts} {
-    set handle [open $source]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    set probes {}
-    set inside 0
-    set found 0
-    foreach line [bench::spice_lines $text] {
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-        set first [lindex $words 0]
-        if {$first eq ".subckt" && [lindex $words 1] eq "sirdo_tx"} {
-            set inside 1
-            incr found
-        } elseif {$first eq ".ends" && $inside} {
-            foreach probe $probes {
-                lassign $probe instance part net
-                lappend lines "vsupply_${instance}_$net $net ${net}_$instance 0"
-            }
-            set inside 0
-        } elseif {$inside && [string index $first 0] eq "x"} {
-            lassign [bench::instance_of $line] instance cell
-            set part {}
-            foreach {pattern name} $parts {
-                if {[string match $pattern $instance]} { set part $name; break }
-            }
-            if {$part eq {}} { fail "sirdo_tx's instance $instance belongs to no supply part" }
-            set last [lsearch -exact $words $cell]
-            set nodes {}
-            foreach node [lrange $words 1 [expr {$last - 1}]] {
-                if {$node in $nets} {
-                    if {[lsearch -exact -index 2 [lsearch -all -inline -index 0 $probes $instance] $node] < 0} {
-                        lappend probes [list $instance $part $node]
-                    }
-                    set node ${node}_$instance
-                }
-                lappend nodes $node
-            }
-            set line [join [list $instance {*}$nodes {*}[lrange $words $last end]]]
-        } elseif {$inside && [string index $first 0] ne "."} {
-            fail "sirdo_tx holds a device outside its instances: $line"
-        }
-        lappend lines $line
-    }
-    if {$found != 1} { fail "$source defines sirdo_tx $found times" }
-    set handle [open $target w]
-    puts $handle "* sirdo_tx of [file tail $source] with a 0 V source in each instance's supply pins"
-    puts $handle [join $lines \n]
-    close $handle
-    return $probes
-}
-
 set probed_top [file join $dir sirdo_tx_probed.sp]
-set probes [probe_supplies [file join $root circuits sirdo_tx.sp] $probed_top $supply_nets $supply_parts]
+set probes [bench::probe_supplies [file join $root circuits sirdo_tx.sp] $probed_top $supply_nets $supply_parts]
 
 # Each part's current from each die net, positive into its pins. The bench's 20 uA reference
 # flows from vdd into the LP bias, so it is counted with it on vdd.

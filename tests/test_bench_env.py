@@ -1,4 +1,5 @@
 import pathlib
+import re
 import subprocess
 
 import pytest
@@ -111,3 +112,202 @@ def test_end_of_script_prints_cpu_seconds(tmp_path, script):
     result = tcl(script, tmp_path)
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1].startswith("bench_cpu_s = ")
+
+
+# SUPPLY PROBES
+LANE = ROOT / "benches" / "lane.tcl"
+TOP_FILE = ROOT / "circuits" / "sirdo_tx.sp"
+
+
+def lane_list(name):
+    values = re.findall(rf"^set {name} \{{([^{{}}]*)\}}$", LANE.read_text(), re.MULTILINE)
+    assert len(values) == 1, f"lane.tcl sets {name} {len(values)} times"
+    return values[0].split()
+
+
+def netlist_lines(text):
+    lines = []
+    for raw in text.lower().splitlines():
+        line = re.sub(r"\s\$\s.*$", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            assert lines, "a continuation line opens the file"
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", line).split() for line in lines]
+
+
+def sirdo_tx(text):
+    """Ports, instances (name, nodes, cell, parameters), sources and other lines of the one sirdo_tx."""
+    definitions = []
+    body = None
+    for words in netlist_lines(text):
+        if words[0] == ".subckt" and words[1] == "sirdo_tx":
+            body = {"ports": words[2:], "instances": [], "sources": [], "others": []}
+            definitions.append(body)
+        elif words[0] == ".ends" and body is not None:
+            body = None
+        elif body is not None and words[0].startswith("x"):
+            positional = [word for word in words if "=" not in word]
+            parameters = words[len(positional):]
+            assert all("=" in word for word in parameters), f"a node after a parameter: {words}"
+            body["instances"].append((positional[0], positional[1:-1], positional[-1], parameters))
+        elif body is not None and words[0].startswith("v"):
+            body["sources"].append(words)
+        elif body is not None:
+            body["others"].append(words)
+    assert len(definitions) == 1, f"sirdo_tx is defined {len(definitions)} times"
+    return definitions[0]
+
+
+def assert_probed_equals(original_text, probed_text, nets):
+    """The probed copy, with each inserted source shorted, is the original sirdo_tx."""
+    original = sirdo_tx(original_text)
+    probed = sirdo_tx(probed_text)
+    assert original["instances"], "the original sirdo_tx holds no instances"
+    assert not original["sources"]
+    assert probed["ports"] == original["ports"]
+    assert probed["others"] == original["others"], "the copy holds lines that sirdo_tx does not"
+
+    # Every source 0 V from a supply net to its instance's own node
+    names = [instance[0] for instance in probed["instances"]]
+    assert len(set(names)) == len(names)
+    renamed = {}
+    for words in probed["sources"]:
+        assert len(words) == 4, f"not a bare 0 V source: {words}"
+        name, net, node, value = words
+        owner = node[len(net) + 1:]
+        assert net in nets, f"{name} is not on a supply net"
+        assert node == f"{net}_{owner}" and owner in names, f"{name} does not reach an instance's node"
+        assert name == f"vsupply_{owner}_{net}"
+        assert re.fullmatch(r"0(\.0*)?", value), f"{name} is at {value}, not 0 V"
+        assert node not in renamed, f"two sources on {node}"
+        renamed[node] = (net, owner)
+    used = set()
+    for name, nodes, _, _ in probed["instances"]:
+        for node in nodes:
+            assert node not in nets, f"{name}'s pin on {node} has no probe"
+            if node in renamed:
+                assert renamed[node][1] == name, f"{name} is on {renamed[node][1]}'s probe {node}"
+                used.add(node)
+    assert used == set(renamed), f"sources that reach no pin: {sorted(set(renamed) - used)}"
+    original_nodes = set(original["ports"]).union(*(nodes for _, nodes, _, _ in original["instances"]))
+    assert not original_nodes & set(renamed)
+
+    # Shorted, the copy is the original
+    shorted = [(name, [renamed[node][0] if node in renamed else node for node in nodes], cell, parameters)
+               for name, nodes, cell, parameters in probed["instances"]]
+    assert shorted == original["instances"], "the shorted copy's instances differ from sirdo_tx's"
+
+
+def probe(tmp_path, source, nets, parts):
+    result = tcl(f"foreach probe [bench::probe_supplies {{{source}}} probed.sp {{{' '.join(nets)}}} "
+                 f"{{{' '.join(parts)}}}] {{ puts \"probe $probe\" }}", tmp_path)
+    probes = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("probe ")]
+    return result, probes
+
+
+@pytest.fixture
+def product_copy(tmp_path):
+    nets = lane_list("supply_nets")
+    result, probes = probe(tmp_path, TOP_FILE, nets, lane_list("supply_parts"))
+    assert result.returncode == 0, result.stderr
+    return TOP_FILE.read_text(), (tmp_path / "probed.sp").read_text(), nets, probes
+
+
+def test_lane_bench_takes_its_probed_top_from_bench_env():
+    text = LANE.read_text()
+    assert "proc probe_supplies" not in text
+    assert ("[bench::probe_supplies [file join $root circuits sirdo_tx.sp] $probed_top $supply_nets "
+            "$supply_parts]") in text
+    assert lane_list("supply_nets") == ["vdd", "vddlp", "vddhs", "vss"]
+
+
+def test_probed_copy_is_the_product_top(product_copy):
+    original, probed, nets, _ = product_copy
+    assert_probed_equals(original, probed, nets)
+    assert len(sirdo_tx(original)["instances"]) == 11
+    assert len(sirdo_tx(probed)["sources"]) == 27
+
+
+def test_probes_name_each_part_and_rail(product_copy):
+    original, probed, _, probes = product_copy
+    parts = {"xdata": "data_lane", "xclock": "clock_lane", "xbias": "lp_bias"}
+    expected = [[name, parts.get(name, "decap"), net]
+                for name, nodes, _, _ in sirdo_tx(original)["instances"]
+                for net in dict.fromkeys(node for node in nodes if node in ("vdd", "vddlp", "vddhs", "vss"))]
+    assert probes == expected
+    assert [words[0] for words in sirdo_tx(probed)["sources"]] == [f"vsupply_{name}_{net}" for name, _, net in probes]
+    assert ["xbias", "lp_bias", "vddlp"] in probes and ["xdec_hs1", "decap", "vss"] in probes
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("xdec_dd3 vdd_xdec_dd3 vss_xdec_dd3 rail_decap\n", "", "vsupply_xdec_dd3_vdd does not reach"),
+    ("xdec_dd3 vdd_xdec_dd3 vss_xdec_dd3 rail_decap\n", None, "instances differ"),
+    ("xdata d0 d1 ", "xdata d1 d0 ", "instances differ"),
+    ("xdec_hs1 vddhs_xdec_hs1 vss_xdec_hs1 ", "xdec_hs1 vss_xdec_hs1 vddhs_xdec_hs1 ", "instances differ"),
+    ("vsupply_xdata_vdd vdd vdd_xdata 0", "vsupply_xdata_vdd vdd vdd_xdata 1m", "is at 1m, not 0 V"),
+    ("vsupply_xdata_vdd vdd vdd_xdata 0", "vsupply_xdata_vdd vdd_xdata vdd 0", "is not on a supply net"),
+    ("vsupply_xbias_vss vss vss_xbias 0", "vsupply_xbias_vss vdd vss_xbias 0", "vsupply_xbias_vss does not reach"),
+    ("vsupply_xclock_vss vss vss_xclock 0\n", "", "instances differ"),
+    ("vss_xclock clock_lane", "vss_xdata clock_lane", "xclock is on xdata's probe"),
+    ("vdd_xbias vss_xbias lp_bias", "vdd vss_xbias lp_bias", "xbias's pin on vdd has no probe"),
+    ("vss_xdata data_lane", "vss_xdata clock_lane", "instances differ"),
+    ("xdec_dd5 vdd_xdec_dd5 vss_xdec_dd5 rail_decap", "xdec_dd5 vdd_xdec_dd5 vss_xdec_dd5 rail_decap m=2", "instances differ"),
+    (".ends sirdo_tx", "rleak vdd vss 1meg\n.ends sirdo_tx", "lines that sirdo_tx does not"),
+])
+def test_broken_copy_is_not_the_product_top(product_copy, old, new, reason):
+    original, probed, nets, _ = product_copy
+    assert old in probed
+    if new is None:
+        # The instance and its sources
+        broken = "".join(line for line in probed.splitlines(keepends=True) if "xdec_dd3" not in line)
+    else:
+        broken = probed.replace(old, new, 1)
+    with pytest.raises(AssertionError, match=re.escape(reason)):
+        assert_probed_equals(original, broken, nets)
+
+
+SYNTHETIC = """\
+* sirdo_tx in short
+.subckt sirdo_tx a b
++ vdd vss
+xone a b
++ vdd vss one_cell w = 2 $ wide
+xtwice a vss vss
++ twice_cell
+xdec_1 vdd vss decap_cell
+.ends sirdo_tx
+"""
+
+
+def probe_synthetic(tmp_path, text, parts=("xone", "one", "xtwice", "two", "xdec_*", "decap")):
+    (tmp_path / "top.sp").write_text(text)
+    return probe(tmp_path, tmp_path / "top.sp", ["vdd", "vss"], parts)
+
+
+def test_continuation_lines_are_probed_in_place(tmp_path):
+    result, probes = probe_synthetic(tmp_path, SYNTHETIC)
+    assert result.returncode == 0, result.stderr
+    probed = (tmp_path / "probed.sp").read_text()
+    assert "xone a b vdd_xone vss_xone one_cell w=2\n" in probed
+    assert "xtwice a vss_xtwice vss_xtwice twice_cell\n" in probed
+    assert probes == [["xone", "one", "vdd"], ["xone", "one", "vss"], ["xtwice", "two", "vss"],
+                      ["xdec_1", "decap", "vdd"], ["xdec_1", "decap", "vss"]]
+    assert sirdo_tx(probed)["ports"] == ["a", "b", "vdd", "vss"]
+    assert_probed_equals(SYNTHETIC, probed, ["vdd", "vss"])
+
+
+@pytest.mark.parametrize("text, message", [
+    (SYNTHETIC.replace("xdec_1 ", "xstray "), "instance xstray belongs to no supply part"),
+    (SYNTHETIC.replace(".ends", "rload a b 50\n.ends"), "device outside its instances: rload a b 50"),
+    (SYNTHETIC + SYNTHETIC, "defines sirdo_tx 2 times"),
+    (SYNTHETIC.replace("sirdo_tx", "sirdo_rx"), "defines sirdo_tx 0 times"),
+])
+def test_top_that_cannot_be_probed_fails(tmp_path, text, message):
+    result, _ = probe_synthetic(tmp_path, text)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not (tmp_path / "probed.sp").exists()

@@ -132,3 +132,5 @@ Tests
 -----
 
 ``energy_split`` and ``window_swings`` in model/measure.py are tested in ``tests/test_measure.py``, and the lane's new figures in ``tests/test_lane_report.py`` on the synthetic lane, whose parts draw fixed currents from 1.8, 1.2 and 0.4 V (6 mW in the burst, two thirds of it outside). The known answers are 3.24, 0.90 and 1.86 pJ/bit by rail and 2.92, 1.94, 0.93 and 0.21 pJ/bit by part, a decap that gives back 0.5 mA on vdd at -45 pJ over 50 ns, a current ramp from 0 to 4 mA on 1.2 V over 100 ns at 240 pJ, and bumps of 6, 9, 12, 4 and 15 mV on die vss, one in each window, with 30 mV bumps outside the windows that must not be read. The peak to peak is checked with a rise before a dip and the other way round. A source current that no part draws or that is twice the parts', a part's current turned over, a missing or non-finite column and a clock enable that never rises must stop the report. The slips ``energy_split_one_voltage`` (every rail taken at vdd's voltage) and ``energy_split_vdd_twice`` (each part's vdd share added twice) are caught by ``tests/test_lane_report.py`` and ``tests/test_measure.py``.
+
+The lane deck does not include ``circuits/sirdo_tx.sp`` as it stands but a probed copy of sirdo_tx, which ``bench::probe_supplies`` in benches/bench_env.tcl writes into the run folder at run time because ngspice 45 ignores ``.probe I(inst,pin)`` on instances inside a subcircuit. ``tests/test_bench_env.py`` shows on the product's file that the copy, with each inserted source shorted, has exactly the port list and the instance lines of sirdo_tx and that every inserted source is a 0 V source from a die net to its own instance's node, and the slip ``probe_supplies_swapped_nodes`` (a decap's vddhs and vss swapped) is caught by it.
