@@ -142,9 +142,42 @@ for {set bit 2} {$bit >= 0} {incr bit -1} {
     lappend delay_lines "vdly${bit} dly_src${bit} 0 dc $level" "rdly${bit} dly_src${bit} dly_code${bit} 100"
 }
 
+# SUPPLY PROBES
+# Both lanes, the LP bias and the decoupling share sirdo_tx's die rails, so the energy is split by
+# part through a probed copy of sirdo_tx (bench::probe_supplies).
+set supply_nets {vdd vddlp vddhs vss}
+set supply_parts {xdata data_lane xclock clock_lane xbias lp_bias xdec_* decap}
+
+set probed_top [file join $dir sirdo_tx_probed.sp]
+set probes [bench::probe_supplies [file join $root circuits sirdo_tx.sp] $probed_top $supply_nets $supply_parts]
+
+# Each part's current from each die net, positive into its pins. The bench's 20 uA reference
+# flows from vdd into the LP bias, so it is counted with it on vdd.
+set part_currents {}
+foreach probe $probes {
+    lassign $probe instance part net
+    dict lappend part_currents i_${part}_$net "i(v.xtx.vsupply_${instance}_$net)"
+}
+dict lappend part_currents i_lp_bias_vdd "@iiref\[current\]"
+set probe_saves [lsort -unique [concat {*}[dict values $part_currents]]]
+set part_lets [lmap name [lsort [dict keys $part_currents]] {
+    format "let %s = %s" $name [join [dict get $part_currents $name] " + "]
+}]
+set part_names [lsort [dict keys $part_currents]]
+foreach name {i_data_lane_vdd i_data_lane_vddlp i_data_lane_vddhs i_clock_lane_vdd i_clock_lane_vddlp
+        i_clock_lane_vddhs i_lp_bias_vdd i_lp_bias_vddlp i_decap_vdd i_decap_vddlp i_decap_vddhs} {
+    if {$name ni $part_names} { fail "no supply probe gives $name" }
+}
+
+# Lead currents of the package, positive from the board into the die, for the vss bounce.
+set leads {vss dp dn cp cn}
+set lead_saves [lmap lead $leads {format "l.xpackage.x%s.l#branch" $lead}]
+set lead_lets [lmap lead $leads {format "let i_lead_%s = l.xpackage.x%s.l#branch" $lead $lead}]
+
 # DECK
-set includes [list $netlist {*}[lmap file {circuits/data_lane.sp circuits/clock_lane.sp circuits/sirdo_tx.sp
-    benches/parts/flex20cm.sp benches/parts/package.sp benches/parts/receiver.sp} {file join $root $file}]]
+set includes [list $netlist {*}[lmap file {circuits/data_lane.sp circuits/clock_lane.sp} {file join $root $file}] \
+    $probed_top {*}[lmap file {benches/parts/flex20cm.sp benches/parts/package.sp benches/parts/receiver.sp} \
+    {file join $root $file}]]
 set standin_files [lmap name $standins {file join $root benches standins $name.sp}]
 set body "* SUPPLIES AND PACKAGE
 vvdd vdd_bench 0 dc $vdd
@@ -223,12 +256,18 @@ option xtrtol=10
 option rshunt=1e12
 [join $body_lines \n]
 save v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i(vvdd) i(vvddlp) i(vvddhs) v(tx_dp) v(tx_dn) v(tx_cp) v(tx_cn)
+save v(hs_en_c) [join $probe_saves] [join $lead_saves]
 * Against a 5 ps maximum step, 15 ps puts the receiver's clock crossings 5 ps late in HS and 25 ps 13 ps late.
 tran 10p ${stop_ns}n 0 15p
 show m : rbodymod
 rusage all
 let supply_power = -v(vdd_bench) * i(vvdd) - v(vddlp_bench) * i(vvddlp) - v(vddhs_bench) * i(vvddhs)
-wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) supply_power v(tx_dp) v(tx_dn)
+let i_vdd = -i(vvdd)
+let i_vddlp = -i(vvddlp)
+let i_vddhs = -i(vvddhs)
+[join $part_lets \n]
+[join $lead_lets \n]
+wrdata lane_waves.txt v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn) v(die_vddhs) v(die_vdd) v(die_vss) v(hs_en_d) v(lp_dp) v(lp_dn) supply_power v(tx_dp) v(tx_dn) v(hs_en_c) v(vdd_bench) v(vddlp_bench) v(vddhs_bench) i_vdd i_vddlp i_vddhs [join $part_names] [lmap lead $leads {set lead i_lead_$lead}]
 .endc
 .end"
 close $deck
