@@ -22,7 +22,7 @@ set vddhs [need SIGNOFF_VDDHS]
 set corner [need SIGNOFF_CORNER]
 set half [expr {$vdd / 2.0}]
 
-# The reset timings put LP-11 back on the pins by about 685 ns at ss and 705 ns at ss with
+# The reset timings put LP-11 back on the pins by about 682 ns at tt and 686 ns at ss with
 # -40 C and low supply.
 set stop_ns 730
 set delay_code 4

@@ -33,7 +33,11 @@ Xng_off ngate dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 Xng_cap ngate vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 76 fF, the small pull-down gate alone would ramp in 3 ns
 
 * OUTPUT STAGE
-Xpu drain pgate vddlp vddlp sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=2 ad=7.25 as=14.5 pd=25.58 ps=52.32 ; about 150 ohm at 1.2 V gate drive, edge near 16 ns into 30 pF
+* The pull-up's gate falls only to vss, so its drive is vddlp. At ss, -40 C and 1.14 V a
+* standard-threshold device (|Vth| 0.95 V) keeps 0.2 V of it, so the pull-up is low-threshold
+* (|Vth| 0.60 V there).
+Xpu pu_drain pgate vddlp vddlp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=21.58 ps=44.32 ; 1.65 mA into 0 V at ss and -40 C, rise 22 ns into 30 pF
+Xpu_res pu_drain drain sky130_fd_pr__res_generic_po w=4 l=3 ; about 36 ohm, keeps the pull-up above 110 ohm at ff without slowing the fall
 Xpd drain ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=3.08 ps=7.32 ; about 150 ohm, 2.5 um fingers because the 3 um bin fails at ff
 Xpad_res drain pad sky130_fd_pr__res_generic_po w=4 l=4 ; about 48 ohm, keeps the impedance above 110 ohm at ff
 
@@ -46,6 +50,7 @@ Cw_dn dn vss 1f
 Cw_dnb dnb vss 1f
 Cw_pgate pgate vss 3f
 Cw_ngate ngate vss 3f
+Cw_pu_drain pu_drain vss 2f
 Cw_drain drain vss 3f
 Cw_pad pad vss 5f
 

@@ -30,14 +30,15 @@ module clock_sequencer (
   // 38 ns. Prepare plus zero (43 clocks) gives 309 ns at ss. One clock of
   // T_CLK-PRE is enough because the data lane needs one more clock and an LP
   // edge to leave LP-11. T_CLK-POST counts from the clock after the data lane
-  // drops HS, so 14 gives 120 ns at the pins.
+  // drops HS, so 14 gives 120 ns at the pins. Exit is the data lane's 13,
+  // which gives at least 110 ns at the clock lane's pins.
   localparam logic [7:0] RESET_LPX     = 8'd7;
   localparam logic [7:0] RESET_PREPARE = 8'd10;
   localparam logic [7:0] RESET_ZERO    = 8'd33;
   localparam logic [7:0] RESET_PRE     = 8'd1;
   localparam logic [7:0] RESET_POST    = 8'd14;
   localparam logic [7:0] RESET_TRAIL   = 8'd8;
-  localparam logic [7:0] RESET_EXIT    = 8'd15;
+  localparam logic [7:0] RESET_EXIT    = 8'd13;
 
   typedef enum logic [3:0] {
     IDLE,       // LP-11

@@ -33,14 +33,15 @@ module lane_sequencer (
   // clocks 160 to 165 ns of prepare plus zero. LP-01 is bounded by two falling
   // edges of identical drivers, so only their mismatch counts. The stepped
   // driver's last trail clock runs without group 2, and at ss its level is
-  // read as the end of HS, so 8 clocks gave 60.6 ns of trail and 9 are kept. Exit starts on an LP rise, which
-  // crosses 880 mV 10 to 16 ns sooner after its byte clock than the next LP
-  // fall crosses 450 mV, so 12 clocks give at least 106 ns.
+  // read as the end of HS, so 8 clocks gave 60.6 ns of trail and 9 are kept.
+  // Exit starts on an LP rise to 880 mV and ends on the next LP fall to
+  // 450 mV, which comes 6.6 to 17 ns later in its byte clock, so 13 clocks
+  // give at least 110 ns (12 gave 102.6 at ss with low passives).
   localparam logic [7:0] RESET_LPX     = 8'd7;
   localparam logic [7:0] RESET_PREPARE = 8'd11;
   localparam logic [7:0] RESET_ZERO    = 8'd13;
   localparam logic [7:0] RESET_TRAIL   = 8'd9;
-  localparam logic [7:0] RESET_EXIT    = 8'd12;
+  localparam logic [7:0] RESET_EXIT    = 8'd13;
   localparam logic [7:0] RESET_TIMEOUT = 8'd32;
 
   localparam logic [7:0] SYNC_BYTE = 8'hB8;

@@ -72,10 +72,10 @@ module register_block (
   //   T_HS-TRAIL is 8 TRAIL + 3.4 to 3.7 between two HS edges, but the stepped
   //   driver's last trail clock runs without group 2 and at ss is read as the
   //   end of HS: 8 gave 60.6 at ss (CI's lane at commit dca91b4), so 9.
-  //   T_HS-EXIT is 8 EXIT + 10.5 (ff) to 16.2 (ss), because it starts on an
-  //   LP rise to 880 mV 18 to 22 ns after its clock and ends on an LP fall to
-  //   450 mV 28.5 to 38.4 ns after its clock (plain decks of data_lane into a
-  //   lumped line). 12 gives 106.5 at ff (11 gives 98.5).
+  //   T_HS-EXIT is 8 EXIT + 6.6 (ss, 85 C, res and cap low) to 17.0 (ff,
+  //   res and cap high), because it starts on an LP rise to 880 mV and ends on
+  //   an LP fall to 450 mV (LP edge bench, both lanes, locked and crossed
+  //   corners). 13 gives 110.6 at the worst corner, 12 only 102.6.
   //   The time-out adds to T_HS-ZERO, so it is longer than any ZERO setting.
   localparam logic [7:0] DATA_LPX_MIN     = 8'd7;
   localparam logic [7:0] DATA_PREPARE_MIN = 8'd11;
@@ -83,7 +83,7 @@ module register_block (
   localparam logic [7:0] DATA_SUM_MIN     = 8'd24;
   localparam logic [7:0] DATA_ZERO_MIN    = DATA_SUM_MIN - DATA_PREPARE_MAX;
   localparam logic [7:0] DATA_TRAIL_MIN   = 8'd9;
-  localparam logic [7:0] DATA_EXIT_MIN    = 8'd12;
+  localparam logic [7:0] DATA_EXIT_MIN    = 8'd13;
 
   // CLOCK LANE RANGES
   // The lower bounds take the data lane's LP edge delays with the same 3 ns.
@@ -95,9 +95,8 @@ module register_block (
   //   an LP edge, 42 only 299.6.
   //   T_CLK-PRE of 8 UI needs one clock, T_CLK-POST counts from the clock
   //   after data HS ends, so 14 gives 120 ns (13 gives 112 exactly), and
-  //   T_CLK-TRAIL of 8 gives 64 ns. Exit is the data lane's.
-  // The clock lane's exit resets to the sequencer's 15, above its floor,
-  // until its own LP edges are measured.
+  //   T_CLK-TRAIL of 8 gives 64 ns. The clock lane's exit is measured at its
+  //   own pins and equals the data lane's to within 0.2 ns.
   localparam logic [7:0] CLOCK_LPX_MIN     = 8'd7;
   localparam logic [7:0] CLOCK_PREPARE_MIN = 8'd10;
   localparam logic [7:0] CLOCK_PREPARE_MAX = 8'd13;
@@ -106,13 +105,12 @@ module register_block (
   localparam logic [7:0] CLOCK_PRE_MIN     = 8'd1;
   localparam logic [7:0] CLOCK_POST_MIN    = 8'd14;
   localparam logic [7:0] CLOCK_TRAIL_MIN   = 8'd8;
-  localparam logic [7:0] CLOCK_EXIT_MIN    = 8'd12;
+  localparam logic [7:0] CLOCK_EXIT_MIN    = 8'd13;
 
   // RESET VALUES
   // The smallest settings that meet every minimum, equal to the sequencers'
   // own reset timings, which they keep until the first load.
   localparam logic [7:0] DATA_TIMEOUT_RESET = 8'd32;
-  localparam logic [7:0] CLOCK_EXIT_RESET   = 8'd15;
   localparam logic [2:0] CLOCK_DELAY_RESET  = 3'd4;
 
   // STORED VALUES
@@ -139,7 +137,7 @@ module register_block (
       clock_pre_q     <= CLOCK_PRE_MIN;
       clock_post_q    <= CLOCK_POST_MIN;
       clock_trail_q   <= CLOCK_TRAIL_MIN;
-      clock_exit_q    <= CLOCK_EXIT_RESET;
+      clock_exit_q    <= CLOCK_EXIT_MIN;
       load_q          <= 1'b0;
       delay_q         <= CLOCK_DELAY_RESET;
       enable_q        <= 1'b1;

@@ -30,8 +30,8 @@ module tb_registers;
   string names [TIMINGS] = '{"data lpx", "data prepare", "data zero", "data trail", "data exit",
                              "data timeout", "clock lpx", "clock prepare", "clock zero", "clock pre",
                              "clock post", "clock trail", "clock exit"};
-  int reset_value [TIMINGS] = '{7, 11, 13, 9, 12, 32, 7, 10, 33, 1, 14, 8, 15};
-  int lowest      [TIMINGS] = '{7, 11, 12, 9, 12, 0, 7, 10, 30, 1, 14, 8, 12};
+  int reset_value [TIMINGS] = '{7, 11, 13, 9, 13, 32, 7, 10, 33, 1, 14, 8, 13};
+  int lowest      [TIMINGS] = '{7, 11, 12, 9, 13, 0, 7, 10, 30, 1, 14, 8, 13};
   int highest     [TIMINGS] = '{255, 12, 255, 255, 255, 255, 255, 13, 255, 255, 255, 255, 255};
   int flag_bit    [TIMINGS] = '{0, 1, 2, 3, 4, -1, 0, 1, 2, 3, 4, 5, 6};
 
@@ -488,9 +488,9 @@ module tb_registers;
       end
     report("reset: register reset values equal the sequencers' reset timings", wrong == 0);
     for (int t = 0; t < TIMINGS; t++)
-      if (reset_value[t] != lowest[t] && t != DATA_ZERO && t != CLOCK_ZERO && t != DATA_TIMEOUT && t != CLOCK_EXIT)
+      if (reset_value[t] != lowest[t] && t != DATA_ZERO && t != CLOCK_ZERO && t != DATA_TIMEOUT)
         wrong++;
-    report("reset: every reset timing but the clock lane's exit is its lowest setting",
+    report("reset: every reset timing is its lowest setting or meets a sum",
            wrong == 0 && reset_value[DATA_PREPARE] + reset_value[DATA_ZERO] == DATA_SUM &&
            reset_value[CLOCK_PREPARE] + reset_value[CLOCK_ZERO] == CLOCK_SUM);
     bus_read(TIMING_LOAD, value);
@@ -721,7 +721,7 @@ module tb_registers;
   typedef enum int {IN_ZERO, IN_PRE, IN_RUN, IN_POST, IN_TRAIL} clock_interval_t;  // in the order of the runs
 
   int clock_old_set [7] = '{7, 10, 33, 16, 24, 20, 15};
-  int clock_new_set [7] = '{8, 13, 30, 1, 14, 8, 12};
+  int clock_new_set [7] = '{8, 13, 30, 1, 14, 8, 13};
 
   function automatic int clock_run_at(input int sample);
     for (int r = 0; r < clock_run_count; r++)

@@ -435,7 +435,7 @@ module tb_sequencer;
     report("continuous: LP-11 held 7 clocks after reset", start == 7, $sformatf("%0d clocks", start));
     check_burst("burst", start, 7, 11, 13, 9, 22, 1, after);
     second = first_data(LP01, after);
-    report("exit: LP-11 of 12 clocks before the next burst", after > 0 && second - after == 12,
+    report("exit: LP-11 of 13 clocks before the next burst", after > 0 && second - after == 13,
            $sformatf("%0d clocks", second - after));
     check_burst("second burst", second, 7, 11, 13 + 32, 9, 0, 0, dummy);
     finish_case("continuous");
