@@ -23,8 +23,11 @@ set corner [need SIGNOFF_CORNER]
 set half [expr {$vdd / 2.0}]
 set load 30p
 
-# The clock lane's second LP-01 crosses 450 mV about 811 ns after reset with the reset timings.
-set stop_ns 900
+# Reset is held for 100 ns, so every pin has settled in LP-11 before the first entry, even
+# with an edge several times its budget. The clock lane's second LP-01 then crosses 450 mV
+# about 899 ns into the run with the reset timings.
+set reset_ns 100
+set stop_ns 990
 
 # Clock-to-output of the logic's flops, as in the retiming and clock entry benches.
 array set flop_delay_ps {tt 350 ss 700 ff 200}
@@ -86,7 +89,7 @@ xbias iref nbias pbias vddlp vdd 0 lp_bias
 * CLOCK AND RESET
 [bench::clock_source ck125 $vdd]
 cck125 ck125 0 20f
-vrst rst_src 0 pwl(0 0 10n 0 10.05n $vdd)
+vrst rst_src 0 pwl(0 0 ${reset_ns}n 0 [expr {$reset_ns + 0.05}]n $vdd)
 
 * LOGIC
 .model logic_in adc_bridge(in_low=$half in_high=$half rise_delay=${flop_delay}p fall_delay=${flop_delay}p)
