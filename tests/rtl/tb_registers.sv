@@ -670,7 +670,7 @@ module tb_registers;
     written[DATA_PREPARE] = 12;
     written[DATA_ZERO] = 12;
     written[3] = in_trail ? 9 : 10;
-    written[4] = 13;
+    written[4] = 14;
     expect_set();
 
     samples = 0;
