@@ -67,4 +67,15 @@ ss_cold  57.4               308.2                   62.3               686
 
 LP-01 was 56.0 ns and the retimed clock_run at least 157 ps from the clock edge at each of them. The previous driver put LP-11 back at about 705 ns at ss_cold.
 
-Runs: ``signoff sim signoff/sirdo.toml lp_edges --corner tt,ss,ff`` and ``signoff sim benches/crossed_corners.toml lp_edges`` at the eight crossed corners, on the previous driver and on the new one with the same bench (ss_cold, ss_rc_low and ff also with ``--samples 2`` on the new one), ``signoff sim signoff/sirdo.toml clock_entry --corner tt,ss,ff`` and ``signoff sim benches/crossed_corners.toml clock_entry --corner ss_cold`` on the new one.
+The lane at tt and ss with the new driver (``signoff sim signoff/sirdo.toml lane``, commit b7a62b8, extracted sst_driver, body network off) sent 176 bits with 0 errors at both, and its pin intervals moved by 0.2 ns at most against CI's run of commit b00e795:
+
+====== ============ ================== ======================= ================== =================== ==================
+corner LP-01 (ns)   T_HS-PREPARE (ns)  prepare plus zero (ns)  T_HS-TRAIL (ns)    energy (pJ/bit)     LP-11 back at (ns)
+====== ============ ================== ======================= ================== =================== ==================
+tt     55.7         72.9               167.6                   73.3               10.00               600.8
+ss     55.3         69.4               164.4                   66.6               10.66               604.8
+====== ============ ================== ======================= ================== =================== ==================
+
+The lane's rail windows end 10 ns after LP-11, inside its 625 ns run at both. Its power in LP-11 before the burst read 6.51 mW at tt (6.52 before) and 6.98 mW at ss (6.82 before). That figure averages from the pins' 880 mV crossing to the LP-01 command, so the slower ss rise leaves more of the pins' charging inside it. The static vddlp current of one driver in LP-11 is unchanged (1.15 uA at ss and 6.96 uA at ff_hot_low, operating points of both drivers), and the off pull-up leaks 1.3 pA at ss and 23 pA at ff_hot_low, so no standing current was added. With its output off the driver leaks at most 0.12 nA into or out of the pad.
+
+Runs: ``signoff sim signoff/sirdo.toml lp_edges --corner tt,ss,ff`` and ``signoff sim benches/crossed_corners.toml lp_edges`` at the eight crossed corners, on the previous driver and on the new one with the same bench (ss_cold, ss_rc_low and ff also with ``--samples 2`` on the new one), ``signoff sim signoff/sirdo.toml clock_entry --corner tt,ss,ff`` and ``signoff sim benches/crossed_corners.toml clock_entry --corner ss_cold`` on the new one, and ``signoff sim signoff/sirdo.toml lane`` at tt and ss on the new one. The lane's figures were printed by ``model.lane_report`` from each run's waves, because the bench's own call of it found no matplotlib outside the project's Python environment. The handover and clock path benches, which also hold lp_driver, were not run again.
