@@ -29,12 +29,6 @@ set load 30p
 set reset_ns 100
 set stop_ns 990
 
-# Clock-to-output of the logic's flops, as in the retiming and clock entry benches.
-array set flop_delay_ps {tt 350 ss 700 ff 200}
-set process [need SIGNOFF_PROCESS]
-if {![info exists flop_delay_ps($process)]} { fail "no flop delay for process $process" }
-set flop_delay $flop_delay_ps($process)
-
 # LOGIC
 run [file join $dir iverilog.log] iverilog -g2012 -o [file join $dir lp_edges_logic.vvp] \
     [file join $root benches lp_edges_logic.sv] [file join $root rtl lane_sequencer.sv] \
@@ -92,7 +86,10 @@ cck125 ck125 0 20f
 vrst rst_src 0 pwl(0 0 ${reset_ns}n 0 [expr {$reset_ns + 0.05}]n $vdd)
 
 * LOGIC
-.model logic_in adc_bridge(in_low=$half in_high=$half rise_delay=${flop_delay}p fall_delay=${flop_delay}p)
+* The logic's outputs change 1 ps after each byte clock edge, as in the lane. Both ends of
+* T_HS-EXIT move with the flop delay, and the clock entry bench's delays of 200 to 700 ps let
+* ngspice step back past events that Icarus had already taken (time reversal in its shim).
+.model logic_in adc_bridge(in_low=$half in_high=$half rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=$half input_load=1f t_rise=100p t_fall=100p)
 .model logic d_cosim(simulation=\"ivlng\" sim_args=\[\"lp_edges_logic.vvp\"\] delay=1p)
 alogic_in \[rst_src ck125\] \[drst dck125\] logic_in

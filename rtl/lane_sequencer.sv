@@ -35,7 +35,7 @@ module lane_sequencer (
   // driver's last trail clock runs without group 2, and at ss its level is
   // read as the end of HS, so 8 clocks gave 60.6 ns of trail and 9 are kept.
   // Exit starts on an LP rise to 880 mV and ends on the next LP fall to
-  // 450 mV, which comes 6.6 to 17.1 ns later in its byte clock, so 13 clocks
+  // 450 mV, which comes 6.6 to 17.0 ns later in its byte clock, so 13 clocks
   // give at least 110 ns (12 gave 102.6 at ss with low passives).
   localparam logic [7:0] RESET_LPX     = 8'd7;
   localparam logic [7:0] RESET_PREPARE = 8'd11;

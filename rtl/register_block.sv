@@ -72,7 +72,7 @@ module register_block (
   //   T_HS-TRAIL is 8 TRAIL + 3.4 to 3.7 between two HS edges, but the stepped
   //   driver's last trail clock runs without group 2 and at ss is read as the
   //   end of HS: 8 gave 60.6 at ss (CI's lane at commit dca91b4), so 9.
-  //   T_HS-EXIT is 8 EXIT + 6.6 (ss, 85 C, res and cap low) to 17.1 (ff,
+  //   T_HS-EXIT is 8 EXIT + 6.6 (ss, 85 C, res and cap low) to 17.0 (ff,
   //   res and cap high), because it starts on an LP rise to 880 mV and ends on
   //   an LP fall to 450 mV (LP edge bench, both lanes, locked and crossed
   //   corners). 13 gives 110.6 at the worst corner, 12 only 102.6.
