@@ -54,28 +54,28 @@ ff_vdd_low_hs_high  17.8 / 13.7   15.1 / 15.1   127.4 / 134.2   158.1 / 158.1   
 
 Two mismatch samples at ss_cold, ss_rc_low and ff gave rises of 13.0 to 22.0 ns, falls of 14.3 to 21.2 ns, no half below 127.3 ohm and no T_HS-EXIT below 110.2 ns.
 
-The clock entry bench with the new driver met all of its rows:
+The clock entry bench with the new driver (circuits of commit b9e568f, extracted sst_driver) met all of its rows:
 
 ======== ================== ======================= ================== ======================
 corner   T_CLK-PREPARE (ns) prepare plus zero (ns)  T_CLK-TRAIL (ns)   LP-11 back at (ns)
 ======== ================== ======================= ================== ======================
-tt                  16.6 / 17.0   17.9 / 17.9   144.2 / 139.4   201.7 / 201.7     107.6 / 115.9     131.7 / 115.9
-ss                  18.8 / 21.6   22.3 / 22.2   165.1 / 213.5   236.8 / 236.8     110.1 / 116.1     134.2 / 116.0
-ff                  14.5 / 12.9   14.3 / 14.3   115.1 / 129.4   148.0 / 148.0     106.0 / 115.9     130.0 / 115.9
-ss_cold             53.4 / 21.7   17.8 / 17.8   185.1 / 163.0   197.1 / 197.1     74.2 / 114.2      98.6 / 114.1
+tt       64.1               315.0                   62.1               682
+ss       60.4               311.1                   62.2               687
+ff       66.5               317.4                   62.2               679
+ss_cold  57.4               308.2                   62.3               686
 ======== ================== ======================= ================== ======================
 
 LP-01 was 56.0 ns and the retimed clock_run at least 157 ps from the clock edge at each of them. The previous driver put LP-11 back at about 705 ns at ss_cold.
 
-The lane at tt and ss with the new driver (``signoff sim signoff/sirdo.toml lane``, commit b7a62b8, extracted sst_driver, body network off) sent 176 bits with 0 errors at both, and its pin intervals moved by 0.2 ns at most against CI's run of commit b00e795:
+The lane at tt and ss with the new driver (``signoff sim signoff/sirdo.toml lane`` on the circuits and logic of commit b9e568f, extracted sst_driver, body network off) sent 176 bits with 0 errors at both, and its pin intervals moved by 0.2 ns at most against CI's run of commit b00e795:
 
 ====== ============ ================== ======================= ================== =================== ==================
 corner LP-01 (ns)   T_HS-PREPARE (ns)  prepare plus zero (ns)  T_HS-TRAIL (ns)    energy (pJ/bit)     LP-11 back at (ns)
 ====== ============ ================== ======================= ================== =================== ==================
-tt                  16.6 / 17.0   17.9 / 17.9   144.2 / 139.4   201.7 / 201.7     107.6 / 115.9     131.7 / 115.9
-ss                  18.8 / 21.6   22.3 / 22.2   165.1 / 213.5   236.8 / 236.8     110.1 / 116.1     134.2 / 116.0
+tt     55.7         72.9               167.6                   73.3               10.00               600.8
+ss     55.3         69.4               164.4                   66.6               10.66               604.8
 ====== ============ ================== ======================= ================== =================== ==================
 
 The lane's rail windows end 10 ns after LP-11, inside its 625 ns run at both. Its power in LP-11 before the burst read 6.51 mW at tt (6.52 before) and 6.98 mW at ss (6.82 before). That figure averages from the pins' 880 mV crossing to the LP-01 command, so the slower ss rise leaves more of the pins' charging inside it. The static vddlp current of one driver in LP-11 is unchanged (1.15 uA at ss and 6.96 uA at ff_hot_low, operating points of both drivers), and the off pull-up leaks 1.3 pA at ss and 23 pA at ff_hot_low, so no standing current was added. With its output off the driver leaks at most 0.12 nA into or out of the pad.
 
-Runs: ``signoff sim signoff/sirdo.toml lp_edges --corner tt,ss,ff`` and ``signoff sim benches/crossed_corners.toml lp_edges`` at the eight crossed corners, on the previous driver and on the new one with the same bench (ss_cold, ss_rc_low and ff also with ``--samples 2`` on the new one), ``signoff sim signoff/sirdo.toml clock_entry --corner tt,ss,ff`` and ``signoff sim benches/crossed_corners.toml clock_entry --corner ss_cold`` on the new one, and ``signoff sim signoff/sirdo.toml lane`` at tt and ss on the new one. The lane's figures were printed by ``model.lane_report`` from each run's waves, because the bench's own call of it found no matplotlib outside the project's Python environment. The handover and clock path benches, which also hold lp_driver, were not run again.
+Runs: ``signoff sim signoff/sirdo.toml lp_edges --corner tt,ss,ff`` and ``signoff sim benches/crossed_corners.toml lp_edges`` at the eight crossed corners, on the previous driver and on the new one with the same bench (ss_cold, ss_rc_low and ff also with ``--samples 2`` on the new one), ``signoff sim signoff/sirdo.toml clock_entry --corner tt,ss,ff`` and ``signoff sim benches/crossed_corners.toml clock_entry --corner ss_cold`` on the new one, and ``signoff sim signoff/sirdo.toml lane`` and ``handover`` at tt and ss on the new one. The lane's figures were printed by ``model.lane_report`` from each run's waves, because the bench's own call of it found no matplotlib outside the project's Python environment. The handover bench, which also holds lp_driver, gave the same steps as CI's run of commit 44d6e84 at tt and ss (entry 26.6 and 23.5%, exit 14.2 and 20.0% of a plain driver's). The clock path bench was not run again.
