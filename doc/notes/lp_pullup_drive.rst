@@ -21,7 +21,7 @@ The design review found the pull-up slow at ss, -40 C and 1.14 V (RV-9). The LP 
 Cause
 -----
 
-At ss and -40 C the threshold of pfet_01v8 is 0.95 V (0.75 V at tt, 25 C, operating point of the bench's header), which leaves 0.19 V of overdrive from a 1.14 V rail. The pull-up then works as a weak current source over most of the swing. A wider standard device does not help, because its current spreads by about 4 to 1 between ss_cold and ff (0.73 and 2.95 mA into 0 V), so any width that fixes ss_cold takes the output resistance at ff below 110 ohm.
+At ss and -40 C the threshold of pfet_01v8 is 0.95 V (0.75 V at tt, 25 C, operating point of the bench's header), which leaves 0.19 V of overdrive from a 1.14 V rail. The pull-up then works as a weak current source over most of the swing. A wider standard device was not tried on the bench. Its current spreads by about 4 to 1 between ss_cold and ff (0.73 and 2.95 mA into 0 V), and at 50 um it already had only 115 ohm at ff, so we estimate that a width which doubles its current at ss_cold leaves well under 110 ohm at ff.
 
 Fix
 ---
@@ -34,7 +34,7 @@ Fix
 Results
 -------
 
-Each cell gives the previous driver, with exit resets of 12 (data) and 15 (clock), and then the new one with 13 for both. Rise and fall are the slowest of the four pins, and the resistance is that of each half. All figures are from the schematic. The previous driver was run with the clock entry bench's flop delays in the logic, which moved no figure of the new driver by more than 0.1 ns.
+Each cell gives the previous driver, with exit resets of 12 (data) and 15 (clock), and then the new one with 13 for both (LP edge bench of commit 91939e6). Rise and fall are the slowest of the four pins, and the resistance is that of each half. All figures are from the schematic. The previous driver was run with the clock entry bench's flop delays in the logic, which moved no figure of the new driver by more than 0.1 ns.
 
 =================== ============= ============= =============== ================= ================= =================
 corner              rise (ns)     fall (ns)     pull-up (ohm)   pull-down (ohm)   data exit (ns)    clock exit (ns)
