@@ -81,7 +81,7 @@ driver-drift: $(VENV)/installed $(LAYOUT)
 # locked corners, with two mismatch samples where a row has them. Outside CI. A missed row
 # does not stop the target, because every result is recorded, failures too.
 CROSSED_CORNERS = ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
-CROSSED_BENCHES = retime clock_path clock_entry handover driver comparator model
+CROSSED_BENCHES = retime clock_path clock_entry lp_edges handover driver comparator model
 
 crossed: $(VENV)/installed $(LAYOUT)
 	-$(SIGNOFF) sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \

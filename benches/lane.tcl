@@ -35,7 +35,7 @@ if {[set index [lsearch $argv --standins]] >= 0} {
 }
 
 # Run length, from the sequencer's reset timings and the payload. LP-11 is back by about
-# 603 ns at ss, and the rail windows end 10 ns after it.
+# 605 ns at ss, and the rail windows end 10 ns after it.
 set stop_ns 625
 
 # Reset is released at 10 ns, so the logic leaves it on the ck250 edge at 12 ns, where ck125

@@ -24,18 +24,18 @@ The fractional units are series stacks of the whole unit, so every device keeps 
 
 The pull-down replica sits under an external 600 ohm resistor (0.1%) from vddhs on pin zq_pd, so its node is at vddhs/4 when it is 200 ohm. The pull-up replica sits over a second external 600 ohm resistor to vss on pin zq_pu, so its node is at 3/4 vddhs when it is 200 ohm. Both legs then carry the same current per unit as the driver's 50 ohm halves into a matched 100 ohm load, about 50 uA. The two references are the 1/4 and 3/4 taps of one string of four 1 kohm segments (8 by 160 um each, 0.3% tap mismatch at 1 sigma), so the balance does not depend on vddhs.
 
-The replica's trim legs take the trial codes directly as gate drive, and the logic holds the trial codes of the half that is not being searched at zero. The base and half-code legs are switched by the step decode. In step 3 (idle) every leg is off and only the divider (100 uA from vddhs) and the rail tap (42 uA from vdd) draw current.
+The replica's trim legs take the trial codes directly as gate drive, and the logic holds the trial codes of the half that is not being searched at zero. The base and half-code legs are switched by the step decode. In step 3 (idle) every leg is off and only the divider (100 uA from vddhs) draws current. The rail tap draws from vdd in step 0 alone (166 uA at tt), through a PMOS that switches its string.
 
 =========== ================ ====================== ======================
 step        legs on          sense                  vref
 =========== ================ ====================== ======================
-0 rail      none             vddhs/4 tap            vdd tap (vdd/21.2)
+0 rail      none             vddhs/4 tap            vdd tap (vdd/22)
 1 pull-down pull-down        zq_pd                  vddhs/4 tap
 2 pull-up   pull-up          zq_pu                  3/4 vddhs tap
 3 idle      none             open                   open
 =========== ================ ====================== ======================
 
-By the divider ratios the rail check passes with vddhs above about 0.34 V at vdd of 1.8 V (0.32 to 0.36 V over the vdd tolerance), before the comparator offset. The threshold has not been swept in simulation. The driver bench checks 0.10 V (fail) and each corner rail, the lowest being 0.38 V (pass).
+The vdd tap is 10.5 units of the reference divider's 8 by 160 um poly over half a unit, so its mismatch is that of the divider's own taps. By the ratios the rail check passes with vddhs above 0.306 V at vdd 1.71 V to 0.339 V at 1.89 V, before the comparator offset, and a good rail keeps about 10.4 mV at the comparator at vdd 1.89 V with vddhs 0.38 V (design note Rail check tap mismatch). The threshold has not been swept in simulation. The driver bench checks 0.10 V (fail) and each corner rail, the lowest being 0.38 V (pass), and ``make crossed-supplies`` runs it with vdd and vddhs at opposite ends of their ranges.
 
 Comparator
 ----------

@@ -44,15 +44,15 @@ Timing set loaded during a burst
      - new set
      - TIMING_LOAD first high
    * - loaded in HS-zero
-     - LPX 7, PREPARE 11, ZERO 13, TRAIL 9, EXIT 12
-     - LPX 8, PREPARE 12, ZERO 12, TRAIL 10, EXIT 13
+     - LPX 7, PREPARE 11, ZERO 13, TRAIL 9, EXIT 13
+     - LPX 8, PREPARE 12, ZERO 12, TRAIL 10, EXIT 14
      - 8th clock of HS-zero
    * - loaded in the trail
      - as above with TRAIL 12
      - as above with TRAIL 9
      - 8th clock of the trail
 
-Both sets are within the register block's ranges. Each case checks at the outputs that the load landed in zero bytes of HS with ``timing_load`` high. It then checks, in byte clocks, that the running burst keeps the old set in every interval (LP-01, LP-00, both break clocks, HS-zero, sync and payload, trail and flush), that the LP-11 after it lasts 13 clocks (the larger of the new LPX and EXIT), and that the next burst runs on the new set. The sequencer takes the set in the first clock of LP-11, so the LP-11 after the running burst already counts the new EXIT.
+Both sets are within the register block's ranges. Each case checks at the outputs that the load landed in zero bytes of HS with ``timing_load`` high. It then checks, in byte clocks, that the running burst keeps the old set in every interval (LP-01, LP-00, both break clocks, HS-zero, sync and payload, trail and flush), that the LP-11 after it lasts 14 clocks (the larger of the new LPX and EXIT), and that the next burst runs on the new set. The sequencer takes the set in the first clock of LP-11, so the LP-11 after the running burst already counts the new EXIT.
 
 These cases change only the data lane's timings.
 
@@ -87,7 +87,7 @@ The clock sequencer copies its set under the same LP-11 condition. Five cases in
      - 1
      - 14
      - 8
-     - 12
+     - 13
 
 Both sets are within the register block's ranges. The new set is shorter in every interval that can still run after a load, so a set taken early shows as a short interval.
 
@@ -107,7 +107,7 @@ Both sets are within the register block's ranges. The new set is shorter in ever
    * - loaded in the clock trail
      - 10th of 20 clocks of the trail
 
-Each case checks at the clock sequencer's outputs, in byte clocks, that the running clock burst keeps the old set in every interval (LP-01, LP-00, both break clocks, HS-zero, T_CLK-PRE, T_CLK-POST and the trail), that the LP-11 after it lasts 12 clocks (the larger of the new LPX and EXIT), and that the next clock burst runs on the new set.
+Each case checks at the clock sequencer's outputs, in byte clocks, that the running clock burst keeps the old set in every interval (LP-01, LP-00, both break clocks, HS-zero, T_CLK-PRE, T_CLK-POST and the trail), that the LP-11 after it lasts 13 clocks (the larger of the new LPX and EXIT), and that the next clock burst runs on the new set.
 
 Planted slips
 -------------

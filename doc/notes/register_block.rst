@@ -20,7 +20,7 @@ We derived every range from the transistor lane at the pins, with the reset timi
 - Prepare plus zero measured 164.9, 160.2 and 168.5 ns, so 8 (PREPARE + ZERO) less 27.1, 31.8 and 23.5 ns.
 - T_HS-TRAIL measured 67.6, 67.4 and 67.7 ns, so 8 TRAIL plus 3.4 to 3.7 ns.
 
-T_HS-EXIT is not measured by the lane, which sends one burst. Plain ngspice decks of data_lane with lp_bias, its LP drivers held in LP-00 and then taken through the break and LP-11 into 24.2 pF a pin (20 cm of 50 ohm line and the far-end pad, lumped) gave the LP rise to 880 mV 19.8, 22.2 and 18.0 ns after its byte clock at tt, ss and ff (schematic, decks not kept). The LP-01 fall to 450 mV came 33.2, 38.4 and 28.5 ns after its clock, within a nanosecond of the lane's own LP edges. The rise started from 0 V, where the pins after a burst sit near 0.2 V, so the rise is a little pessimistic. T_HS-EXIT is then 8 EXIT plus 13.4, 16.2 and 10.5 ns.
+T_HS-EXIT is not measured by the lane, which sends one burst. Since the LP pull-up became a low-threshold device it is measured by the LP edge bench (``benches/lp_edges.tcl``) at both lanes' pins, and EXIT is 13 (design note LP pull-up gate drive). The figures below are those of the earlier pull-up, from which EXIT 12 was taken. Plain ngspice decks of data_lane with lp_bias, its LP drivers held in LP-00 and then taken through the break and LP-11 into 24.2 pF a pin (20 cm of 50 ohm line and the far-end pad, lumped) gave the LP rise to 880 mV 19.8, 22.2 and 18.0 ns after its byte clock at tt, ss and ff (schematic, decks not kept). The LP-01 fall to 450 mV came 33.2, 38.4 and 28.5 ns after its clock, within a nanosecond of the lane's own LP edges. The rise started from 0 V, where the pins after a burst sit near 0.2 V, so the rise is a little pessimistic. T_HS-EXIT is then 8 EXIT plus 13.4, 16.2 and 10.5 ns.
 
 Each bound keeps at least 3 ns from its limit at the worst corner. The clock entry bench measures T_CLK-PREPARE at the clock lane's pins (64.0 ns at tt and 66.6 ns at ff with 10), and its upper bound follows that. The clock lane's other ranges take the data lane's LP edge delays, and its prepare plus zero takes the larger offset of an LP edge (36.4 ns). T_CLK-POST counts from the clock after the data lane drops HS, and T_CLK-PRE of 8 UI needs one clock because the data lane then takes a clock and an LP edge to leave LP-11.
 
@@ -58,9 +58,9 @@ Register map
      - Trail bytes after the payload. 8 gave 67.3 ns at tt but 60.6 ns at ss against 64 ns (CI's lane at commit dca91b4), because the stepped driver's last trail clock runs without group 2 and at ss is read as the end of HS. 9 adds 8 ns.
    * - 0x04
      - DATA_EXIT
-     - 12
-     - 12 to 255
-     - LP-11 after a burst. 12 gives 106.5 ns at ff against 100 ns; 11 gives 98.5 ns.
+     - 13
+     - 13 to 255
+     - LP-11 after a burst. 13 gives at least 110.6 ns at the pins (ss_rc_low, LP edge bench), and 12 only 102.6 ns there, inside the 3 ns kept for an LP edge.
    * - 0x05
      - DATA_TIMEOUT
      - 32
@@ -98,9 +98,9 @@ Register map
      - HS-0 after the clock stops. 8 gives about 64 ns against 60 ns.
    * - 0x0C
      - CLOCK_EXIT
-     - 15
-     - 12 to 255
-     - As DATA_EXIT. The reset value stays at the clock sequencer's own 15 until the clock lane's LP edges are measured.
+     - 13
+     - 13 to 255
+     - As DATA_EXIT, measured at the clock lane's own LP pins by the LP edge bench, within 0.2 ns of the data lane's.
    * - 0x0D
      - TIMING_LOAD
      - 0
