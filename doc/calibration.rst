@@ -96,20 +96,20 @@ comparator offset, mean (mV)            0.46          0.70          0.48        
 slowest comparator decision (ns)        2.55          3.18          2.05          4 (own)
 ======================================= ============= ============= ============= ==========
 
-The same benches on the drawn driver's extraction, in CI's run of commit 44d6e84 (driver bench, extracted driver, other blocks schematic, 10 samples):
+The same benches on the drawn driver's extraction, in CI's run of commit 913b902 (driver bench, extracted driver with the redrawn straps, rail tap from the divider's units, other blocks schematic, 10 samples):
 
 ======================================= ============= ============= ============= ==========
 figure                                  tt            ss            ff            limit
 ======================================= ============= ============= ============= ==========
-impedance, each half of each pin (ohm)  48.9 to 50.5  48.8 to 51.4  48.4 to 51.3  43 to 57
-pull-down code                          12 to 13      23 to 25      3 to 4        1 to 30
+impedance, each half of each pin (ohm)  49.0 to 50.5  48.8 to 51.5  48.5 to 52.0  43 to 57
+pull-down code                          12 to 13      23 to 25      2 to 4        1 to 30
 pull-up code                            12 to 13      24 to 26      2 to 3        1 to 30
-replica error, mean, pd / pu (%)        0.16 / -0.17  0.17 / -0.14  0.13 / -0.04  -1 to 1
-replica error, single samples (%)       -0.6 to 0.5   -0.7 to 0.6   -0.5 to 1.1
-step to the next code (%)               2.4 to 2.7    1.9 to 2.1    3.2 to 3.6    3 (own)
+replica error, mean, pd / pu (%)        0.18 / -0.15  0.18 / -0.17  0.16 / -0.04  -1 to 1
+replica error, single samples (%)       -0.5 to 0.5   -0.7 to 0.4   -0.6 to 1.1
+step to the next code (%)               2.5 to 2.8    1.9 to 2.1    3.2 to 3.6    3 (own)
 ======================================= ============= ============= ============= ==========
 
-One figure misses and stands in the pending list: the step between codes at ff. The comparator's mean offset of 0.5 to 0.7 mV comes from the draw of seeds 1 to 10, the same at every corner. Nominal runs put its trip points within 0.3 mV of zero. At the crossed corners the comparator misses its offset rows at 85 C with low supply and its decision time at -40 C with low supply (design note Crossed corners). At ff the pull-up code reaches 2 in some samples, and 2 is the lowest code that leaves room for the low confirmation, so the trim range has no code to spare there.
+Against CI's run of commit 44d6e84 (first drawing, earlier rail tap) 5, 7 and 5 of the 10 samples at tt, ss and ff took a code one step away in one half or both, each from a comparator decision within 1.02 mV of balance (design note Rail check tap mismatch). One figure misses and stands in the pending list: the step between codes at ff. The comparator's mean offset of 0.5 to 0.7 mV comes from the draw of seeds 1 to 10, the same at every corner. Nominal runs put its trip points within 0.3 mV of zero. At the crossed corners the comparator misses its offset rows at 85 C with low supply and its decision time at -40 C with low supply (design note Crossed corners). At ff the pull-up code reaches 2 in some samples, and 2 is the lowest code that leaves room for the low confirmation, so the trim range has no code to spare there.
 
 The drift case was run once by hand as ``make driver-drift`` would run it (``DRIVER_TEMPERATURES=-40,85 signoff sim signoff/sirdo.toml driver --corner tt``, 10 samples, tt process, commit fbca40b, schematic). All 20 calibrations passed, with codes 8 to 9 (7 in one sample) at -40 C and 14 to 17 at 85 C.
 

@@ -39,7 +39,7 @@ The lane run carries LP-11, LP-01, LP-00, HS-zero, the sync byte, 18 bytes of PR
 
 The lane deck runs on ngspice's default solver with a 1e12 ohm shunt on every node, a 15 ps maximum step, ``xtrtol=10`` and bench clocks with tanh-shaped edges. The kit's body network is off in this deck: each of its 903 transistors gets rbodymod = 0 as an instance parameter, which takes the deck from 6,673 to 3,964 equations at tt, and the bench reads the setting back from ngspice after the run. This is a simulation setting of the lane deck alone. Every block bench and the model's block decks keep the kit's full model. Against the same deck with the body network, run side by side at tt and ff, every bit was decided alike at all 623 clock crossings, the clock offsets and duty errors moved by 0.4 ps at most, the model's eye error by 0.08 points, every other figure of the table below by 0.7% at most, and the receiver's clock crossings through HS by 1.3 ps at most. At ss the deck with the body network did not finish within the bench's 110 minutes beside the other runs. Against CI's run of commit 44d6e84 as this datasheet printed it, every ss figure agreed to its last printed digit except the clock offsets and duty errors, which moved by 0.7 ps at most, and the model's eye error, 0.6 against 0.4% (design note Lane run time).
 
-Figures from the lane bench in CI's run of commit b00e795 (extracted driver, body network off), with the data lane's trail at 9 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
+Figures from the lane bench in CI's run of commit 913b902 (extracted driver with the redrawn straps, body network off), with the data lane's trail at 9 byte clocks. The eye height is the lowest one less the highest zero at the forwarded clock's crossings, and the width is the window around the clock that no data crossing enters. Clock offsets are the earliest and latest edge against the centred eye. Each energy figure counts both lanes, the clock buffers and the idle LP drivers on all three rails. The energy row of the specification is the PRBS figure. The whole burst holds the LP entry and exit, the handover load's ramps, the sync, the slow pattern and the trail as well, and the clock lane runs HS through all of it.
 
 .. list-table::
    :header-rows: 1
@@ -56,94 +56,114 @@ Figures from the lane bench in CI's run of commit b00e795 (extracted driver, bod
      - 0 / 176
    * - far-end amplitude, slow pattern, ones and zeros (mV)
      - 140 to 270
-     - 171.3, 169.4
-     - 163.3, 160.6
-     - 180.8, 179.9
+     - 171.4, 169.4
+     - 163.3, 160.7
+     - 180.9, 180.0
    * - HS common mode (mV)
      - 170 to 230
-     - 201.8, 201.7
-     - 192.2, 192.1
-     - 213.0, 212.9
+     - 201.9, 201.8
+     - 192.3, 192.1
+     - 213.1, 213.0
    * - eye height at the clock's crossings, both edges (mV)
      - at least 70
-     - 151.3
+     - 151.4
      - 145.2
-     - 159.3
+     - 159.2
    * - eye height at rising, falling clock edges alone (mV)
      - 
-     - 170.7, 176.2
-     - 164.1, 168.6
-     - 179.5, 186.0
+     - 170.8, 176.3
+     - 164.0, 168.6
+     - 179.4, 186.0
    * - eye width against the clock (UI)
      - at least 0.6
      - 0.850
      - 0.841
-     - 0.857
+     - 0.856
    * - eye height and width at the data's own centre (mV, UI)
      - 
      - 143.1, 0.850
-     - 134.8, 0.843
-     - 153.0, 0.858
+     - 134.9, 0.842
+     - 153.0, 0.857
    * - clock edge from eye centre, rising (ps)
      - -100 to 100
-     - 17.5, 25.2
-     - 28.2, 38.6
-     - 8.6, 15.9
+     - 17.5, 25.3
+     - 28.0, 38.3
+     - 8.9, 15.8
    * - clock edge from eye centre, falling (ps)
      - -100 to 100
-     - 20.0, 27.7
-     - 25.0, 35.5
-     - 16.3, 22.7
+     - 19.6, 27.8
+     - 24.7, 35.5
+     - 16.1, 22.2
    * - clock duty error at the receiver pins, least and most (ps)
      - -15 to 15
-     - -1.2, 6.8
-     - -7.5, 2.3
-     - 3.6, 11.3
+     - -1.3, 6.7
+     - -7.7, 2.3
+     - 3.1, 10.7
    * - vddhs ripple, LP-01 command to 10 ns after LP-11 (mV)
      - at most 40
      - 10.1
-     - 11.7
-     - 10.5
+     - 11.6
+     - 10.4
    * - vddhs ripple over the PRBS bits (mV)
      - 
      - 9.9
      - 10.2
-     - 9.8
+     - 9.7
    * - vdd ripple below 700 MHz, whole burst (mV)
      - at most 15 (own)
-     - 10.8
-     - 11.1
+     - 10.7
      - 11.0
+     - 10.9
    * - energy over the PRBS bits, per PRBS bit (pJ)
      - at most 20 at tt (stretch 10)
-     - 10.00
-     - 10.66
-     - 9.58
+     - 9.97
+     - 10.63
+     - 9.56
    * - energy of the whole burst, LP-01 command to LP-11 (nJ)
      - 
-     - 4.39
+     - 4.38
      - 4.66
-     - 4.22
+     - 4.21
    * - the same per payload bit (pJ)
      - 
-     - 25.0
+     - 24.9
      - 26.5
-     - 24.0
+     - 23.9
    * - power in LP-11 before the burst (mW)
      - 
-     - 6.52
-     - 6.82
-     - 6.14
+     - 6.48
+     - 6.94
+     - 6.02
+   * - energy over the PRBS bits on vdd / vddlp / vddhs (pJ/bit)
+     - 
+     - 8.54 / 0.00 / 1.43
+     - 9.33 / 0.00 / 1.30
+     - 8.02 / 0.00 / 1.54
+   * - energy over the PRBS bits, data lane / clock lane / LP bias and decoupling (pJ/bit)
+     - 
+     - 3.61 / 6.30 / 0.07
+     - 3.78 / 6.78 / 0.06
+     - 3.51 / 5.98 / 0.07
+   * - power in LP-11, data lane / clock lane (mW)
+     - 
+     - 0.78 / 5.64
+     - 0.73 / 6.21
+     - 0.57 / 5.36
+   * - die vss against board ground, start / LP entry / HS turn-on / payload / exit (mV peak to peak)
+     - 
+     - 59 / 12 / 60 / 13 / 63
+     - 89 / 13 / 95 / 11 / 94
+     - 38 / 16 / 39 / 17 / 65
    * - model eye over the same bits, against the transistors (%)
      - -20 to 20
      - 0.8
      - 0.5
-     - 1.3
+     - 1.2
    * - model clock against the lane's from the same centre, worse edge (ps)
      - 
-     - -2.5
-     - +4.9
-     - -3.6
+     - -2.8
+     - +4.2
+     - -3.9
    * - driver codes, pull-up / pull-down
      - 
      - 12 / 12
@@ -155,14 +175,20 @@ Figures from the lane bench in CI's run of commit b00e795 (extracted driver, bod
      - 7
      - 7
 
-The clock reaches the receiver 9 to 39 ps after the centre of the eye folded at the data's own centre. The model, folded the same way over the same bits at the same code, puts its clock within 4.9 ps of the middle of the lane's range at every corner (the row above, positive when the model's clock is later). Both are late against the folded centre because the model picks the code with the most worst-case margin, and that margin still rises at code 7, the last of the range (``model_clock_timing`` in the pending list). The offsets are within their limit.
+The clock reaches the receiver 9 to 38 ps after the centre of the eye folded at the data's own centre. The model, folded the same way over the same bits at the same code, puts its clock within 4.2 ps of the middle of the lane's range at every corner (the row above, positive when the model's clock is later). Both are late against the folded centre because the model picks the code with the most worst-case margin, and that margin still rises at code 7, the last of the range (``model_clock_timing`` in the pending list). The offsets are within their limit.
 
-The drawn driver came in with commit 44d6e84. In CI's run of that commit, against CI's run of commit c2fd9b3, where the driver was its schematic with estimated wire loads, the eye heights moved by 0.2 to 0.4% and the widths by 0.4% at most. The energy rose from 6.80, 7.06 and 6.66 to 10.00, 10.66 and 9.58 pJ per PRBS bit at tt, ss and ff, the power in LP-11, where the clock lane already runs, from 4.47 to 4.76 mW to 6.14 to 6.82 mW, and vdd ripple from 6.7 to 6.8 mV to 10.8 to 11.1 mV. The drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the estimates, and they switch with the data (design note Drawn sst_driver). The energy row of 20 pJ/bit is met, and its stretch goal of 10 pJ/bit is missed at tt by 0.02%. The eye in ``eye_tt.png`` is from the tt lane of CI's run of commit b00e795. It marks the clock's rising and falling crossings and labels the eye at those crossings beside the eye folded at the data's own centre. ``make lane`` writes it anew from a sign-off simulation at tt.
+The drawn driver came in with commit 44d6e84. In CI's run of that commit, against CI's run of commit c2fd9b3, where the driver was its schematic with estimated wire loads, the eye heights moved by 0.2 to 0.4% and the widths by 0.4% at most. The energy rose from 6.80, 7.06 and 6.66 to 10.00, 10.66 and 9.58 pJ per PRBS bit at tt, ss and ff, the power in LP-11, where the clock lane already runs, from 4.47 to 4.76 mW to 6.14 to 6.82 mW, and vdd ripple from 6.7 to 6.8 mV to 10.8 to 11.1 mV. The drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the estimates, and they switch with the data (design note Drawn sst_driver). With the straps redrawn, up and down fed from the middle of the row, the rail check's tap switched off outside its step and the low-threshold LP pull-up, CI's run of commit 913b902 gives 9.97, 10.63 and 9.56 pJ per PRBS bit, so the energy row of 20 pJ/bit is met and its stretch goal of 10 pJ/bit is met at tt by 0.3%.
+
+The energy by rail and by part comes from a 0 V source in each of sirdo_tx's instance supply pins, in a copy of sirdo_tx that the bench writes at run time (design note Lane energy by part and die ground bounce). The parts add up to the supplies within 1e-6%. The clock lane takes 63% of the PRBS energy at tt and 87% of the power in LP-11, where it runs HS alone, and 88% of its energy is drawn from vdd by its clock buffers, mux, pre-driver and the driver's gate drive. vddlp carries no energy over the PRBS bits, because every LP driver holds still.
+
+Die vss moves against board ground by about 60 mV peak to peak at tt, and up to 95 mV at ss, at each mode change of the lane: the clock lane's start, the HS turn-on and the exit. Die vdd and vddhs move with it, so the rails against die vss move by 5 to 11 mV only (the ripple rows). The steps are 0.3 ns ringing events on the byte clock edges where the logic changes the drive groups, takes the last group off or releases the pins to LP. About 0.5 to 0.6 pC enters the die in each event through the control and code inputs, whose sources in the bench are the co-simulated logic on board ground through 100 ohm with 100 ps edges, and returns through the four supply leads (1 nH and 0.3 ohm each). The handover's own rail current steps reach the leads only as 1 to 2 mA within 2 ns. On a chip the logic sits on die vss and its edges do not cross the package, so these figures are an upper bound for the bench's package. They are not limited by a row. Through the payload die vss stays within 11 to 17 mV.
+
+The eye in ``eye_tt.png`` is from the tt lane of CI's run of commit 913b902. It marks the clock's rising and falling crossings and labels the eye at those crossings beside the eye folded at the data's own centre. ``make lane`` writes it anew from a sign-off simulation at tt.
 
 Model
 -----
 
-The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model bench in CI's run of commit b00e795 (block decks with the extracted driver). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with each bit boundary launched at its own direction's time, the clock's crosstalk and the rail ripple included, and the eye open only where both its top and its bottom clear 0 V. The clock is built from its step responses over 2000 periods and sliced at 0 V. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
+The peak-distortion model (``model.rst``) builds the budget at each corner from block decks that the ``model`` bench runs at that corner. The figures are from the model bench in CI's run of commit 913b902 (block decks with the extracted driver). Eye height and width are worst cases over any bit pattern at the forwarded clock's crossings, with each bit boundary launched at its own direction's time, the clock's crosstalk and the rail ripple included, and the eye open only where both its top and its bottom clear 0 V. The clock is built from its step responses over 2000 periods and sliced at 0 V. The timing margin is an estimate for an error rate of 1e-12 with 15 ps rms random jitter, counting every bit as a transition.
 
 .. list-table::
    :header-rows: 1
@@ -194,21 +220,21 @@ The peak-distortion model (``model.rst``) builds the budget at each corner from 
      - 7
    * - clock against the worst-case eye's centre at that code (ps)
      - 
-     - -1.4
-     - 6.6
-     - -5.0
+     - -1.1
+     - 5.7
+     - -5.5
    * - clock duty error at the receiver, high time less 1 ns (ps)
      - 
-     - 7.3
-     - 6.3
-     - 13.2
+     - 7.7
+     - 5.2
+     - 12.7
 
 The margin still rises at code 7 at every corner. The bathtub at tt is ``bathtub_tt.png``, drawn by the same run. Before the clock was sliced at 0 V and the eye taken at 0 V with direction-dependent launches (CI's run of commit 44d6e84), the model gave 105.3, 101.3 and 110.1 mV, 0.787, 0.784 and 0.794 UI and margins of 0.576, 0.573 and 0.583 UI (design review RV-5 and RV-6).
 
 Pin intervals
 -------------
 
-Measured at the transmitter pins in the lane runs of the section Lane (CI's run of commit b00e795, body network off), with LP edges taken at their 450 mV crossings and HS-0 at 100 mV. The first group of the stepped driver drives HS-0 below 100 mV, so HS-0 is seen from the second group, two byte clocks later, and T_HS-PREPARE is 16 ns longer than the sequencer's count alone would give. The register block's ceiling on DATA_PREPARE follows that (section Registers). serializer_8to4 launches each nibble pair half a ck250 period ahead of ser4to2 (section Retiming), so the data leaves the pins 2 ns later against the LP and HS controls than in runs before commit f1458f8: T_HS-TRAIL, which ends on HS disable, is 2 ns shorter and prepare plus HS-zero, which ends on the sync's first edge, 2 ns longer.
+Measured at the transmitter pins in the lane runs of the section Lane (CI's run of commit 913b902, body network off), with LP edges taken at their 450 mV crossings and HS-0 at 100 mV. The first group of the stepped driver drives HS-0 below 100 mV, so HS-0 is seen from the second group, two byte clocks later, and T_HS-PREPARE is 16 ns longer than the sequencer's count alone would give. The register block's ceiling on DATA_PREPARE follows that (section Registers). serializer_8to4 launches each nibble pair half a ck250 period ahead of ser4to2 (section Retiming), so the data leaves the pins 2 ns later against the LP and HS controls than in runs before commit f1458f8: T_HS-TRAIL, which ends on HS disable, is 2 ns shorter and prepare plus HS-zero, which ends on the sync's first edge, 2 ns longer.
 
 .. list-table::
    :header-rows: 1
@@ -225,14 +251,14 @@ Measured at the transmitter pins in the lane runs of the section Lane (CI's run 
      - 55.7
    * - T_HS-PREPARE (ns)
      - 44 (91)
-     - 72.9
+     - 72.7
      - 69.2
-     - 75.2
+     - 75.1
    * - prepare plus HS-zero (ns)
      - 155
-     - 167.6
+     - 167.5
      - 164.2
-     - 169.8
+     - 169.7
    * - T_HS-TRAIL, 9 trail clocks (ns)
      - 64
      - 73.3
@@ -241,7 +267,7 @@ Measured at the transmitter pins in the lane runs of the section Lane (CI's run 
 
 The data lane's trail is 9 byte clocks (sequencer reset and register floor). With 8, CI's run of commit dca91b4 read T_HS-TRAIL at 67.3, 60.6 and 67.5 ns: the stepped driver's last trail clock runs without group 2, and at ss its level was read as the end of HS (design note Data lane trail with the stepped driver).
 
-The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (CI's run of commit b00e795, extracted driver). The retimed clock_run edge is measured against the clock lane's own ck500.
+The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (CI's run of commit 913b902, extracted driver). The retimed clock_run edge is measured against the clock lane's own ck500.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +285,7 @@ The clock lane's intervals come from the ``clock_entry`` bench, which runs the c
    * - T_CLK-PREPARE (ns)
      - 38 (95)
      - 64.1
-     - 60.2
+     - 60.3
      - 66.5
    * - prepare plus HS-0 (ns)
      - 300
@@ -273,14 +299,40 @@ The clock lane's intervals come from the ``clock_entry`` bench, which runs the c
      - 62.2
    * - retimed clock_run, hold / setup to the clock edge (ps)
      - at least 150
-     - 208 / 767
-     - 280 / 714
-     - 160 / 757
+     - 208 / 762
+     - 283 / 675
+     - 159 / 793
+
+LP edges and T_HS-EXIT come from the ``lp_edges`` bench: all four LP drivers from one lp_bias into 30 pF and tx_pad on every pin, with lane_sequencer and clock_sequencer in d_cosim at their reset timings (CI's run of commit 913b902, schematic). Edges run 15 to 85% of vddlp, the output resistance is the smallest dV/dI of a half over the swing, and T_HS-EXIT runs from both pins above 880 mV after a burst to the P pin below 450 mV on the next LP-01. The bench has no HS driver, so each exit rise starts from 0 V rather than from the HS levels and its T_HS-EXIT is slightly short. The LP pull-up is a low-threshold PMOS, because a standard one rose in 53.4 ns at ss and -40 C with vddlp at 1.14 V (design review RV-9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - LP rise / fall, slowest pin (ns)
+     - 10 to 25
+     - 17.0 / 17.9
+     - 21.6 / 22.2
+     - 12.9 / 14.3
+   * - LP output resistance, pull-up / pull-down (ohm)
+     - at least 110
+     - 139.4 / 201.7
+     - 213.5 / 236.8
+     - 129.4 / 148.0
+   * - T_HS-EXIT with EXIT of 13 byte clocks, data lane / clock lane (ns)
+     - at least 100
+     - 115.9 / 115.9
+     - 116.1 / 116.0
+     - 115.9 / 115.9
 
 Crossed corners
 ---------------
 
-The locked corners pair slow transistors with hot, low supply and high resistors, and fast ones with cold, high supply and low resistors. Each block's shortest bench was also run once, outside CI, at four crossings that the specification's ranges allow (``benches/crossed_corners.toml``, ``make crossed``): slow and cold, fast and hot at low supply, and the passives against the transistors.
+The locked corners pair slow transistors with hot, low supply and high resistors, and fast ones with cold, high supply and low resistors. Each block's shortest bench was also run once, outside CI, at four crossings that the specification's ranges allow (``benches/crossed_corners.toml``, ``make crossed``): slow and cold, fast and hot at low supply, and the passives against the transistors. Every locked corner also moves vdd and vddhs the same way, so four more corners move them apart (``make crossed-supplies``).
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +362,26 @@ The locked corners pair slow transistors with hot, low supply and high resistors
      - 1.89 / 1.26 / 0.42 V
      - -40 C
      - high
+   * - ss_vdd_high_hs_low
+     - ss
+     - 1.89 / 1.20 / 0.38 V
+     - 85 C
+     - high
+   * - ff_vdd_high_hs_low
+     - ff
+     - 1.89 / 1.20 / 0.38 V
+     - -40 C
+     - low
+   * - ss_vdd_low_hs_high
+     - ss
+     - 1.71 / 1.20 / 0.42 V
+     - 85 C
+     - high
+   * - ff_vdd_low_hs_high
+     - ff
+     - 1.71 / 1.20 / 0.42 V
+     - -40 C
+     - low
 
 .. list-table::
    :header-rows: 1
@@ -400,20 +472,115 @@ The locked corners pair slow transistors with hot, low supply and high resistors
      - 0.587
    * - clock entry: LP-01, T_CLK-PREPARE, prepare plus zero, T_CLK-TRAIL (ns)
      - 50, 38 to 95, 300, 60
-     - 57.0, 57.2, 308.0, 62.3
+     - 56.0, 57.4, 308.2, 62.3
      - 56.0, 68.9, 320.0, 62.0
      - 56.0, 63.6, 314.4, 62.2
      - 56.0, 63.7, 314.5, 62.2
    * - clock entry: retimed clock_run hold / setup (ps)
      - at least 150
-     - 274 / 687
+     - 276 / 663
      - 197 / 788
      - 279 / 682
      - 161 / 827
+   * - LP rise / fall, slowest pin (ns)
+     - 10 to 25
+     - 21.7 / 17.8
+     - 16.8 / 17.9
+     - 20.7 / 20.9
+     - 13.8 / 16.2
+   * - LP output resistance, pull-up / pull-down (ohm)
+     - at least 110
+     - 163.0 / 197.1
+     - 166.6 / 216.1
+     - 176.6 / 241.2
+     - 140.8 / 160.6
+   * - T_HS-EXIT, data lane / clock lane (ns)
+     - at least 100
+     - 114.2 / 114.1
+     - 111.4 / 111.4
+     - 110.6 / 110.6
+     - 121.0 / 121.0
 
-The count of mismatch samples is in parentheses. The driver, comparator, retiming, clock path, handover and model figures are from ``make crossed`` without clock_entry on commit 3ca469f (nominal and two samples each), with the driver and comparator run again with 10 samples at ss_cold and ff_hot_low. The clock entry figures are from ``signoff sim benches/crossed_corners.toml clock_entry`` on commit 614c4d2 (nominal), and at ss_cold on commit 623959f, which runs the bench to 730 ns. All on the schematic. The model picked clock_delay code 7 at every crossing.
+The count of mismatch samples is in parentheses. The driver, comparator, retiming, clock path, handover and model figures are from ``make crossed`` without clock_entry on commit 3ca469f (nominal and two samples each), with the driver and comparator run again with 10 samples at ss_cold and ff_hot_low. The clock entry figures are from ``signoff sim benches/crossed_corners.toml clock_entry`` on commit 614c4d2 (nominal), and at ss_cold on commit b9e568f, with the low-threshold LP pull-up, where LP-11 is back by 687 ns. The LP edge figures are from ``signoff sim benches/crossed_corners.toml lp_edges`` on commit 1595abb (nominal). All on the schematic but the driver, which is extracted since commit 44d6e84. The model picked clock_delay code 7 at every crossing.
 
 Every block works at every crossing. The comparator misses its offset rows at ff_hot_low and its decision time at ss_cold, although the driver bench still calibrates every sample within 48.2 to 51.2 ohm there. The forwarded clock's duty error stays within 6 ps in the nominal runs, but two mismatch samples reach 17.0 ps at ss_cold and 15.9 ps at ss_rc_low. One mismatch sample of the model bench at ss_cold did not finish within the bench's 15 minutes. These stand in the pending list, and the design note Crossed corners gives what failed and what was mended.
+
+Supplies moved apart
+~~~~~~~~~~~~~~~~~~~~
+
+vdd high against vddhs low sets the rail check's least margin, and vdd low against vddhs high its largest. The driver figures are from ``signoff sim benches/crossed_corners.toml driver`` on commit 1c745d8 with 10 mismatch samples at each corner, the handover figures from the handover bench on commit b4ee438 and the LP figures from the LP edge bench on commit 1595abb, all nominal but the driver. The driver and handover benches simulate the extracted driver of the first drawing (layout of commit f1773e8). The rail margin is vddhs/4 less the vdd tap at the comparator's strobe in the rail check step, read from the driver bench's waveforms with a probe script that is not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_vdd_high_hs_low
+     - ff_vdd_high_hs_low
+     - ss_vdd_low_hs_high
+     - ff_vdd_low_hs_high
+   * - driver codes, pull-down / pull-up (10)
+     - 1 to 30
+     - 22 to 23 / 21 to 23
+     - 2 to 4 / 2 to 3
+     - 24 to 25 / 25 to 27
+     - 3 to 4 / 4 to 5
+   * - driver impedance after calibration, each half (ohm) (10)
+     - 43 to 57
+     - 48.39 to 50.88
+     - 48.50 to 52.02
+     - 49.04 to 50.93
+     - 49.37 to 51.72
+   * - rail check margin at the comparator (mV) (10)
+     - 
+     - 10.05 to 10.93
+     - 10.25 to 11.13
+     - 28.19 to 29.16
+     - 28.40 to 29.38
+   * - calibration fails, good rail / rail of 0.10 V (10)
+     - 0 / every one
+     - 0 / 10
+     - 0 / 10
+     - 0 / 10
+     - 0 / 10
+   * - handover entry / exit step, % of a plain driver's
+     - at most 50
+     - 23.9 / 17.6
+     - 29.7 / 17.8
+     - 23.0 / 20.1
+     - 30.2 / 13.6
+   * - handover load against the driver (%)
+     - -20 to 20
+     - -8.2
+     - +2.5
+     - -13.6
+     - +2.6
+   * - handover load ramp, on / off (ns)
+     - at least 20
+     - 38.1 / 51.6
+     - 20.9 / 25.5
+     - 41.3 / 47.4
+     - 24.5 / 26.7
+   * - LP rise / fall, slowest pin (ns)
+     - 10 to 25
+     - 20.2 / 21.2
+     - 13.7 / 13.8
+     - 20.2 / 22.6
+     - 13.7 / 15.1
+   * - LP output resistance, pull-up / pull-down (ohm)
+     - at least 110
+     - 205.6 / 241.1
+     - 134.2 / 148.0
+     - 205.6 / 236.8
+     - 134.2 / 158.1
+   * - T_HS-EXIT, data lane / clock lane (ns)
+     - at least 100
+     - 117.8 / 117.8
+     - 113.9 / 113.9
+     - 120.2 / 120.2
+     - 115.5 / 115.4
+
+Every row is met at every supply pairing. A good rail keeps at least 10.05 mV at the comparator over 20 samples, against 4.7 mV of comparator offset and tap mismatch at 3 sigma (design note Rail check tap mismatch), and the rail of 0.10 V fails every calibration. The handover load's ramp at ff_vdd_high_hs_low is 0.9 ns above its 20 ns floor.
 
 Handover
 --------
@@ -422,7 +589,7 @@ The driver's segments turn on at HS-0 in three groups over 24 ns while the hando
 
 The ``handover`` bench runs a data-lane slice on transistors (pre-driver, two sst_driver, handover_load, LP drivers, lp_bias, pads, package, rail decoupling, and a lumped ladder of the flex line's data pair into the receiver model) twice: with the technique, and as a plain driver with all groups following hs_en and no load. The timing is the lane sequencer's at its reset values, from PWL sources through 100 ohm. A step is the largest change of the vddhs package current within 2 ns. Levels are the far-end differential.
 
-Figures from the handover bench in CI's run of commit 44d6e84 (extracted driver), with the trim and load gating in drive_stepper and the logic's levels on die vss. With the schematic driver (CI's run of commit c2fd9b3) the steps were 22 to 26% at entry and 9 to 15% at exit, and with the extracted driver they are 23 to 29% and 14 to 20%. The cause of the rise was not looked into.
+Figures from the handover bench in CI's run of commit 913b902 (extracted driver with the redrawn straps), with the trim and load gating in drive_stepper and the logic's levels on die vss. The driver codes are those that impedance_calibration finds in Icarus on the transistor replica's table at the corner, as in the lane, and they equal the DC pick of the earlier bench at every corner run. With the schematic driver and its estimated wire loads (CI's run of commit c2fd9b3) the steps were 22 to 26% at entry and 9 to 15% at exit, and with the extracted driver they are 24 to 29% and 15 to 21%, while the plain driver's own steps moved by 2.2% at most. The drawn gate-drive wiring makes the driver's legs switch 68 to 115 ps later at HS-0 and 63 to 109 ps later at the release, against a handover load that is still a schematic and moves by 7 ps at most. The load therefore lets go further ahead of the driver at HS-0 and overlaps it longer at the release. One delay of the load's enables cannot serve both edges, so the circuit was left as it is (design note Handover steps with the extracted driver).
 
 .. list-table::
    :header-rows: 1
@@ -439,61 +606,61 @@ Figures from the handover bench in CI's run of commit 44d6e84 (extracted driver)
      - 3 / 3
    * - entry step, with / without the technique (mA)
      - 
-     - 1.221 / 4.59
-     - 1.006 / 4.29
-     - 1.445 / 4.97
+     - 1.220 / 4.59
+     - 1.014 / 4.30
+     - 1.449 / 4.97
    * - entry step, with against without (%)
      - at most 50
      - 26.6
-     - 23.4
+     - 23.6
      - 29.1
    * - exit step, with / without the technique (mA)
      - 
-     - 0.324 / 2.29
-     - 0.422 / 2.10
-     - 0.400 / 2.50
+     - 0.334 / 2.30
+     - 0.433 / 2.10
+     - 0.404 / 2.50
    * - exit step, with against without (%)
      - at most 50
-     - 14.1
-     - 20.1
-     - 16.0
+     - 14.5
+     - 20.6
+     - 16.1
    * - vddhs ripple over the entry, with / without (mV)
      - 
-     - 4.96 / 11.7
-     - 5.90 / 12.0
-     - 5.74 / 11.7
+     - 5.15 / 11.8
+     - 5.95 / 12.0
+     - 5.77 / 11.7
    * - vddhs ripple over the exit, with / without (mV)
      - 
-     - 5.25 / 6.98
-     - 5.06 / 7.23
-     - 6.19 / 6.93
+     - 5.25 / 6.84
+     - 5.03 / 6.70
+     - 6.22 / 6.97
    * - settled HS-0 current of the driver (mA)
      - 
-     - 1.896
-     - 1.815
-     - 1.967
+     - 1.902
+     - 1.820
+     - 1.973
    * - load current against the driver's (%)
      - -20 to 20
-     - -2.7
-     - -12.4
-     - +3.4
+     - -3.0
+     - -12.6
+     - +3.1
    * - load ramp, 10 to 90%, on / off (ns)
      - at least 20
-     - 33.5 / 35.3
-     - 40.3 / 46.5
-     - 22.2 / 26.0
+     - 33.5 / 35.5
+     - 40.3 / 47.4
+     - 22.2 / 26.2
    * - charge a plain driver draws at HS-0 beyond its settled current (pC)
      - 
-     - 2.86
-     - 2.40
-     - 3.35
+     - 2.85
+     - 2.39
+     - 3.34
    * - far-end level: first step, all groups, last trail clock (mV)
      - 
      - 52 / 189 / 130
      - 39 / 180 / 104
      - 69 / 200 / 161
 
-The technique reduces the current step at the handover and does not remove it. The step that remains at entry is the channel charging to its HS levels through the first group. The first step drives HS-0 at under 100 mV, so the lane's near-end detector dates the start of HS-0 from the second step, two byte clocks later. At ss the load is 12.4% short of the driver at HS-0, partly because its ramp is not complete 88 ns into LP-00. The lane and clock entry benches keep the logic's levels on board ground, because with unity sources onto die vss the lane deck failed its operating point at ff (design note Handover load and stepped driver turn-on).
+The technique reduces the current step at the handover and does not remove it. The step that remains at entry is the channel charging to its HS levels through the first group. The first step drives HS-0 at under 100 mV, so the lane's near-end detector dates the start of HS-0 from the second step, two byte clocks later. At ss the load is 12.6% short of the driver at HS-0, partly because its ramp is not complete 88 ns into LP-00. The lane and clock entry benches keep the logic's levels on board ground, because with unity sources onto die vss the lane deck failed its operating point at ff (design note Handover load and stepped driver turn-on).
 
 Registers
 ---------
@@ -530,8 +697,8 @@ The register block sits on a simple bus at the byte clock. Timing registers coun
      - Trail bytes after the payload
    * - 0x04
      - DATA_EXIT
-     - 12
-     - 12 to 255
+     - 13
+     - 13 to 255
      - LP-11 after a burst
    * - 0x05
      - DATA_TIMEOUT
@@ -570,8 +737,8 @@ The register block sits on a simple bus at the byte clock. Timing registers coun
      - HS-0 after the clock stops
    * - 0x0C
      - CLOCK_EXIT
-     - 15
-     - 12 to 255
+     - 13
+     - 13 to 255
      - As DATA_EXIT, on the clock lane
    * - 0x0D
      - TIMING_LOAD
@@ -644,7 +811,7 @@ Retiming
 
 The ``retime`` bench runs serializer_8to4 in d_cosim into the transistor ser4to2, mux2to1 and clock buffers, with 0xB8 and a walking one. serializer_8to4 launches each pair of the nibble half a ck250 period before ser4to2 selects it: byte bits 1:0 and 5:4 on nibble[3:2] from the ck250 fall, bits 3:2 and 7:6 on nibble[1:0] from the rise. The bench delays the logic's outputs by 350 ps at tt, by the nibble budget of 2.00 ns in ``flow/sirdo_logic.sdc`` at ss and by 200 ps at ff. Slack is the distance from the data's last change to the capturing or closing clock edge at vdd/2. The latches' own setup and hold times are not subtracted.
 
-Figures from the retime bench in CI's run of commit b00e795 (schematic, the bench holds no driver), the worst over the five latches and the two mux inputs. With the budget at ss the bench kept every bit in order up to 2.70 ns of nibble delay and lost 24 of 88 bits at 2.80 ns (design note Logic timing at the slow corner).
+Figures from the retime bench in CI's run of commit 913b902 (schematic, the bench holds no driver), the worst over the five latches and the two mux inputs. With the budget at ss the bench kept every bit in order up to 2.70 ns of nibble delay and lost 24 of 88 bits at 2.80 ns (design note Logic timing at the slow corner).
 
 .. list-table::
    :header-rows: 1
@@ -687,9 +854,11 @@ The segmented driver of one pin with its last pre-driver stage (``sst_driver``) 
    * - units a half
      - 59 at a 3.2 um pitch, plus a shorted dummy leg at each end
    * - pins
-     - up, the enables and the pull-up codes on metal3 at the top edge; down and the pull-down codes on metal3 at the bottom edge; pad, vddhs, vdd and vss on metal4 at the left edge
+     - up, the enables and the pull-up codes on metal3 at the top edge, up in the middle of the row; down and the pull-down codes on metal3 at the bottom edge, down in the middle; pad, vddhs and the pull-down legs' vss on metal5 at both the left and the right edge; vdd and the logic's vss on metal4 at the left edge
+   * - straps
+     - pad on 4 um of metal4 under 6 um of metal5, vddhs and the pull-down legs' vss each on 3.6 um of metal4 under 5 um of metal5, along the whole row
 
-Figures of the ``driver_codes`` bench (each half at its working point, the code nearest 50 ohm) from the extracted layout, in CI's ``signoff run signoff/sst_driver.toml`` on commit 44d6e84. They equal the schematic's to the last printed digit.
+Figures of the ``driver_codes`` bench (each half at its working point, the code nearest 50 ohm) from the extracted layout, and of the ``driver_straps`` bench from the GDS, in CI's ``signoff run signoff/sst_driver.toml`` on commit 913b902. The impedances equal the schematic's to the last printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -714,6 +883,13 @@ Figures of the ``driver_codes`` bench (each half at its working point, the code 
      - 12 / 12
      - 25 / 24
      - 3 / 3
+   * - straps in series with the pull-up / pull-down half, code 12 (ohm)
+     - at most 0.5 at tt (own)
+     - 0.208 / 0.224
+     - 
+     - 
+
+The strap figure is the resistance of the pad strap and of the half's supply strap (vddhs or the legs' vss) from the pins to the legs, with the 40 legs of code 12 each drawing an equal share, from KLayout's resistance extraction of the GDS with the kit's sheet and cut resistances. It takes the pins at both ends of each strap as one node. The lane's wiring must therefore join pad, vddhs and vss at both ends of the row, because from the left end alone the halves see 0.52 and 0.53 ohm. The first drawing, with metal4 straps fed from the left only and the pull-down legs' vss through a 70 um metal3 strip, gave 1.75 and 4.15 ohm, so its 50.28 and 50.37 ohm at tt were about 52.0 and 54.5 ohm in silicon (design review RV-8).
 
 The poly heads and contacts of each leg add about 110 ohm to a unit in silicon, which no simulation counts. With that added the codes move to 14/14, 28/27 and 4/5 (design review LY-3).
 

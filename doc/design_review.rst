@@ -257,10 +257,10 @@ The trained lane with the drawn driver was read for faults in the logic and the 
      - Pad, vddhs and the pull-down legs' vss run on metal4 with metal5 over it along the whole row, each with a pin at both ends, and every leg and every unit's pad strip reach the straps through stacks of several cuts a level. The figure holds with both ends of each strap joined by the wiring above the cell, which the lane's floorplan must provide (from the left end alone 0.52 and 0.53 ohm). See the design note Drawn sst_driver, section Straps.
      - ``driver_straps`` in ``signoff/sst_driver.toml``: KLayout's resistance extractor on the GDS with the kit's sheet and cut resistances, rows ``pull_up_straps`` and ``pull_down_straps`` at most 0.5 ohm at tt. 0.208 and 0.224 ohm on commit c5b7eb2, against 1.752 and 4.151 ohm on the first drawing. ``tests/test_straps.py`` holds the network solve and the GDS reader to known ladders.
    * - RV-9
-     - RV9_CASE
-     - RV9_SEVERITY
-     - RV9_FIX
-     - RV9_RUN
+     - The LP pull-up (pfet_01v8, 50 um) has its gate pulled only to vss, so its drive is vddlp. At ss, -40 C and vddlp 1.14 V its threshold of 0.95 V leaves 0.19 V of overdrive. The LP edge bench there gave a rise of 53.4 ns into 30 pF against 10 to 25 ns, and T_HS-EXIT of 74.2 ns with the data lane's reset EXIT of 12 (98.6 ns on the clock lane with 15) against 100 ns.
+     - misses the LP edge budget and T_HS-EXIT when slow and cold
+     - The pull-up is a pfet_01v8_lvt of 40/0.35 um with a 36 ohm poly leg in its own drain, which keeps it above 110 ohm at ff without slowing the fall, and the gate ramp and pull-down are unchanged. Both sequencers reset EXIT to 13 byte clocks, and the register block's floor on DATA_EXIT and CLOCK_EXIT is 13, taken from the worst exit of the LP edge bench (110.6 ns at ss_rc_low, where 12 gives 102.6 ns). The clock lane's exit is now measured at its own pins, which closes the earlier open reset of 15 (design note LP pull-up gate drive when slow, cold and low).
+     - The ``lp_edges`` bench (all four LP drivers from one lp_bias into 30 pF and tx_pad, both sequencers in d_cosim, schematic) with rows for the rise and fall (10 to 25 ns), the output resistance (at least 110 ohm) and T_HS-EXIT of each lane (at least 100 ns) at tt, ss and ff, and in ``make crossed``. On commit 91939e6 at tt, ss, ff and the eight crossed corners: rise 12.9 to 21.7 ns (21.7 at ss_cold), fall 13.8 to 22.6 ns, at least 129.4 ohm, T_HS-EXIT at least 110.6 ns. ``tests/test_lp_edges.py`` holds the edge and exit measurements to known answers. ``tests/rtl`` checks the new reset values and floors.
    * - RV-10
      - At vdd 1.89 V with vddhs 0.38 V, both inside their ranges, the rail check's taps were 95.0 mV (vddhs/4) against 89.2 mV (the vdd tap). The tap's bottom resistor was one 1 by 40 um poly, and a DC Monte Carlo of cal_replica put the margin's spread at 1.67 mV at 1 sigma. With the comparator's offset about 1.3% of parts would reject a good rail, and a failed calibration keeps code 12, about 66 ohm at ss.
      - risks driver_calibration_fail and driver_impedance
