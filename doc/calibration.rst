@@ -109,7 +109,7 @@ replica error, single samples (%)       -0.5 to 0.5   -0.7 to 0.4   -0.6 to 1.1
 step to the next code (%)               2.5 to 2.8    1.9 to 2.1    3.2 to 3.6    3 (own)
 ======================================= ============= ============= ============= ==========
 
-Against CI's run of commit 44d6e84 (first drawing, earlier rail tap) 5, 7 and 5 of the 10 samples at tt, ss and ff took a code one step away in one half or both, each from a comparator decision within 1.02 mV of balance (design note Rail check tap mismatch). One figure misses and stands in the pending list: the step between codes at ff. The comparator's mean offset of 0.5 to 0.7 mV comes from the draw of seeds 1 to 10, the same at every corner. Nominal runs put its trip points within 0.3 mV of zero. At the crossed corners the comparator misses its offset rows at 85 C with low supply and its decision time at -40 C with low supply (design note Crossed corners). At ff the pull-up code reaches 2 in some samples, and 2 is the lowest code that leaves room for the low confirmation, so the trim range has no code to spare there.
+Run with the earlier rail tap and with the new one on the same extracted driver and seeds (design note Rail check tap mismatch), 5, 7 and 5 of the 10 samples at tt, ss and ff took a code one step away in one half or both, each from a comparator decision within 1.02 mV of balance. One figure misses and stands in the pending list: the step between codes at ff. The comparator's mean offset of 0.5 to 0.7 mV comes from the draw of seeds 1 to 10, the same at every corner. Nominal runs put its trip points within 0.3 mV of zero. At the crossed corners the comparator misses its offset rows at 85 C with low supply and its decision time at -40 C with low supply (design note Crossed corners). At ff the pull-up code reaches 2 in some samples, and 2 is the lowest code that leaves room for the low confirmation, so the trim range has no code to spare there.
 
 The drift case was run once by hand as ``make driver-drift`` would run it (``DRIVER_TEMPERATURES=-40,85 signoff sim signoff/sirdo.toml driver --corner tt``, 10 samples, tt process, commit fbca40b, schematic). All 20 calibrations passed, with codes 8 to 9 (7 in one sample) at -40 C and 14 to 17 at 85 C.
 
