@@ -14,7 +14,7 @@ Sirdo is a D-PHY-style dual-mode transmitter slice in SKY130 (1.8 V). One data l
                                                                   onto rail_decap                       receiver model
 ```
 
-The technique that sets the design apart is the stepped handover on the 0.4 V rail. During LP-00 a handover load built from the driver's own unit legs takes up the HS driver's rail current on a ramp of at least 20 ns. At HS-0 the driver's segments turn on in three groups over 24 ns, the first one small so that the channel charges to its HS levels slowly, while the load lets go of matching groups. At exit the last group leaves one byte clock before the release, the load takes the rest back at the release and then ramps down. The clock lane does the same. drive_stepper in the logic sequences the groups and gates the calibrated codes, so the driver's legs with every group on are exactly the code's. The technique reduces the current step at the handover and does not remove it. In the handover bench, a data-lane slice on transistors run with the technique and without it, the largest change of the vddhs package current within 2 ns falls to 22 to 26% of a plain driver's at HS entry and to 9 to 15% at exit, over the three corners.
+The technique that sets the design apart is the stepped handover on the 0.4 V rail. During LP-00 a handover load built from the driver's own unit legs takes up the HS driver's rail current on a ramp of at least 20 ns. At HS-0 the driver's segments turn on in three groups over 24 ns, the first one small so that the channel charges to its HS levels slowly, while the load lets go of matching groups. At exit the last group leaves one byte clock before the release, the load takes the rest back at the release and then ramps down. The clock lane does the same. drive_stepper in the logic sequences the groups and gates the calibrated codes, so the driver's legs with every group on are exactly the code's. The technique reduces the current step at the handover and does not remove it. In the handover bench, a data-lane slice on transistors run with the technique and without it, the largest change of the vddhs package current within 2 ns falls to 24 to 29% of a plain driver's at HS entry and to 15 to 21% at exit over the three corners with the extracted driver (22 to 26% and 9 to 15% with the schematic driver, whose legs switched about 0.1 ns sooner against the load).
 
 ## Results
 
@@ -25,30 +25,34 @@ Every figure names the run that made it. One block is drawn: the segmented drive
 | PRBS7 burst, bit errors / bits checked | 0 / at least 127 | 0 / 176 | 0 / 176 | 0 / 176 | lane, extracted driver, body network off |
 | far-end amplitude, slow pattern (mV) | 140 to 270 | 169 to 171 | 161 to 163 | 180 to 181 | lane, extracted driver, body network off |
 | HS common mode (mV) | 170 to 230 | 202 | 192 | 213 | lane, extracted driver, body network off |
-| far-end eye height at the clock's crossings (mV) | at least 70 | 151.3 | 145.2 | 159.3 | lane, extracted driver, body network off |
-| far-end eye width against the clock (UI) | at least 0.6 | 0.850 | 0.841 | 0.857 | lane, extracted driver, body network off |
-| clock edge from eye centre (ps) | -100 to 100 | 17 to 28 | 25 to 39 | 9 to 23 | lane, extracted driver, body network off |
-| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | -1.2 to 6.8 | -7.5 to 2.3 | 3.6 to 11.3 | lane, extracted driver, body network off |
-| vddhs ripple, whole burst (mV) | at most 40 | 10.1 | 11.7 | 10.5 | lane, extracted driver, body network off |
-| vdd ripple below 700 MHz, whole burst (mV) | at most 15 (own) | 10.8 | 11.1 | 11.0 | lane, extracted driver, body network off |
-| energy over the PRBS bits, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 10.00 | 10.66 | 9.58 | lane, extracted driver, body network off |
-| T_HS-PREPARE at the pins (ns) | 44 to 91 | 72.9 | 69.2 | 75.2 | lane, extracted driver, body network off |
+| far-end eye height at the clock's crossings (mV) | at least 70 | 151.4 | 145.2 | 159.2 | lane, extracted driver, body network off |
+| far-end eye width against the clock (UI) | at least 0.6 | 0.850 | 0.841 | 0.856 | lane, extracted driver, body network off |
+| clock edge from eye centre (ps) | -100 to 100 | 18 to 28 | 25 to 38 | 9 to 22 | lane, extracted driver, body network off |
+| clock duty error at the receiver pins, least and most over the periods (ps) | -15 to 15 | -1.3 to 6.7 | -7.7 to 2.3 | 3.1 to 10.7 | lane, extracted driver, body network off |
+| vddhs ripple, whole burst (mV) | at most 40 | 10.1 | 11.6 | 10.4 | lane, extracted driver, body network off |
+| vdd ripple below 700 MHz, whole burst (mV) | at most 15 (own) | 10.7 | 11.0 | 10.9 | lane, extracted driver, body network off |
+| energy over the PRBS bits, both lanes (pJ/bit) | at most 20 at tt (stretch 10) | 9.97 | 10.63 | 9.56 | lane, extracted driver, body network off |
+| the same, data lane / clock lane (pJ/bit) | | 3.61 / 6.30 | 3.78 / 6.78 | 3.51 / 5.98 | lane, extracted driver, body network off |
+| T_HS-PREPARE at the pins (ns) | 44 to 91 | 72.7 | 69.2 | 75.1 | lane, extracted driver, body network off |
 | T_HS-TRAIL at the pins, 9 trail clocks (ns) | at least 64 | 73.3 | 66.6 | 73.5 | lane, extracted driver, body network off |
-| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 0.8 | 0.5 | 1.3 | lane, model and extracted driver, body network off |
-| driver impedance after calibration, each half (ohm), 10 samples | 43 to 57 | 48.9 to 50.5 | 48.8 to 51.4 | 48.4 to 51.3 | driver, extracted driver |
+| model eye over the lane's PRBS bits against the transistors (%) | -20 to 20 | 0.8 | 0.5 | 1.2 | lane, model and extracted driver, body network off |
+| LP rise / fall, 15 to 85% into 30 pF (ns) | 10 to 25 | 17.0 / 17.9 | 21.6 / 22.2 | 12.9 / 14.3 | lp_edges, schematic |
+| T_HS-EXIT at the pins, data / clock lane, EXIT of 13 (ns) | at least 100 | 115.9 / 115.9 | 116.1 / 116.0 | 115.9 / 115.9 | lp_edges, schematic |
+| driver impedance after calibration, each half (ohm), 10 samples | 43 to 57 | 49.0 to 50.5 | 48.8 to 51.5 | 48.5 to 52.0 | driver, extracted driver |
+| strap resistance in series with the pull-up / pull-down half (ohm) | at most 0.5 at tt (own) | 0.208 / 0.224 | | | driver_straps, drawn GDS |
 | calibration comparator offset, mean +- 3 sigma (mV), 10 samples | -3 to 3 | -1.39 to 2.31 | -1.24 to 2.64 | -1.20 to 2.16 | comparator, schematic |
 | retiming setup / hold slack (ps) | at least 150 | 661 / 263 | 544 / 367 | 739 / 192 | retime, schematic |
-| vddhs current step with the stepped handover, % of a plain driver's, entry / exit | at most 50 | 27 / 14 | 23 / 20 | 29 / 16 | handover, extracted driver |
-| handover load current against the driver's (%) | -20 to 20 | -2.7 | -12.4 | +3.4 | handover, extracted driver |
-| handover load ramp, 10 to 90%, on / off (ns) | at least 20 | 33 / 35 | 40 / 47 | 22 / 26 | handover, extracted driver |
-| model eye height, worst pattern (mV) | at least 70 | 102.2 | 98.0 | 107.7 | model bench, extracted driver |
+| vddhs current step with the stepped handover, % of a plain driver's, entry / exit | at most 50 | 27 / 15 | 24 / 21 | 29 / 16 | handover, extracted driver |
+| handover load current against the driver's (%) | -20 to 20 | -3.0 | -12.6 | +3.1 | handover, extracted driver |
+| handover load ramp, 10 to 90%, on / off (ns) | at least 20 | 33 / 36 | 40 / 47 | 22 / 26 | handover, extracted driver |
+| model eye height, worst pattern (mV) | at least 70 | 102.2 | 98.0 | 107.3 | model bench, extracted driver |
 | channel SDD21 at 500 MHz (dB) | -6.0 | -6.0 | | | channel model |
 
-The lane, model and retiming figures are from CI's `signoff run` on a clean clone of commit b00e795. The lane deck runs with the kit's body network off (rbodymod = 0 on each of its 903 transistors), a simulation setting of that deck alone, which cut the lane bench's CPU time by 37 to 38% at tt and ff against the same deck with the body network, run side by side, and moved no clock offset or duty error by more than 0.7 ps, the model's eye error against the transistors by 0.2 points at most and no other lane figure by more than 0.7% (`doc/notes/lane_runtime.rst`). Every block bench and the model's decks keep the kit's full model. The driver and handover figures are from CI's run of commit 44d6e84, whose circuits and benches they still are. serializer_8to4 launches each nibble pair half a ck250 period ahead of ser4to2 since commit f1458f8, so the data leaves the pins 2 ns later against the LP and HS controls, and T_HS-TRAIL is 2 ns shorter than before. The lane and the model take the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). The data lane's trail is 9 byte clocks: CI's run of commit dca91b4 read T_HS-TRAIL at ss as 60.6 ns with 8, because the stepped driver's last trail clock runs without group 2 and at ss the receiver read its level as the end of HS (`doc/notes/lane_trail.rst`). The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
+The lane, model, retiming, driver, handover, LP edge and strap figures are from CI's `signoff run` on a clean clone of commit 913b902. The lane deck runs with the kit's body network off (rbodymod = 0 on each of its 903 transistors), a simulation setting of that deck alone, which cut the lane bench's CPU time by 37 to 38% at tt and ff against the same deck with the body network, run side by side, and moved no clock offset or duty error by more than 0.7 ps, the model's eye error against the transistors by 0.2 points at most and no other lane figure by more than 0.7% (`doc/notes/lane_runtime.rst`). Every block bench and the model's decks keep the kit's full model. serializer_8to4 launches each nibble pair half a ck250 period ahead of ser4to2 since commit f1458f8, so the data leaves the pins 2 ns later against the LP and HS controls, and T_HS-TRAIL is 2 ns shorter than before. The lane, the model and the handover bench take the driver codes that impedance_calibration finds in Icarus on the transistor replica's table, and the clock lane's clock_delay at the model's pick (code 7 at tt, ss and ff). The data lane's trail is 9 byte clocks: CI's run of commit dca91b4 read T_HS-TRAIL at ss as 60.6 ns with 8, because the stepped driver's last trail clock runs without group 2 and at ss the receiver read its level as the end of HS (`doc/notes/lane_trail.rst`). The comparator figures are from commit 3deeb23. The calibration is described in `doc/calibration.rst`, the model in `doc/model.rst`. The datasheet (`doc/datasheet.rst`) gives every value with its run. The eye counts 144 PRBS7 bits, with no random noise or jitter in the simulation, so no error rate is claimed from the lane. The model's timing margin at 1e-12 is an estimate with 15 ps rms random jitter.
 
-With the extracted driver the eye moved by less than 0.5% against the schematic's, but the energy rose from 6.80 to 10.00 pJ/bit at tt and vdd ripple from 6.7 to 10.8 mV: the drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the schematic's estimates (`doc/notes/sst_driver_layout.rst`). The stretch goal of 10 pJ/bit is missed by 0.02% at tt.
+With the extracted driver the eye moved by less than 0.5% against the schematic's, but the energy rose from 6.80 to 10.00 pJ/bit at tt and vdd ripple from 6.7 to 10.8 mV: the drawn driver's gate-drive nets carry about 0.8 pF more wiring a pin than the schematic's estimates, and most of it lies inside each unit (`doc/notes/sst_driver_layout.rst`). The driver's straps are now metal4 under metal5, with pins at both ends of the row that the lane's wiring must join, and add 0.21 and 0.22 ohm to the halves, where the first drawing added 1.75 and 4.15 ohm that no simulation saw. With the straps redrawn, up and down fed from the middle of the row and the rail check's tap switched off outside its step, the energy is 9.97 pJ/bit at tt, which meets the stretch goal of 10 pJ/bit by 0.3%. The clock lane takes 63% of it. Die vss moves against board ground by 38 to 95 mV peak to peak at the lane's mode changes, mostly from the bench's logic sources on board ground (datasheet, section Lane).
 
-The lane puts the clock 9 to 39 ps after the centre of the eye folded at the data's own centre, at the model's code 7. The model, folded the same way over the same bits, puts its clock within 4.9 ps of the middle of the lane's range at every corner, and both agree on the eye height within 1.4%. The pick is late against that centre because the model takes the code with the most worst-case margin, which still rises at code 7, the last of the range (datasheet, section Lane). The crossed corners (datasheet, section Crossed corners) meet every row but the comparator's at 85 C with low supply and at -40 C with low supply.
+The lane puts the clock 9 to 38 ps after the centre of the eye folded at the data's own centre, at the model's code 7. The model, folded the same way over the same bits, puts its clock within 4.2 ps of the middle of the lane's range at every corner, and both agree on the eye height within 1.3%. The pick is late against that centre because the model takes the code with the most worst-case margin, which still rises at code 7, the last of the range (datasheet, section Lane). The crossed corners (datasheet, section Crossed corners) meet every row but the comparator's at 85 C with low supply and at -40 C with low supply. The LP pull-up is a low-threshold PMOS, so its rise meets 25 ns at ss, -40 C and 1.14 V (21.7 ns, where a standard device gave 53.4 ns), and with vdd and vddhs moved to opposite ends of their ranges the driver calibrates every sample within 48.4 to 52.0 ohm and the rail check keeps at least 10 mV at its comparator.
 
 The full list of rows that are not met and parts not built yet is `signoff/pending`, which CI prints.
 
@@ -61,6 +65,8 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | `make lane` | runs the lane at tt on transistors and writes `doc/eye_tt.png` |
 | `make calibration` | runs the driver bench at tt (two mismatch samples) and plots the first one's calibration trace as `doc/calibration_tt.png` |
 | `make driver-drift` | calibrates at -40 and 85 C and measures the drivers at both temperatures, 10 samples (outside CI) |
+| `make crossed` | runs each block's shortest bench, the LP edge bench among them, at four crossings of the specification's ranges beyond the locked corners, with two mismatch samples (outside CI) |
+| `make crossed-supplies` | runs the driver bench (10 mismatch samples) and the handover bench at the four corners that move vdd and vddhs to opposite ends of their ranges (outside CI) |
 | `make model` | runs the peak-distortion model at tt and writes `doc/bathtub_tt.png` |
 | `make layout` | draws the sst_driver in Magic and writes its GDS and extracted netlist to `build/layout/`; every target that simulates sst_driver makes it first |
 | `make layout-png` | plots that GDS as `doc/sst_driver_layout.png` with KLayout's Python module (`$PYTHON_EXE`) |
@@ -68,7 +74,7 @@ Two commands do all the set-up on a fresh clone: `make lane` runs the lane, and 
 | `make slips` | applies each planted slip in `tests/slips/` to a copy of the tree and fails unless the test named in it fails (part of `make check`) |
 | `make check` | runs the Python and Icarus tests, then `signoff run` whole on each configuration in `signoff/` with `-j` set by `JOBS` (the number of cores unless given), prints the CPU minutes and `signoff/pending` |
 
-CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and, whatever the verdicts, prints the CPU minutes of each bench at each corner, of each planted fault and of all benches and faults together. CI on a clean clone of commit e597899 on an 8-core machine, with an empty HOME, passed in 63 minutes (3,754 s) with 212.8 CPU minutes in all: the slice ended SIGNOFF OPEN with 48 of 51 rows met and the three flow rows open, and 3 of 3 planted faults caught, and the drawn driver ended SIGNOFF PASS. CI's run of commit b00e795 before it had missed the planted fault of the pre-driver, because the model bench stopped at tt on that fault's dead data step instead of printing its closed eye (design note Model bench on a dead driver); in the run of commit e597899 the fault's model runs printed -315.4, -296.8 and -337.5 mV at tt, ss and ff against at least 70 mV. The three transistor lanes take most of CI, with the body network off: their benches took 43.7, 51.1 and 46.0 CPU minutes at tt, ss and ff in that run, the ss lane the slowest bench, far from the lane's own target of 15 CPU minutes a corner and above the 40 aimed for inside CI (`doc/notes/lane_runtime.rst`), so CI's 63 minutes are twice the 30 aimed for, and CI's benches and faults together take more than the 150 CPU minutes that would let a 2-core machine pass within CI's 120 minutes.
+CI (`.ci/run`) installs the packages it uses and calls `make check`, which draws the driver, runs the tests and, whatever the verdicts, prints the CPU minutes of each bench at each corner, of each planted fault and of all benches and faults together. CI on a clean clone of commit 913b902 on an 8-core machine, with an empty HOME, passed in 34 minutes (2,023 s) with 109.3 CPU minutes in all: the slice ended SIGNOFF OPEN with 53 of 56 rows met and the three flow rows open, and 3 of 3 planted faults caught, and the drawn driver ended SIGNOFF PASS with its strap rows. The three transistor lanes take most of CI, with the body network off: their benches took 23.5, 25.9 and 24.1 CPU minutes at tt, ss and ff. They ran 251,225, 302,500 and 253,730 Newton iterations, about as many as in CI's run of commit e597899, where the same lanes took 43.7, 51.1 and 46.0 CPU minutes and CI 63 minutes with 212.8 CPU minutes in all, so the difference is the machine's speed per iteration and not the deck (`doc/notes/lane_runtime.rst`). On a machine of the earlier speed the lanes stay above the 40 CPU minutes aimed for inside CI and the benches and faults above 150 CPU minutes.
 
 Tools the project needs, all on the machine image except the Python packages of `requirements.txt`: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Tcl, Python 3.11, Magic with the kit's technology files, KLayout's Python module for the layout plot, Yosys and OpenSTA of the OpenROAD flow install under `$FLOW_HOME` for `make logic-timing`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command, which runs Magic, Netgen and KLayout for the drawn block's DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
