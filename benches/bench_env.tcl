@@ -52,17 +52,27 @@ proc bench::ngspice {dir deck log outputs} {
     cd $dir
     set status [catch {exec ngspice -b $deck >& $log} message]
     cd $here
-    set text [read [set handle [open $log]]][close $handle]
-    if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$|^.*simulation\(s\) aborted.*$} $text line]} {
-        fail "ngspice failed in $log: [expr {[info exists line] ? $line : $message}]"
+    check_log $log
+    if {$status} { fail "ngspice failed in $log: $message" }
+    foreach file $outputs {
+        if {![file exists [file join $dir $file]]} { fail "the run wrote no $file; see $log" }
+    }
+}
+
+# Fails on an error line, an aborted run or a transient operating point in an ngspice log.
+# Tcl's \b is a backspace, so the word boundary after Error is \y.
+proc bench::check_log {log} {
+    if {[catch {open $log} handle]} { fail "cannot read the ngspice log $log" }
+    set text [read $handle]
+    close $handle
+    if {[string trim $text] eq ""} { fail "the ngspice log $log is empty" }
+    if {[regexp -line {^\s*(Error|ERROR)\y.*$|^.*simulation\(s\) aborted.*$} $text line]} {
+        fail "ngspice failed in $log: $line"
     }
 
     # A transient operating point is not a DC solution, so a run that fell back to one is void.
     if {[regexp -line {^.*Transient op started.*$} $text line]} {
         fail "the operating point did not converge in $log: $line"
-    }
-    foreach file $outputs {
-        if {![file exists [file join $dir $file]]} { fail "the run wrote no $file; see $log" }
     }
 }
 

@@ -30,12 +30,17 @@ set pu_code 16
 set pd_code 16
 
 # Clock-to-output of the logic's flops, as in the retiming bench and chosen by the corner's
-# process, applied in the adc_bridge that clocks the co-simulated logic. It moves clock_run
-# against the clock lane's own clock.
+# process. It moves clock_run against the clock lane's own clock. The logic's byte clock is
+# made late by it in the analog domain and the adc_bridge adds only 1 ps. With the delay in the
+# adc_bridge, Icarus took each clock edge at a time point away from any analog edge, and ngspice
+# then rejected that step and went back past it (time reversal in the Icarus shim).
 array set flop_delay_ps {tt 350 ss 700 ff 200}
 set process [need SIGNOFF_PROCESS]
 if {![info exists flop_delay_ps($process)]} { fail "no flop delay for process $process" }
 set flop_delay $flop_delay_ps($process)
+set byte_clock [bench::clock_source ck125 $vdd ck125_late]
+set logic_clock [string map [list (time-25p) (time-[expr {25 + $flop_delay}]p)] $byte_clock]
+if {$logic_clock eq $byte_clock} { fail "the byte clock's edges are not at 25 ps" }
 
 proc bit_sources {prefix code width vdd} {
     set lines {}
@@ -105,18 +110,18 @@ xbias iref nbias pbias die_vddlp die_vdd die_vss lp_bias
 
 * CLOCKS
 [bench::clock_source ck500q $vdd]
-[bench::clock_source ck125 $vdd]
-cck125 ck125 0 20f
+$logic_clock
+cck125 ck125_late 0 20f
 
 * LOGIC
 * A request from 20 ns to 100 ns: entry, HS-0, the clock, then exit, as the sequencer
 * leaves RUN as soon as nothing needs the clock.
 vrst rst_src 0 pwl(0 0 10n 0 10.05n $vdd)
 vreq req_src 0 pwl(0 0 20n 0 20.05n $vdd 100n $vdd 100.05n 0)
-.model logic_in adc_bridge(in_low=$half in_high=$half rise_delay=${flop_delay}p fall_delay=${flop_delay}p)
+.model logic_in adc_bridge(in_low=$half in_high=$half rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=$half input_load=1f t_rise=100p t_fall=100p)
 .model logic d_cosim(simulation=\"ivlng\" sim_args=\[\"clock_entry_logic.vvp\"\] delay=1p)
-alogic_in \[req_src rst_src ck125\] \[dreq drst dck125\] logic_in
+alogic_in \[req_src rst_src ck125_late\] \[dreq drst dck125\] logic_in
 alogic \[dreq drst dck125\] \[$digital\] logic
 alogic_out \[$digital\]
 + \[$sources\] logic_out

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import subprocess
@@ -112,6 +113,108 @@ def test_end_of_script_prints_cpu_seconds(tmp_path, script):
     result = tcl(script, tmp_path)
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1].startswith("bench_cpu_s = ")
+
+
+
+# NGSPICE LOG CHECK
+CLEAN_LOG = """\
+Circuit: * clock lane entry and exit testbench, corner tt
+
+Warning: v(vdd) is not on any branch
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Initial Transient Solution
+Reference value :  7.30000e-07
+No. of Data Rows : 10421
+Errors in the last 0 steps: none
+"""
+
+
+def check_log(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    return tcl("bench::check_log run.log", tmp_path)
+
+
+def test_clean_log_passes(tmp_path):
+    result = check_log(tmp_path, CLEAN_LOG)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (1.20381e-07->1.203481347e-07) in Icarus Shim VPI!",
+    "  Error on line 12 : vdd vdd 0 dc",
+    "ERROR: no such vector ck500",
+    "ERROR - singular matrix",
+    "tran simulation(s) aborted",
+    "Note: Transient op started",
+])
+def test_log_with_a_failure_line_fails(tmp_path, line):
+    result = check_log(tmp_path, CLEAN_LOG + line + "\nNo. of Data Rows : 10421\n")
+    assert result.returncode == 1
+    assert line.strip() in result.stderr
+
+
+@pytest.mark.parametrize("line", ["Errors in the last 0 steps: none", "Warning: Error level low", "ERRORS 0"])
+def test_error_inside_a_word_or_a_line_passes(tmp_path, line):
+    result = check_log(tmp_path, CLEAN_LOG + line + "\n")
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("text", [None, "", " \n\n"])
+def test_missing_or_empty_log_fails(tmp_path, text):
+    if text is None:
+        result = tcl("bench::check_log run.log", tmp_path)
+    else:
+        result = check_log(tmp_path, text)
+    assert result.returncode == 1
+    assert "run.log" in result.stderr
+
+
+def fake_ngspice(tmp_path, log, status=0, outputs=("waves.txt",)):
+    """Runs bench::ngspice with an ngspice on PATH that prints LOG, writes OUTPUTS and exits STATUS."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tmp_path / "log.txt").write_text(log)
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      f"cat {tmp_path / 'log.txt'}\n"
+                      + "".join(f"touch {name}\n" for name in outputs)
+                      + f"exit {status}\n")
+    script.chmod(0o755)
+    (tmp_path / "run").mkdir()
+    (tmp_path / "script.tcl").write_text(
+        f"source {{{BENCH_ENV}}}\nbench::ngspice {{{tmp_path / 'run'}}} deck.sp {{{tmp_path / 'run' / 'deck.log'}}} "
+        "waves.txt\n")
+    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}")
+    return subprocess.run(["tclsh", "script.tcl"], capture_output=True, text=True, cwd=tmp_path, env=environment)
+
+
+def test_bench_run_with_a_clean_log_passes(tmp_path):
+    result = fake_ngspice(tmp_path, CLEAN_LOG)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "run" / "deck.log").read_text() == CLEAN_LOG
+
+
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (1.20381e-07->1.203481347e-07) in Icarus Shim VPI!",
+    "ERROR: no such vector ck500",
+    "tran simulation(s) aborted",
+])
+def test_bench_run_with_a_failure_line_fails(tmp_path, line):
+    result = fake_ngspice(tmp_path, CLEAN_LOG + line + "\n")
+    assert result.returncode == 1
+    assert line in result.stderr
+
+
+def test_bench_run_that_exits_with_an_error_fails(tmp_path):
+    result = fake_ngspice(tmp_path, CLEAN_LOG, status=1)
+    assert result.returncode == 1
+    assert "ngspice failed" in result.stderr
+
+
+def test_bench_run_without_its_output_fails(tmp_path):
+    result = fake_ngspice(tmp_path, CLEAN_LOG, outputs=())
+    assert result.returncode == 1
+    assert "wrote no waves.txt" in result.stderr
 
 
 # SUPPLY PROBES
