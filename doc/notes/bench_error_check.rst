@@ -54,4 +54,11 @@ The hold figure moved by 1.8 ps at most. The setup figure moved by 28 to 40 ps, 
 
 The fixed bench took 16,521, 14,520 and 17,406 output points at tt, ss and ff, 2 to 3% fewer than before, and 167 to 205 CPU seconds against 219 to 248 on a loaded machine.
 
-Runs: ``signoff sim signoff/sirdo.toml BENCH --corner tt`` for every bench but the lane (retime and clock_entry also at ss and ff), and driver_codes, driver_edges and driver_straps of signoff/sst_driver.toml at tt. Every log in their run folders was searched with grep for ``^\s*(Error|ERROR)\b``, where ``\b`` is a word boundary. The model bench ran its ngspice decks and then stopped at its bathtub plot, because the copy of the tree that it ran in had no Python packages. The fixed clock entry bench ran at tt, ss and ff with the fixed check. The lane and the crossed corners were not run.
+Runs: ``signoff sim signoff/sirdo.toml BENCH --corner tt`` for every bench but the lane (retime and clock_entry also at ss and ff), and driver_codes, driver_edges and driver_straps of signoff/sst_driver.toml at tt. Every log in their run folders was searched with grep for ``^\s*(Error|ERROR)\b``, where ``\b`` is a word boundary. The model bench ran its ngspice decks and then stopped at its bathtub plot, because the copy of the tree that it ran in had no Python packages. The fixed clock entry bench ran at tt, ss and ff with the fixed check, and with ``signoff sim benches/crossed_corners.toml clock_entry`` at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high. The lane was not run, and no other bench was run at the crossed corners.
+
+Crossed corners
+---------------
+
+At ss_cold and ff_rc_high the fixed bench had no error line and met every row, with retime hold and setup of 274.2 / 670.5 ps at ss_cold and 161.1 / 832.0 ps at ff_rc_high. At ff_hot_low it met every row (195.5 / 781.0 ps) with no error line, but d_cosim warned once that ngspice's time was behind its own, by 0.8 ps at 64.24 ns, 1 ps after a late byte clock edge. The 1 ps bridge delay therefore makes a step back past a logic event rare rather than impossible.
+
+At ss_rc_low the bench stops at 0.12 ps on a time step too small in the package's vss lead, and ngspice prints ``tran simulation(s) aborted``. The bench with the delay in the adc_bridge stops at the same time on the same node, so this failure comes before any logic event and is not caused by the fix. The check failed it before and after the fix.
