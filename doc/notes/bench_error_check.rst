@@ -6,7 +6,7 @@ What failed
 
 bench::ngspice looked for error lines in each ngspice log with ``^\s*(Error|ERROR)\b``. In Tcl's regular expressions ``\b`` is a backspace and the word boundary is ``\y``, so a line such as ``Error: ...`` never matched. Only an aborted run, a transient operating point, a non-zero exit and a missing output could fail a bench.
 
-With ``\y`` in its place the clock entry bench failed at tt, ss and ff. Its logs held lines of the form ``Error: time reversal (1.20389e-07->1.203614681e-07) in Icarus Shim VPI!``, each with a warning ``XSPICE time is behind vtime`` from the same d_cosim instance nearby. No other bench had an error line at tt.
+With ``\y`` in its place the clock entry bench failed at tt, ss and ff. Its logs held lines of the form ``Error: time reversal (1.20389e-07->1.203614681e-07) in Icarus Shim VPI!``, and among them warnings ``XSPICE time is behind vtime`` from the same d_cosim instance (in parentheses below). No other bench had an error line at tt.
 
 =========================== ======== ======== ======== ===============================
 bench                       tt       ss       ff       lines
@@ -19,7 +19,7 @@ comparator, 10 samples      0
 driver, 10 samples          0
 logic                       0
 handover                    0
-model, ngspice decks only    0
+model, ngspice decks only   0
 driver_codes, driver_edges  0
 driver_straps               0
 =========================== ======== ======== ======== ===============================
@@ -27,7 +27,7 @@ driver_straps               0
 Cause
 -----
 
-The bench gave the logic's flops their clock-to-output delay (350 ps at tt, 700 ps at ss, 200 ps at ff) as the rise and fall delay of the adc_bridge that feeds ck125 to d_cosim. Icarus therefore took each byte clock edge at a time point that lay between analog edges, where ngspice takes long steps. When ngspice then rejected that step and went back, Icarus had already advanced past the new time and reported the reversal. Every reversal lay 230 to 270 ps (ff), 380 to 390 ps (tt) or 730 to 770 ps (ss) after a rising ck125 crossing, that is on the delayed edge, and ngspice went back by 26 ps on average and by 89 ps at most. The reversals fell on the byte clock edges that switch LP-01, LP-00, the drive groups and clock_run.
+The bench gave the logic's flops their clock-to-output delay (350 ps at tt, 700 ps at ss, 200 ps at ff) as the rise and fall delay of the adc_bridge that feeds ck125 to d_cosim. Icarus then took each byte clock edge at a time point away from any analog edge, where ngspice takes long steps, and when ngspice rejected such a step and went back, Icarus had already passed the new time and reported the reversal. Every reversal lay 230 to 270 ps (ff), 380 to 390 ps (tt) or 730 to 770 ps (ss) after a rising ck125 crossing, that is on the delayed edge, and ngspice went back by 26 ps on average and by 89 ps at most. The reversals fell on the byte clock edges that switch LP-01, LP-00, the drive groups and clock_run.
 
 The retiming bench puts the nibble delay in its adc_bridge too, but its logs were clean at tt, ss and ff.
 
@@ -50,7 +50,7 @@ ss     23 / 0    56.02 / 56.09 60.38 / 60.36 311.19 / 311.08     62.21 / 62.18 2
 ff     19 / 0    56.00 / 55.97 66.53 / 66.50 317.43 / 317.42     62.18 / 62.15 157.7 / 159.5 796.1 / 818.5
 ====== ========= ============= ============= =================== ============= ============= =============
 
-The hold figure moved by 1.8 ps at most. The setup figure moved by 28 to 40 ps, but the edge of the retimed clock_run moved by less than 12 ps at each corner. The rest is the following ck500 rise, which no logic output drives. The crossings of ck500 differ between the two runs by 9 to 12 ps in the median and by up to 74 ps, already in the first 100 ns, because the time points differ, and on a ck500 edge they lie about 40 ps apart. The retiming figures of this bench are therefore good to a few tens of picoseconds. The hold margin at ff (7.7 and 9.5 ps above its 150 ps minimum) is smaller than that.
+The hold figure moved by 1.8 ps at most and the setup figure by 22 to 40 ps. The retimed clock_run edges moved by up to 28 ps, together with the ck500 falls that launch them. The crossings of ck500, which no logic output drives, differ between the two runs by 9 to 12 ps in the median and by up to 74 ps, and by up to 50 ps already in the first 100 ns. The time points differ between the runs, and on a ck500 edge they lie about 40 ps apart. The retiming figures of this bench are therefore good to a few tens of picoseconds, and the hold margin at ff (7.7 and 9.5 ps above its 150 ps minimum) is smaller than that.
 
 The fixed bench took 16,521, 14,520 and 17,406 output points at tt, ss and ff, 2 to 3% fewer than before, and 167 to 205 CPU seconds against 219 to 248 on a loaded machine.
 
