@@ -282,4 +282,24 @@ The trained lane with the drawn driver was read for faults in the logic and the 
      - Four crossed corners move them apart: ss at 85 C and ff at -40 C, each with vdd 1.89 V and vddhs 0.38 V and with vdd 1.71 V and vddhs 0.42 V (vddlp 1.2 V). ``make crossed-supplies`` runs the driver bench (10 samples) and the handover bench at them, outside CI.
      - Driver bench on commit 1c745d8, 10 samples at each corner: every calibration passed, 48.39 to 52.02 ohm, rail margin 10.05 to 29.38 mV. Handover bench on commit b4ee438: every row met, entry 23.0 to 30.2%, exit 13.6 to 20.1%, load -13.6 to +2.6%, ramps at least 20.9 ns (datasheet, section Crossed corners).
 
+Bench checks
+~~~~~~~~~~~~
+
+Work on the LP edge bench found one fault in the benches' shared code while the findings above were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - TB-1
+     - The benches' ngspice log check ended its ``Error|ERROR`` pattern with ``\b``, which in Tcl's regular expressions is a backspace, so no ``Error:`` line of ngspice ever failed a bench. With the pattern fixed, the clock entry bench failed at tt, ss and ff on 21, 23 and 19 d_cosim time reversals, where ngspice stepped back by up to 89 ps past an event that Icarus had already taken, on the byte clock edges that switch LP-01, LP-00, the drive groups and clock_run.
+     - hides simulator errors in every bench
+     - The pattern ends in ``\y``, in its own ``bench::check_log``, which also fails on a missing or empty log. The clock entry bench moves the logic's byte clock late by the flop delay in the analog domain and gives the adc_bridge 1 ps, as the lane and the LP edge bench do, so the logic's outputs keep their timing against ck500 (design note ngspice error check of the benches).
+     - ``tests/test_bench_env.py`` with a fake ngspice, slip ``log_check_backspace``. ``signoff sim signoff/sirdo.toml clock_entry`` at tt, ss and ff on commit 625cbe9: no error line, hold / setup 207 / 781, 280 / 651 and 160 / 819 ps. Every other bench at tt on that commit, and every log of CI's run of commit 913b902 but clock_entry's, holds no error line.
+
 The same review found that model/budget.py and model/rails.py imported each other. The burst's launch times, payload bits and edges moved to model/burst.py, which both import, and ``tests/test_model_imports.py`` fails on an import circle in model/. model/ also holds the readers of bench output beside the link model. We left them there, because the model reads its own block decks through model.measure and model.responses, so a package of readers would still be imported by the model. The lane's eye plot now marks the clock's sampling instants and labels the eye at the clock's crossings beside the data-centred one.
