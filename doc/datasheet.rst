@@ -267,7 +267,7 @@ Measured at the transmitter pins in the lane runs of the section Lane (CI's run 
 
 The data lane's trail is 9 byte clocks (sequencer reset and register floor). With 8, CI's run of commit dca91b4 read T_HS-TRAIL at 67.3, 60.6 and 67.5 ns: the stepped driver's last trail clock runs without group 2, and at ss its level was read as the end of HS (design note Data lane trail with the stepped driver).
 
-The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (CI's run of commit 913b902, extracted driver). The retimed clock_run edge is measured against the clock lane's own ck500.
+The clock lane's intervals come from the ``clock_entry`` bench, which runs the clock lane alone through entry and exit with clock_sequencer and its drive stepper in d_cosim, into lumped 50 ohm lines and the receiver model (CI's run of commit b06d66f, extracted driver). The logic's byte clock is the bench clock moved late by the flop delay in the analog domain, because delays in the co-simulation's bridges made ngspice step back past events that Icarus had taken (design review TB-1). The retimed clock_run edge is measured against the clock lane's own ck500, and its figures move by up to 40 ps between runs that differ only in their time points, so the hold at ff is closer to its limit than the bench resolves (``clock_retime_resolution`` in the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -286,11 +286,11 @@ The clock lane's intervals come from the ``clock_entry`` bench, which runs the c
      - 38 (95)
      - 64.1
      - 60.3
-     - 66.5
+     - 66.6
    * - prepare plus HS-0 (ns)
      - 300
      - 315.0
-     - 311.1
+     - 311.2
      - 317.4
    * - T_CLK-TRAIL (ns)
      - 60
@@ -299,9 +299,9 @@ The clock lane's intervals come from the ``clock_entry`` bench, which runs the c
      - 62.2
    * - retimed clock_run, hold / setup to the clock edge (ps)
      - at least 150
-     - 208 / 762
-     - 283 / 675
-     - 159 / 793
+     - 215 / 723
+     - 279 / 710
+     - 160 / 786
 
 LP edges and T_HS-EXIT come from the ``lp_edges`` bench: all four LP drivers from one lp_bias into 30 pF and tx_pad on every pin, with lane_sequencer and clock_sequencer in d_cosim at their reset timings (CI's run of commit 913b902, schematic). Edges run 15 to 85% of vddlp, the output resistance is the smallest dV/dI of a half over the swing, and T_HS-EXIT runs from both pins above 880 mV after a burst to the P pin below 450 mV on the next LP-01. The bench has no HS driver, so each exit rise starts from 0 V rather than from the HS levels and its T_HS-EXIT is slightly short. The LP pull-up is a low-threshold PMOS, because a standard one rose in 53.4 ns at ss and -40 C with vddlp at 1.14 V (design review RV-9).
 
