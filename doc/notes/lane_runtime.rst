@@ -613,3 +613,4 @@ Open points
 - With the drawn driver's extraction (merged transistors, grouped legs, Magic's capacitance) the lane decks took 63, 76 and 67 CPU minutes at tt, ss and ff in CI's run of commit 44d6e84, and CI 88 minutes and 313 CPU minutes in all. The first 100 ns of the tt deck took 595 CPU seconds with that netlist against 588 with the schematic driver, side by side on this machine, so the extraction itself costs little. With the legs as 118 single resistors the deck ran 65 ns in 28 CPU minutes and stopped (design note Drawn sst_driver).
 - In CI's run of commit c2fd9b3 on this 8-core machine the three lane decks took 61, 67 and 66 CPU minutes at tt, ss and ff, side by side, with little else running for most of that time. The same tt deck had taken 35 CPU minutes beside 4 to 8 other jobs a few hours before, so the machine's speed moves by more than the last change, and one run's minutes do not measure a change. CI took 76 minutes and 285 CPU minutes in all, against 87 and 332 on commit dca91b4.
 - CI on a clean clone of commit 8c3614d, the deck before the body network was turned off, on a machine that carried other simulations for its first 40 minutes, hit the lane bench's 110 minute time-out at ss after about 88 CPU minutes and ended SIGNOFF FAIL after 117 minutes. The Makefile's loop then stopped before the drawn driver's configuration.
+- With the redrawn straps, the probed copy of sirdo_tx and the low-threshold LP pull-up, the deck has 4,014 to 4,022 equations and ran 251,000 to 303,000 Newton iterations, as before. In CI's run of commit b06d66f, with nothing else on the machine, the lanes took 13.2, 15.0 and 13.3 CPU minutes at tt, ss and ff, and CI 20 minutes with 66 CPU minutes in all. CI's run of commit 913b902 on the same machine, while other simulations shared it, gave 23.5, 25.9 and 24.1 CPU minutes and 34 minutes. The lane's own target of 15 CPU minutes a corner is therefore met only on a fast, quiet machine.
