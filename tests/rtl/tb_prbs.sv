@@ -3,6 +3,8 @@ module tb_prbs;
 
   localparam int BYTES = 18;
   localparam int BITS = 8 * BYTES;
+  localparam int BURST_BYTES = 40;           // the second burst, after the unchecked first
+  localparam int SENT_BYTES = BYTES + BURST_BYTES;
 
   logic ck125 = 1'b1;
   logic rst_n = 1'b0;
@@ -22,6 +24,17 @@ module tb_prbs;
     .rst_n     (rst_n),
     .advance   (advance),
     .prbs_byte (prbs_byte)
+  );
+
+  // A generator at another phase of the sequence, for bursts that do not start
+  // where the first generator's do.
+  logic [7:0]  other_byte;
+
+  prbs7 #(.SEED(7'h55)) other_generator (
+    .ck125     (ck125),
+    .rst_n     (rst_n),
+    .advance   (advance),
+    .prbs_byte (other_byte)
   );
 
   prbs7_check prbs_checker (
@@ -57,6 +70,23 @@ module tb_prbs;
       @(negedge ck125);
       for (int b = 0; b < 8; b++)
         sent[8 * k + b] = prbs_byte[b];
+      advance = 1'b1;
+      @(negedge ck125);
+      advance = 1'b0;
+    end
+  endtask
+
+  // Both generators from reset for two bursts, without a reset between them.
+  logic [7:0] burst_bytes [2][SENT_BYTES];
+
+  task automatic collect_bursts();
+    rst_n = 1'b0;
+    repeat (2) @(posedge ck125);
+    #1000 rst_n = 1'b1;
+    for (int k = 0; k < SENT_BYTES; k++) begin
+      @(negedge ck125);
+      burst_bytes[0][k] = prbs_byte;
+      burst_bytes[1][k] = other_byte;
       advance = 1'b1;
       @(negedge ck125);
       advance = 1'b0;
@@ -189,6 +219,31 @@ module tb_prbs;
            $sformatf("%0d bits, %0d errors", bits_checked, error_count));
   endtask
 
+  // SECOND BURST AFTER AN IDLE LANE
+  // The first burst of a generator goes unchecked. check_en rises while the
+  // lane idles at 8'h00 for IDLE byte clocks, and the generator's next 40 bytes
+  // follow with bit 2 of the 31st flipped, so exactly one error is counted.
+  task automatic run_second_burst(input string label, input int source, input int idle);
+    rst_n = 1'b0;
+    repeat (2) @(posedge ck125);
+    #1000 rst_n = 1'b1;
+    for (int k = 0; k < idle + BURST_BYTES; k++) begin
+      @(negedge ck125);
+      check_en = 1'b1;
+      if (k < idle)
+        check_byte = 8'h00;
+      else
+        check_byte = burst_bytes[source][BYTES + k - idle];
+      if (k == idle + 30)
+        check_byte[2] = ~check_byte[2];
+    end
+    @(negedge ck125);
+    check_en = 1'b0;
+    repeat (2) @(negedge ck125);
+    report($sformatf("%s: locked 1, 1 error", label), locked === 1'b1 && error_count === 16'd1,
+           $sformatf("locked %b, %0d bits, %0d errors", locked, bits_checked, error_count));
+  endtask
+
   // CASES
   // The known answers are counts over 144 bits of the PRBS7 that starts
   // from all ones. A stuck-at-1 lane seeds the checker with all ones, whose
@@ -227,6 +282,13 @@ module tb_prbs;
     bits = sent[BITS - 1:0];
     bits[3] = ~bits[3];
     run_case("flip during lock", bits, 1, 137, 67);
+
+    collect_bursts();
+    run_second_burst("second burst with check_en from its first byte", 0, 0);
+    run_second_burst("second burst after 1 idle byte", 0, 1);
+    run_second_burst("second burst after 3 idle bytes", 0, 3);
+    run_second_burst("second burst of seed 7'h55 after 1 idle byte", 1, 1);
+    run_second_burst("second burst of seed 7'h55 after 3 idle bytes", 1, 3);
 
     run_latency(sent[BITS - 1:0]);
     run_saturation();
