@@ -145,7 +145,7 @@ The slice has two views. ``sirdo_tx`` (``circuits/sirdo_tx.sp``) is the analog t
      - burst request and payload, or the PRBS7 generator as payload
    * - check_en, check_byte[7:0], prbs_locked, bits_checked[15:0], error_count[15:0]
      - checker
-     - PRBS7 checker on received bytes
+     - PRBS7 checker. check_en marks the received bytes to take in. The checker locks on the first marked byte whose bits follow from the seven bits before it, and checks every marked byte from there until reset.
    * - decision, strobe, step[1:0], trial_pu_code[4:0], trial_pd_code[4:0]
      - calibration
      - to and from the replica and comparator

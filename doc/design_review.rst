@@ -161,6 +161,11 @@ Lane review
      - risks the model and the eye
      - The flex model takes a causal wideband Debye (Djordjevic-Sarkar) dielectric, and the ladder was fitted again to it. A vector fit of the channel was tried and not kept. See the design note Flex ladder cost and accuracy.
      - ``tests/test_channel.py`` checks that the reference is causal and that a constant loss tangent fails the same check, and holds the ladder's SDD21, far-end and near-end crosstalk to the model to 2 GHz.
+   * - LR-10
+     - With check_en high over idle bytes, prbs7_check seeded on the zeros and counted half of a clean burst as errors.
+     - false PRBS errors
+     - Lock needs a received byte that follows from its seed.
+     - ``tests/rtl/tb_prbs.sv``, second-burst cases.
 
 Layout review
 -------------

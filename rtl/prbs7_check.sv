@@ -1,4 +1,4 @@
-// PRBS7 byte checker, locks on the first non-zero seven bits and counts bit errors.
+// PRBS7 byte checker, locks on a byte that follows from the seven bits before it and counts bit errors.
 `timescale 1ps/1ps
 module prbs7_check (
   input  logic        ck125,
@@ -10,48 +10,40 @@ module prbs7_check (
   output logic [15:0] error_count
 );
 
-  logic [6:0] history;  // reference bits, [6] the latest
-  logic       filled;   // seven bits received since reset
-  logic [6:0] history_next;
-  logic [7:0] checked_now, errors_now;
-  logic [7:0] checked_bits, error_bits;   // bits of the byte before
-  logic [3:0] checked_sum, error_sum;     // their sums, a clock later
+  logic [6:0] history;  // received bits until lock, the reference after it, [6] the latest
+  logic       follows;
+  logic [6:0] reference_next;
+  logic [7:0] predicted;
+  logic       byte_checked;                // taken byte was checked
+  logic [7:0] error_bits;                  // and its wrong bits
+  logic [3:0] checked_sum, error_sum;      // their sums, a clock later
 
-  // Until seven bits are in, the received bits seed the reference. After
-  // that the reference runs free, so a flipped bit counts once and not three
-  // times as in a self-synchronising checker. An all-zero seed is the one
-  // state that PRBS7 never reaches and the only one a dead lane gives, so
-  // the checker keeps shifting bits in until the seed holds a one. A byte
-  // brings eight bits, so after the first one the seed is always full.
+  // The seed is taken only once the stream confirms it: every bit of a received
+  // byte must equal the XOR of the received bits seven and six before it, with a
+  // one among the seven bits before the byte. Until then the received bits shift
+  // through the history, so a dead lane, idle bytes or any bytes that are not
+  // PRBS7 ahead of a burst are waited out, whatever the burst's phase. A random
+  // byte passes the test one time in 256, and the seven zeros of an idle lane
+  // never do. The confirming byte counts as checked, with no error.
   //
-  // Until lock the reference is the received bits themselves, so the lock
-  // test at each bit reads the received window and not the reference that
-  // the bits before it built. A bit predicted from the free-running reference
-  // then depends on at most two bits predicted before it, and no chain runs
-  // through all eight.
-  function automatic logic [22:0] check_byte(input logic [6:0] start, input logic start_filled,
-                                             input logic [7:0] data);
-    logic [14:0] received;   // in time order, the seed in [6:0]
+  // After lock the reference runs free and ignores the received bits, so a
+  // flipped bit counts once and not three times as in a self-synchronising
+  // checker. A predicted bit depends on at most two bits predicted before it.
+  function automatic logic byte_follows(input logic [6:0] start, input logic [7:0] data);
+    logic [14:0] received;  // in time order, the seed in [6:0]
+    received     = {data, start};
+    byte_follows = start != 7'd0;
+    for (int i = 0; i < 8; i++)
+      byte_follows = byte_follows && (received[i + 7] == (received[i] ^ received[i + 1]));
+  endfunction
+
+  // Returns the next history above the eight predicted bits.
+  function automatic logic [14:0] run_free(input logic [6:0] start);
     logic [14:0] reference;
-    logic [7:0]  checked;
-    logic [7:0]  errors;
-    logic        locked_now;
-    logic        predicted;
-    received   = {data, start};
-    reference  = received;
-    checked    = '0;
-    errors     = '0;
-    locked_now = 1'b0;
-    for (int i = 0; i < 8; i++) begin
-      locked_now = locked_now || ((start_filled || i == 7) && received[i +: 7] != 7'd0);
-      predicted  = reference[i] ^ reference[i + 1];
-      if (locked_now) begin
-        checked[i]       = 1'b1;
-        errors[i]        = predicted ^ received[i + 7];
-        reference[i + 7] = predicted;
-      end
-    end
-    check_byte = {reference[14:8], checked, errors};
+    reference[6:0] = start;
+    for (int i = 0; i < 8; i++)
+      reference[i + 7] = reference[i] ^ reference[i + 1];
+    run_free = {reference[14:8], reference[14:7]};
   endfunction
 
   // The error bits of a byte are summed in a tree, not one after another.
@@ -65,15 +57,6 @@ module prbs7_check (
     low   = {1'b0, pair0} + {1'b0, pair1};
     high  = {1'b0, pair2} + {1'b0, pair3};
     ones  = {1'b0, low} + {1'b0, high};
-  endfunction
-
-  // The checked bits run from the bit that locked to the end of the byte, so their
-  // count follows from where they start.
-  function automatic logic [3:0] checked_count(input logic [7:0] run);
-    checked_count[3] = run[0];
-    checked_count[2] = run[4] && !run[0];
-    checked_count[1] = (run[6] && !run[4]) || (run[2] && !run[0]);
-    checked_count[0] = (run[7] && !run[6]) || (run[5] && !run[4]) || (run[3] && !run[2]) || (run[1] && !run[0]);
   endfunction
 
   // A count that would pass 16'hFFFF holds there. Each upper nibble takes its
@@ -93,37 +76,43 @@ module prbs7_check (
     add_held = carry ? 16'hFFFF : sum;
   endfunction
 
-  assign {history_next, checked_now, errors_now} = check_byte(history, filled, data_byte);
+  assign follows = byte_follows(history, data_byte);
+  assign {reference_next, predicted} = run_free(history);
 
-  // SATURATING COUNTERS
-  // A byte's checked and error bits are registered, summed at the next clock and
-  // added to the counts at the clock after that, so the checking loop, the sums
-  // and the 16-bit adders each have a clock of their own. bits_checked and
-  // error_count therefore include a byte two clocks after the byte is taken.
+  // LOCK AND REFERENCE
   always_ff @(posedge ck125 or negedge rst_n) begin
     if (!rst_n) begin
       history      <= '0;
-      filled       <= 1'b0;
-      checked_bits <= '0;
+      locked       <= 1'b0;
+      byte_checked <= 1'b0;
       error_bits   <= '0;
+    end else begin
+      if (check_en) begin
+        history <= locked ? reference_next : data_byte[7:1];
+        locked  <= locked || follows;
+      end
+      byte_checked <= check_en && (locked || follows);
+      error_bits   <= (check_en && locked) ? (predicted ^ data_byte) : 8'd0;
+    end
+  end
+
+  // SATURATING COUNTERS
+  // A byte's checked and error bits are registered, summed at the next clock and
+  // added to the counts at the clock after that, so the checking, the sums and the
+  // 16-bit adders each have a clock of their own. bits_checked and error_count
+  // therefore include a byte two clocks after the byte is taken.
+  always_ff @(posedge ck125 or negedge rst_n) begin
+    if (!rst_n) begin
       checked_sum  <= '0;
       error_sum    <= '0;
       bits_checked <= '0;
       error_count  <= '0;
     end else begin
-      if (check_en) begin
-        history <= history_next;
-        filled  <= 1'b1;
-      end
-      checked_bits <= check_en ? checked_now : 8'd0;
-      error_bits   <= check_en ? errors_now : 8'd0;
-      checked_sum  <= checked_count(checked_bits);
+      checked_sum  <= byte_checked ? 4'd8 : 4'd0;
       error_sum    <= ones(error_bits);
       bits_checked <= add_held(bits_checked, checked_sum);
       error_count  <= add_held(error_count, error_sum);
     end
   end
-
-  assign locked = filled && (history != 7'd0);
 
 endmodule

@@ -17,10 +17,10 @@ We restructured these blocks so that no adder lies between a state register and 
 
 - Both sequencers keep the elapsed clocks of the state, the present one included, in a register held at 512, where they kept the count from 0. Each state ends when the elapsed clocks reach its setting. Since elapsed is at least 1, a setting of 0 ends after one clock like a setting of 1, so the floor of one clock needs no logic. The prepare length (and in clock_sequencer the trail's length less one) is registered a clock after the timing shadow. It is first used in LP-00, at least a clock after the last LP-11 clock in which the shadow can change.
 - lane_sequencer's time-out counts the clocks spent in HS-zero beyond its length and compares them with the setting, so the sum of the two is never formed.
-- prbs7_check tests for lock on the received window itself, which until lock is what the reference holds. A predicted bit then depends on at most two bits predicted before it, and no chain runs through all eight steps. The bits checked and the bits in error are registered, summed at the next clock (the errors in a tree, the checked bits from where their run starts) and added to the counts at the clock after that. The 16-bit add takes each upper nibble's increment by the carry into it and holds at 16'hFFFF when the sum would carry out of bit 15.
+- prbs7_check tests a byte for lock on the received bits alone and, once locked, predicts from its free-running reference alone. A predicted bit then depends on at most two bits predicted before it, and no chain runs through all eight steps. A byte's checked flag and its bits in error are registered, summed at the next clock (the errors in a tree) and added to the counts at the clock after that. The 16-bit add takes each upper nibble's increment by the carry into it and holds at 16'hFFFF when the sum would carry out of bit 15.
 - impedance_calibration's age steps its upper half when the lower half wraps, and the wrap is registered a clock ahead.
 
-The sequencer intervals are unchanged at the pins. A counter that starts from 1 in place of 0 ends each state on the same clock, and the sums that moved out of the path are used no earlier than before. The checker's counts now take in a byte two clocks after the clock that takes the byte, where they took it on that clock. With the counts registered only once before the add, the path from check_byte through the lock test and the 8-bit error sum still missed by 2.95 ns at ss_n40C_1v60, so the bits are registered before they are summed. The counts also hold at 16'hFFFF only once a sum would pass it. Before, any count above 0xFFF7 went to 0xFFFF at its next checked byte. Nothing in the lane or the benches reads prbs7_check. ``tests/rtl/tb_prbs.sv`` waits the two clocks, and it has a case for the latency (121, 129 and 137 bits on the three clocks after a clean burst) and one for saturation (65529 bits and 65528 errors after 8192 bytes of an inverted stream, then 16'hFFFF for both).
+The sequencer intervals are unchanged at the pins. A counter that starts from 1 in place of 0 ends each state on the same clock, and the sums that moved out of the path are used no earlier than before. The checker's counts now take in a byte two clocks after the clock that takes the byte, where they took it on that clock. With the counts registered only once before the add, the path from check_byte through the lock test and the 8-bit error sum still missed by 2.95 ns at ss_n40C_1v60, so the bits are registered before they are summed. The counts also hold at 16'hFFFF only once a sum would pass it. Before, any count above 0xFFF7 went to 0xFFFF at its next checked byte. Nothing in the lane or the benches reads prbs7_check. ``tests/rtl/tb_prbs.sv`` waits the two clocks, and it has a case for the latency (120, 128 and 136 bits on the three clocks after a clean burst) and one for saturation (65528 bits and 65520 errors after 8192 bytes of a stream inverted from its third byte, then 16'hFFFF for each).
 
 Yosys's own Verilog reader, which the stock flow uses, stopped at a ``return`` in impedance_calibration. Both of its functions now assign their result to the function's name.
 

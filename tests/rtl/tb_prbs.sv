@@ -5,6 +5,8 @@ module tb_prbs;
   localparam int BITS = 8 * BYTES;
   localparam int BURST_BYTES = 40;           // the second burst, after the unchecked first
   localparam int SENT_BYTES = BYTES + BURST_BYTES;
+  localparam int MOST_IDLE = 3;               // idle bytes ahead of the second burst
+  localparam int MOST_BITS = 8 * (MOST_IDLE + BURST_BYTES);
 
   logic ck125 = 1'b1;
   logic rst_n = 1'b0;
@@ -94,30 +96,34 @@ module tb_prbs;
   endtask
 
   // REFERENCE CHECKER
-  // Bit-serial, in time order: b[n] = b[n - 7] ^ b[n - 6] once a window of
-  // seven bits with a one in it has been seen.
-  task automatic expected(input logic [BITS - 1:0] bits, output bit will_lock, output int checked,
-                          output int errors);
-    logic [BITS - 1:0] reference;
+  // Bit-serial, in time order, over the first LENGTH bits: the reference starts
+  // at the first whole byte whose bits each follow b[n] = b[n - 7] ^ b[n - 6]
+  // from a window of seven received bits with a one in it, and then runs free.
+  task automatic expected(input logic [MOST_BITS - 1:0] bits, input int length, output bit will_lock,
+                          output int checked, output int errors);
+    logic [MOST_BITS - 1:0] reference;
     int   start;
-    bit   nonzero;
+    bit   nonzero, follows;
     will_lock = 0;
     checked   = 0;
     errors    = 0;
     start     = -1;
-    for (int n = 6; n < BITS && start < 0; n++) begin
+    for (int first = 8; first + 8 <= length && start < 0; first += 8) begin
       nonzero = 0;
-      for (int k = n - 6; k <= n; k++)
+      for (int k = first - 7; k < first; k++)
         nonzero |= bits[k];
-      if (nonzero)
-        start = n + 1;
+      follows = 1;
+      for (int n = first; n < first + 8; n++)
+        follows &= (bits[n] == (bits[n - 7] ^ bits[n - 6]));
+      if (nonzero && follows)
+        start = first;
     end
     if (start < 0)
       return;
     will_lock = 1;
     for (int k = start - 7; k < start; k++)
       reference[k] = bits[k];
-    for (int n = start; n < BITS; n++) begin
+    for (int n = start; n < length; n++) begin
       reference[n] = reference[n - 7] ^ reference[n - 6];
       checked++;
       errors += (reference[n] != bits[n]);
@@ -145,7 +151,7 @@ module tb_prbs;
     check_en = 1'b0;
     repeat (2) @(negedge ck125);
 
-    expected(bits, will_lock, checked, errors);
+    expected(MOST_BITS'(bits), BITS, will_lock, checked, errors);
     report({label, ": reference checker gives the known answer"},
            will_lock == want_lock && checked == want_checked && errors == want_errors,
            $sformatf("locks %0d, %0d bits, %0d errors", will_lock, checked, errors));
@@ -156,7 +162,7 @@ module tb_prbs;
 
   // LATENCY
   // A clean burst checks eight bits in each of its last two bytes, so the
-  // counts read 121, 129 and 137 on the clock after the last byte and the two
+  // counts read 120, 128 and 136 on the clock after the last byte and the two
   // after it.
   task automatic run_latency(input logic [BITS - 1:0] bits);
     int seen [3];
@@ -176,15 +182,16 @@ module tb_prbs;
       seen[n] = bits_checked;
     end
     report("counts take in a byte two clocks after it",
-           seen[0] == 121 && seen[1] == 129 && seen[2] == 137 && error_count === 16'd0,
+           seen[0] == 120 && seen[1] == 128 && seen[2] == 136 && error_count === 16'd0,
            $sformatf("%0d, %0d, %0d bits", seen[0], seen[1], seen[2]));
   endtask
 
   // SATURATION
-  // The sent bits with every bit after the seed inverted: the first byte checks
-  // its last bit, and every later bit is checked and wrong. After 8192 bytes
-  // the counts are 65529 and 65528, and the next byte would pass 16'hFFFF, so
-  // both hold there for every byte after it.
+  // The sent bits with every byte after the second inverted: the second byte
+  // locks and is checked, and every later bit is checked and wrong. After 8192
+  // bytes the counts are 65528 and 65520. The next byte would take bits_checked
+  // past 16'hFFFF and the byte after it error_count, so each holds there from
+  // that byte on.
   task automatic run_saturation();
     logic [7:0] source;
     int         readings [3];
@@ -199,20 +206,22 @@ module tb_prbs;
       check_en = 1'b1;
       for (int b = 0; b < 8; b++)
         source[b] = sent[(8 * k + b) % 127];
-      check_byte = (k == 0) ? source : ~source;
+      check_byte = (k < 2) ? source : ~source;
       if (k == 8194) begin
         readings[0] = bits_checked;
         readings[1] = error_count;
       end
-      if (k > 8194 && (bits_checked !== 16'hFFFF || error_count !== 16'hFFFF))
+      if (k > 8194 && bits_checked !== 16'hFFFF)
+        held = 0;
+      if (k > 8195 && error_count !== 16'hFFFF)
         held = 0;
     end
     @(negedge ck125);
     check_en = 1'b0;
     repeat (2) @(negedge ck125);
     readings[2] = error_count;
-    report("counts 65529 and 65528 after 8192 bytes",
-           readings[0] == 65529 && readings[1] == 65528,
+    report("counts 65528 and 65520 after 8192 bytes",
+           readings[0] == 65528 && readings[1] == 65520,
            $sformatf("%0d bits, %0d errors", readings[0], readings[1]));
     report("counts hold at 16'hFFFF from the byte that would pass it",
            held == 1 && bits_checked === 16'hFFFF && readings[2] == 16'hFFFF,
@@ -223,33 +232,49 @@ module tb_prbs;
   // The first burst of a generator goes unchecked. check_en rises while the
   // lane idles at 8'h00 for IDLE byte clocks, and the generator's next 40 bytes
   // follow with bit 2 of the 31st flipped, so exactly one error is counted.
+  // The zeros give no seed and the burst's first byte none that its second
+  // byte confirms, so the lock falls on the burst's second byte, and 312 bits
+  // are checked after every idle length.
   task automatic run_second_burst(input string label, input int source, input int idle);
+    logic [MOST_BITS - 1:0] bits;
+    bit will_lock;
+    int checked, errors;
+
+    bits = '0;
+    for (int k = idle; k < idle + BURST_BYTES; k++)
+      for (int b = 0; b < 8; b++)
+        bits[8 * k + b] = burst_bytes[source][BYTES + k - idle][b];
+    bits[8 * (idle + 30) + 2] = ~bits[8 * (idle + 30) + 2];
+
     rst_n = 1'b0;
     repeat (2) @(posedge ck125);
     #1000 rst_n = 1'b1;
     for (int k = 0; k < idle + BURST_BYTES; k++) begin
       @(negedge ck125);
       check_en = 1'b1;
-      if (k < idle)
-        check_byte = 8'h00;
-      else
-        check_byte = burst_bytes[source][BYTES + k - idle];
-      if (k == idle + 30)
-        check_byte[2] = ~check_byte[2];
+      for (int b = 0; b < 8; b++)
+        check_byte[b] = bits[8 * k + b];
     end
     @(negedge ck125);
     check_en = 1'b0;
     repeat (2) @(negedge ck125);
-    report($sformatf("%s: locked 1, 1 error", label), locked === 1'b1 && error_count === 16'd1,
+
+    expected(bits, 8 * (idle + BURST_BYTES), will_lock, checked, errors);
+    report({label, ": reference checker gives the known answer"}, will_lock && checked == 312 && errors == 1,
+           $sformatf("locks %0d, %0d bits, %0d errors", will_lock, checked, errors));
+    report($sformatf("%s: locked 1, 312 bits checked, 1 error", label),
+           locked === 1'b1 && bits_checked === 16'd312 && error_count === 16'd1,
            $sformatf("locked %b, %0d bits, %0d errors", locked, bits_checked, error_count));
   endtask
 
   // CASES
   // The known answers are counts over 144 bits of the PRBS7 that starts
-  // from all ones. A stuck-at-1 lane seeds the checker with all ones, whose
-  // successors hold 72 zeros in the 137 bits checked. A bit dropped after
-  // bit 60 or flipped in the seed moves the reference to another phase of
-  // the sequence, so about half of the bits that follow are errors.
+  // from all ones, which locks on its second byte. Seven zeros never seed the
+  // checker, and seven ones predict a zero, so a lane stuck at either level
+  // never locks. A bit dropped after bit 60 moves the stream to another phase
+  // of the sequence, so about half of the bits that follow are errors. A bit
+  // flipped in the first byte stops the second from confirming its seed, and
+  // the lock falls a byte later.
   initial begin
     logic [BITS - 1:0] bits;
     int ones, repeats;
@@ -265,23 +290,23 @@ module tb_prbs;
            ones == 64 && repeats == BITS - 127, $sformatf("%0d ones, %0d of %0d repeat", ones, repeats, BITS - 127));
 
     bits = sent[BITS - 1:0];
-    run_case("clean", bits, 1, 137, 0);
+    run_case("clean", bits, 1, 136, 0);
 
     bits[8 * 5 + 4] = ~bits[8 * 5 + 4];
-    run_case("one flip after lock", bits, 1, 137, 1);
+    run_case("one flip after lock", bits, 1, 136, 1);
 
     bits = '0;
     run_case("stuck at 0", bits, 0, 0, 0);
 
     bits = '1;
-    run_case("stuck at 1", bits, 1, 137, 72);
+    run_case("stuck at 1", bits, 0, 0, 0);
 
     bits = {sent[BITS:61], sent[59:0]};
-    run_case("slipped bit", bits, 1, 137, 41);
+    run_case("slipped bit", bits, 1, 136, 41);
 
     bits = sent[BITS - 1:0];
     bits[3] = ~bits[3];
-    run_case("flip during lock", bits, 1, 137, 67);
+    run_case("flip during lock", bits, 1, 128, 0);
 
     collect_bursts();
     run_second_burst("second burst with check_en from its first byte", 0, 0);
