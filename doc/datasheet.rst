@@ -115,15 +115,20 @@ The slice has two views. ``sirdo_tx`` (``circuits/sirdo_tx.sp``) is the analog t
    * - port
      - direction
      - function
-   * - zq
+   * - zq_pd
      - analog
      - external 600 ohm (0.1%) to vddhs, the pull-down replica's reference
+   * - zq_pu
+     - analog
+     - external 600 ohm (0.1%) to vss, the pull-up replica's reference
    * - strobe, step[1:0], trial_pu_code[4:0], trial_pd_code[4:0]
      - from the logic
      - comparator clock, calibration step, replica codes of the search
    * - decision
      - to the logic
      - comparator output
+
+Both resistors are needed. With zq_pu open every calibration fails and keeps its codes.
 
 .. list-table:: sirdo_logic
    :header-rows: 1

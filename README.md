@@ -1,6 +1,6 @@
 # Sirdo
 
-Sirdo is a D-PHY-style dual-mode transmitter slice in SKY130 (1.8 V), delivered as IP for a chip team. One data lane carries 1.0 Gb/s beside a forwarded 500 MHz DDR clock lane. The same two pins of each lane carry full-swing single-ended LP states from a 1.2 V rail and a 200 mV differential HS burst from a 0.4 V rail. Every block of the data path is a hand-written transistor-level SPICE subcircuit, the sequencers, calibration loop and PRBS7 are synthesisable SystemVerilog (`sirdo_logic`, routed with the kit's stock OpenROAD flow), the link model is Python, and the HS driver is drawn in Magic. The lane calibrates its own driver impedance against an external 600 ohm resistor and trains its clock delay from the model. The datasheet is `doc/datasheet.rst`.
+Sirdo is a D-PHY-style dual-mode transmitter slice in SKY130 (1.8 V), delivered as IP for a chip team. One data lane carries 1.0 Gb/s beside a forwarded 500 MHz DDR clock lane. The same two pins of each lane carry full-swing single-ended LP states from a 1.2 V rail and a 200 mV differential HS burst from a 0.4 V rail. Every block of the data path is a hand-written transistor-level SPICE subcircuit, the sequencers, calibration loop and PRBS7 are synthesisable SystemVerilog (`sirdo_logic`, routed with the kit's stock OpenROAD flow), the link model is Python, and the HS driver is drawn in Magic. The lane calibrates its own driver impedance against two external 600 ohm resistors (zq_pd to vddhs, zq_pu to vss) and trains its clock delay from the model. The datasheet is `doc/datasheet.rst`.
 
 ```
  tx bytes @125 MHz -> sirdo_logic (SystemVerilog): registers, sequencers, drive steppers, calibration, PRBS7, serializer_8to4
@@ -11,7 +11,7 @@ Sirdo is a D-PHY-style dual-mode transmitter slice in SKY130 (1.8 V), delivered 
  ck500q -> clock_delay(code) -> clock_buffer -> mux2to1(run,0) -> predriver -> sst_driver x2 -> tx_pad x2 -> cp cn -+ 20 cm, pairs
                                                                               lp_driver  x2 -/                     | adjacent
  iref -> lp_bias -> LP slew bias        vddhs: handover_load x2                                                    v
- zq (600 ohm) -> cal_replica -> cal_comparator -> logic           rails: rail_decap and rail_clamp on          receiver model
+ zq_pd, zq_pu (600 ohm) -> cal_replica -> cal_comparator -> logic rails: rail_decap and rail_clamp on          receiver model
                                                                   vdd, vddlp, vddhs; package 1 nH + 0.3 ohm
 ```
 
