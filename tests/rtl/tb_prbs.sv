@@ -130,18 +130,18 @@ module tb_prbs;
     end
   endtask
 
-  // Feeds BITS bits to the checker from reset and compares its counts with
-  // the reference checker and with the known answer. The counts take in a
-  // byte two clocks after the clock that takes the byte.
-  task automatic run_case(input string label, input logic [BITS - 1:0] bits, input bit want_lock,
-                          input int want_checked, input int want_errors);
+  // Feeds the first BYTE_COUNT bytes of BITS to the checker from reset and
+  // compares its counts with the reference checker and with the known answer.
+  // The counts take in a byte two clocks after the clock that takes the byte.
+  task automatic run_stream(input string label, input logic [MOST_BITS - 1:0] bits, input int byte_count,
+                            input bit want_lock, input int want_checked, input int want_errors);
     bit will_lock;
     int checked, errors;
 
     rst_n = 1'b0;
     repeat (2) @(posedge ck125);
     #1000 rst_n = 1'b1;
-    for (int k = 0; k < BYTES; k++) begin
+    for (int k = 0; k < byte_count; k++) begin
       @(negedge ck125);
       check_en = 1'b1;
       for (int b = 0; b < 8; b++)
@@ -151,13 +151,18 @@ module tb_prbs;
     check_en = 1'b0;
     repeat (2) @(negedge ck125);
 
-    expected(MOST_BITS'(bits), BITS, will_lock, checked, errors);
+    expected(bits, 8 * byte_count, will_lock, checked, errors);
     report({label, ": reference checker gives the known answer"},
            will_lock == want_lock && checked == want_checked && errors == want_errors,
            $sformatf("locks %0d, %0d bits, %0d errors", will_lock, checked, errors));
     report($sformatf("%s: locked %0d, %0d bits checked, %0d errors", label, want_lock, want_checked, want_errors),
            locked === want_lock && bits_checked === 16'(want_checked) && error_count === 16'(want_errors),
            $sformatf("locked %b, %0d bits, %0d errors", locked, bits_checked, error_count));
+  endtask
+
+  task automatic run_case(input string label, input logic [BITS - 1:0] bits, input bit want_lock,
+                          input int want_checked, input int want_errors);
+    run_stream(label, MOST_BITS'(bits), BYTES, want_lock, want_checked, want_errors);
   endtask
 
   // LATENCY
@@ -237,34 +242,12 @@ module tb_prbs;
   // are checked after every idle length.
   task automatic run_second_burst(input string label, input int source, input int idle);
     logic [MOST_BITS - 1:0] bits;
-    bit will_lock;
-    int checked, errors;
-
     bits = '0;
     for (int k = idle; k < idle + BURST_BYTES; k++)
       for (int b = 0; b < 8; b++)
         bits[8 * k + b] = burst_bytes[source][BYTES + k - idle][b];
     bits[8 * (idle + 30) + 2] = ~bits[8 * (idle + 30) + 2];
-
-    rst_n = 1'b0;
-    repeat (2) @(posedge ck125);
-    #1000 rst_n = 1'b1;
-    for (int k = 0; k < idle + BURST_BYTES; k++) begin
-      @(negedge ck125);
-      check_en = 1'b1;
-      for (int b = 0; b < 8; b++)
-        check_byte[b] = bits[8 * k + b];
-    end
-    @(negedge ck125);
-    check_en = 1'b0;
-    repeat (2) @(negedge ck125);
-
-    expected(bits, 8 * (idle + BURST_BYTES), will_lock, checked, errors);
-    report({label, ": reference checker gives the known answer"}, will_lock && checked == 312 && errors == 1,
-           $sformatf("locks %0d, %0d bits, %0d errors", will_lock, checked, errors));
-    report($sformatf("%s: locked 1, 312 bits checked, 1 error", label),
-           locked === 1'b1 && bits_checked === 16'd312 && error_count === 16'd1,
-           $sformatf("locked %b, %0d bits, %0d errors", locked, bits_checked, error_count));
+    run_stream(label, bits, idle + BURST_BYTES, 1, 312, 1);
   endtask
 
   // CASES
