@@ -12,7 +12,6 @@ module prbs7_check (
 
   logic [6:0] history;  // received bits until lock, the reference after it, [6] the latest
   logic       follows;
-  logic [6:0] reference_next;
   logic [7:0] predicted;
   logic       byte_checked;                // taken byte was checked
   logic [7:0] error_bits;                  // and its wrong bits
@@ -37,13 +36,12 @@ module prbs7_check (
       byte_follows = byte_follows && (received[i + 7] == (received[i] ^ received[i + 1]));
   endfunction
 
-  // Returns the next history above the eight predicted bits.
-  function automatic logic [14:0] run_free(input logic [6:0] start);
+  function automatic logic [7:0] run_free(input logic [6:0] start);
     logic [14:0] reference;
     reference[6:0] = start;
     for (int i = 0; i < 8; i++)
       reference[i + 7] = reference[i] ^ reference[i + 1];
-    run_free = {reference[14:8], reference[14:7]};
+    run_free = reference[14:7];
   endfunction
 
   // The error bits of a byte are summed in a tree, not one after another.
@@ -77,7 +75,7 @@ module prbs7_check (
   endfunction
 
   assign follows = byte_follows(history, data_byte);
-  assign {reference_next, predicted} = run_free(history);
+  assign predicted = run_free(history);
 
   // LOCK AND REFERENCE
   always_ff @(posedge ck125 or negedge rst_n) begin
@@ -88,7 +86,7 @@ module prbs7_check (
       error_bits   <= '0;
     end else begin
       if (check_en) begin
-        history <= locked ? reference_next : data_byte[7:1];
+        history <= locked ? predicted[7:1] : data_byte[7:1];
         locked  <= locked || follows;
       end
       byte_checked <= check_en && (locked || follows);

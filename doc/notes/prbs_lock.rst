@@ -17,7 +17,7 @@ bit 3 flipped in the first byte                   yes    128          0
 second burst after 0, 1 or 3 idle bytes, one flip yes    312          1
 ================================================= ====== ============ ======
 
-A dropped bit moves the stream to another phase of the sequence, so about half of the bits after it count as errors. A bit flipped before lock stops the next byte from confirming its seed, so the lock falls a byte later and the flip is not counted. The second-burst cases take the generator's bytes 19 to 58, after an unchecked first burst and without a reset between them, with check_en high over the idle bytes at 8'h00 and bit 2 of the burst's 31st byte flipped. They run for seeds 7'h7F and 7'h55.
+A dropped bit moves the stream to another phase of the sequence, so about half of the bits after it count as errors. A bit flipped before lock stops the next byte from confirming its seed, so the lock falls a byte later and the flip is not counted. The second-burst cases take the generator's bytes 19 to 58, after an unchecked first burst and without a reset between them, with check_en high over the idle bytes at 8'h00 and bit 2 of the burst's 31st byte flipped. They run for seed 7'h7F after 0, 1 and 3 idle bytes and for seed 7'h55 after 1 and 3.
 
 What failed
 -----------

@@ -61,27 +61,13 @@ module tb_prbs;
   endtask
 
   // SENT BITS
-  // One byte more than a case sends, for the bit that fills a slip.
+  // Both generators from reset for two bursts, without a reset between them.
+  // sent holds the first generator's first burst and one byte more, for the
+  // bit that fills a slip.
+  logic [7:0] burst_bytes [2][SENT_BYTES];
   logic [BITS + 7:0] sent;
 
   task automatic collect_sent();
-    rst_n = 1'b0;
-    repeat (2) @(posedge ck125);
-    #1000 rst_n = 1'b1;
-    for (int k = 0; k <= BYTES; k++) begin
-      @(negedge ck125);
-      for (int b = 0; b < 8; b++)
-        sent[8 * k + b] = prbs_byte[b];
-      advance = 1'b1;
-      @(negedge ck125);
-      advance = 1'b0;
-    end
-  endtask
-
-  // Both generators from reset for two bursts, without a reset between them.
-  logic [7:0] burst_bytes [2][SENT_BYTES];
-
-  task automatic collect_bursts();
     rst_n = 1'b0;
     repeat (2) @(posedge ck125);
     #1000 rst_n = 1'b1;
@@ -93,6 +79,9 @@ module tb_prbs;
       @(negedge ck125);
       advance = 1'b0;
     end
+    for (int k = 0; k <= BYTES; k++)
+      for (int b = 0; b < 8; b++)
+        sent[8 * k + b] = burst_bytes[0][k][b];
   endtask
 
   // REFERENCE CHECKER
@@ -291,7 +280,6 @@ module tb_prbs;
     bits[3] = ~bits[3];
     run_case("flip during lock", bits, 1, 128, 0);
 
-    collect_bursts();
     run_second_burst("second burst with check_en from its first byte", 0, 0);
     run_second_burst("second burst after 1 idle byte", 0, 1);
     run_second_burst("second burst after 3 idle bytes", 0, 3);
